@@ -1,0 +1,34 @@
+# Traga
+
+SIGNOFF ?= signoff
+CONFIG := signoff/traga.toml
+DECODER := build/traga_decoder.vvp
+
+.PHONY: all build gain test measure-tests signoff pending clean
+
+# gain and phase per code at the typical corner
+all: gain
+
+build: $(DECODER)
+
+$(DECODER): rtl/traga_decoder.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+gain: build
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt
+
+test: measure-tests signoff pending
+
+measure-tests:
+	tclsh tests/measure_test.tcl
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Rows and parts still pending (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+Traga gain over codes at 2 GHz
+
+.include ../ip/traga.sp
+.include load_network.sp
+.include selects.sp
+
+.param vdd=3.3 vdig=1.2 code=14 fullrange=1
+.option method=gear reltol=1e-4
+
+* supplies
+vsupply vdd 0 {vdd}
+vlogic vdig 0 {vdig}
+
+* 50 ohm differential source
+vsourcep sourcep 0 dc 0 ac 0.5
+rsourcep sourcep rfin_p 25
+vsourcen sourcen 0 dc 0 ac 0.5 180
+rsourcen sourcen rfin_n 25
+
+* driver, tank and match, 50 ohm differential load
+xdut rfin_p rfin_n outp outn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 rng
++ vdd vdig 0 traga
+xload outp outn vdd loadp loadn traga_load
+rloadp loadp 0 25
+rloadn loadn 0 25
+
+.control
+set units=degrees
+shell rm -f gain_table.txt
+
+* sweep ranges and codes
+foreach range 1 0
+  set rangename = half
+  if $range = 1
+    set rangename = full
+  end
+  let code = 0
+  while code <= 15
+    alterparam fullrange = $range
+    alterparam code = $&code
+    reset
+    ac lin 251 1e9 3.5e9
+
+    * take transducer gain as twice the load voltage per volt of source
+    let gain = db(2 * (v(loadp) - v(loadn)))
+    let turn = cph(v(loadp) - v(loadn))
+    let divider = db(v(xdut.gp) - v(xdut.gn))
+    meas ac gain_at find gain at=2e9
+    meas ac phase_at find turn at=2e9
+    meas ac divider_at find divider at=2e9
+
+    if code < 15
+      meas ac peak max gain
+      let edge = peak - 3
+      meas ac lower when gain=edge rise=1
+      meas ac upper when gain=edge fall=last
+      let bandwidth = (upper - lower) / 1e6
+      echo "$range $&code $&gain_at $&phase_at $&bandwidth" >> gain_table.txt
+      echo "gain_db_{$rangename}_code$&code = $&gain_at"
+      echo "phase_deg_{$rangename}_code$&code = $&phase_at"
+      echo "bandwidth_mhz_{$rangename}_code$&code = $&bandwidth"
+      echo "input_divider_db_{$rangename}_code$&code = $&divider_at"
+    else
+      echo "mute_gain_db_{$rangename} = $&gain_at"
+    end
+    let code = code + 1
+  end
+end
+.endc
+
+.end

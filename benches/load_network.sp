@@ -1,0 +1,26 @@
+* Traga application load network
+
+* The tank and L-match sit outside the IP. Every inductor and capacitor has
+* Q = 10 at 2 GHz, modelled as an ideal element with its series loss resistor
+* (R = 2 pi f L / 10 and 1 / (2 pi f C 10)). The 50 ohm differential load goes
+* on loadp and loadn in the bench.
+
+.subckt traga_load outp outn vdd loadp loadn
+
+* tank inductor, centre tap on vdd
+ltankp outp tankp 3.9n
+rtankp tankp vdd 4.147
+ltankn outn tankn 3.9n
+rtankn tankn vdd 4.147
+
+* tank capacitor
+ctank outp tankc 0.2p
+rtankc tankc outn 39.79
+
+* series match capacitors
+cmatchp outp matchp 0.85p
+rmatchp matchp loadp 9.362
+cmatchn outn matchn 0.85p
+rmatchn matchn loadn 9.362
+
+.ends traga_load

@@ -1,0 +1,333 @@
+#!/usr/bin/env tclsh
+# Traga bench measurements
+
+proc fail {message} {
+    puts stderr "measure: $message"
+    exit 1
+}
+
+# read numeric rows, keeping comment lines apart
+proc read_table {path columns} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path r]
+    set rows {}
+    set comments {}
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[string index $line 0] eq "#"} {
+            lappend comments [string trim [string range $line 1 end]]
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $columns} {
+            close $handle
+            fail "$path line $number: expected $columns numbers, found '$line'"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                close $handle
+                fail "$path line $number: '$word' is not a finite number"
+            }
+        }
+        lappend rows $words
+    }
+    close $handle
+    if {[llength $rows] == 0} {
+        fail "$path holds no rows"
+    }
+    return [list $rows $comments]
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc wrap_degrees {angle} {
+    while {$angle > 180.0} {
+        set angle [expr {$angle - 360.0}]
+    }
+    while {$angle <= -180.0} {
+        set angle [expr {$angle + 360.0}]
+    }
+    return $angle
+}
+
+# gain ladder: range code gain_db phase_deg bandwidth_mhz
+proc measure_gain {path} {
+    lassign [read_table $path 5] rows
+    foreach row $rows {
+        lassign $row range code gain phase bandwidth
+        if {$range ni {0 1} || $code != int($code) || $code < 0 || $code > 14} {
+            fail "$path: row '$row' names no range 0/1 and code 0..14"
+        }
+        set key [expr {int($range)}],[expr {int($code)}]
+        if {[info exists seen($key)]} {
+            fail "$path: code $code of range $range appears twice"
+        }
+        set seen($key) 1
+        set gains($key) $gain
+        set phases($key) $phase
+        set bandwidths($key) $bandwidth
+    }
+    foreach range {1 0} name {full half} {
+        for {set code 0} {$code <= 14} {incr code} {
+            if {![info exists gains($range,$code)]} {
+                fail "$path: code $code of the $name range is missing"
+            }
+        }
+    }
+    foreach range {1 0} name {full half} {
+        set worst_step 0.0
+        set worst_phase 0.0
+        for {set code 0} {$code < 14} {incr code} {
+            set next [expr {$code + 1}]
+            set step [expr {$gains($range,$next) - $gains($range,$code)}]
+            set error [expr {abs($step - 3.0)}]
+            if {$error > $worst_step} {
+                set worst_step $error
+            }
+            set turn [expr {abs([wrap_degrees [expr {$phases($range,$next) - $phases($range,$code)}]])}]
+            if {$turn > $worst_phase} {
+                set worst_phase $turn
+            }
+        }
+        set low $bandwidths($range,0)
+        set high $low
+        for {set code 0} {$code <= 14} {incr code} {
+            set low [expr {min($low, $bandwidths($range,$code))}]
+            set high [expr {max($high, $bandwidths($range,$code))}]
+        }
+        if {$low <= 0} {
+            fail "$path: a bandwidth of the $name range is not positive"
+        }
+        if {$range == 1} {
+            figure max_gain_db $gains(1,14)
+        }
+        figure range_${name}_db [expr {$gains($range,14) - $gains($range,0)}]
+        figure step_error_${name}_db $worst_step
+        figure phase_step_${name}_deg $worst_phase
+        figure bandwidth_spread_${name}_pct [expr {100.0 * ($high - $low) / $low}]
+    }
+}
+
+# gain against temperature: temp gain_db
+proc measure_drift {path} {
+    lassign [read_table $path 2] rows
+    if {[llength $rows] < 2} {
+        fail "$path: drift needs at least two temperatures"
+    }
+    set low [lindex $rows 0 1]
+    set high $low
+    foreach row $rows {
+        set low [expr {min($low, [lindex $row 1])}]
+        set high [expr {max($high, [lindex $row 1])}]
+    }
+    figure gain_drift_db [expr {$high - $low}]
+}
+
+# power sweep: pin_dbm pout_dbm and any further columns named in
+# '# columns ...', rising input. Each further column is reported at the
+# first level that reaches 3 dBm out and at the first level at or past P1dB.
+proc measure_compression {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path r]
+    set names {pin_dbm pout_dbm}
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^#\s*columns\s+(.*)$} [string trim $line] -> listed]} {
+            set names [regexp -all -inline {\S+} $listed]
+        }
+    }
+    close $handle
+    if {[lrange $names 0 1] ne {pin_dbm pout_dbm}} {
+        fail "$path: the columns must begin with pin_dbm pout_dbm"
+    }
+    lassign [read_table $path [llength $names]] rows
+    if {[llength $rows] < 3} {
+        fail "$path: compression needs at least three input levels"
+    }
+    set previous {}
+    foreach row $rows {
+        if {$previous ne "" && [lindex $row 0] <= [lindex $previous 0]} {
+            fail "$path: input power must rise from row to row"
+        }
+        set previous $row
+    }
+    lassign [lindex $rows 0] pin pout
+    set small_signal [expr {$pout - $pin}]
+    set previous_compression 0.0
+    set previous_row [lindex $rows 0]
+    set at_3dbm ""
+    foreach row [lrange $rows 1 end] {
+        lassign $row pin pout
+        if {$at_3dbm eq "" && $pout >= 3.0} {
+            set at_3dbm $row
+        }
+        set compression [expr {$small_signal - ($pout - $pin)}]
+        if {$compression >= 1.0} {
+            set share [expr {(1.0 - $previous_compression) / ($compression - $previous_compression)}]
+            lassign $previous_row pin_before pout_before
+            figure ip1db_dbm [expr {$pin_before + $share * ($pin - $pin_before)}]
+            figure op1db_dbm [expr {$pout_before + $share * ($pout - $pout_before)}]
+            foreach name [lrange $names 2 end] index [lsort -integer [lrange [lsearch -all $names *] 2 end]] {
+                if {$at_3dbm ne ""} {
+                    figure ${name}_at_3dbm [lindex $at_3dbm $index]
+                }
+                figure ${name}_at_p1db [lindex $row $index]
+            }
+            return
+        }
+        set previous_compression $compression
+        set previous_row $row
+    }
+    fail "$path: gain never fell by 1 dB within the sweep"
+}
+
+# start-up: '# reference AMPS ramp_end SECONDS', then time current
+proc measure_settle {paths} {
+    set worst 0.0
+    foreach path $paths {
+        lassign [read_table $path 2] rows comments
+        set reference ""
+        foreach comment $comments {
+            if {[regexp {^reference\s+(\S+)\s+ramp_end\s+(\S+)$} $comment -> reference ramp_end]} {
+                break
+            }
+        }
+        if {$reference eq "" || ![string is double -strict $reference] || ![string is double -strict $ramp_end] || $reference == 0} {
+            fail "$path: no usable '# reference A ramp_end S' line"
+        }
+        set last_outside ""
+        set last_time ""
+        foreach row $rows {
+            lassign $row time current
+            if {$last_time ne "" && $time <= $last_time} {
+                fail "$path: time must rise from row to row"
+            }
+            set last_time $time
+            if {abs($current - $reference) > 0.02 * abs($reference)} {
+                set last_outside $time
+                set outside_at_end 1
+            } else {
+                set outside_at_end 0
+            }
+        }
+        if {$last_time < $ramp_end} {
+            fail "$path: the run ends before the ramp does"
+        }
+        if {$outside_at_end} {
+            fail "$path: the core current never settled within 2% of $reference A"
+        }
+        set settle [expr {$last_outside eq "" ? 0.0 : max(0.0, $last_outside - $ramp_end)}]
+        set worst [expr {max($worst, $settle)}]
+    }
+    figure settle_us [expr {$worst * 1e6}]
+}
+
+# complex helpers on {re im}
+proc cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc csub {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} {
+        fail "singular two-port"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]
+}
+proc cabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+proc cconj {a} { list [lindex $a 0] [expr {-[lindex $a 1]}] }
+proc cscale {a factor} { list [expr {[lindex $a 0] * $factor}] [expr {[lindex $a 1] * $factor}] }
+
+# Edwards-Sinsky mu: freq z11 z12 z21 z22 as re im pairs, reference ohms
+proc measure_mu {reference paths} {
+    if {![string is double -strict $reference] || $reference <= 0} {
+        fail "reference impedance '$reference' is not a positive number"
+    }
+    set worst ""
+    set one {1.0 0.0}
+    foreach path $paths {
+        lassign [read_table $path 9] rows
+        foreach row $rows {
+            lassign $row frequency z11r z11i z12r z12i z21r z21i z22r z22i
+            set z11 [cscale [list $z11r $z11i] [expr {1.0 / $reference}]]
+            set z12 [cscale [list $z12r $z12i] [expr {1.0 / $reference}]]
+            set z21 [cscale [list $z21r $z21i] [expr {1.0 / $reference}]]
+            set z22 [cscale [list $z22r $z22i] [expr {1.0 / $reference}]]
+            set cross [cmul $z12 $z21]
+            set delta_z [csub [cmul [cadd $z11 $one] [cadd $z22 $one]] $cross]
+            set s11 [cdiv [csub [cmul [csub $z11 $one] [cadd $z22 $one]] $cross] $delta_z]
+            set s22 [cdiv [csub [cmul [cadd $z11 $one] [csub $z22 $one]] $cross] $delta_z]
+            set s12 [cdiv [cscale $z12 2.0] $delta_z]
+            set s21 [cdiv [cscale $z21 2.0] $delta_z]
+            set delta_s [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+            set denominator [expr {[cabs [csub $s22 [cmul $delta_s [cconj $s11]]]] + [cabs [cmul $s12 $s21]]}]
+            if {$denominator == 0} {
+                fail "$path: mu is undefined at $frequency Hz"
+            }
+            set mu [expr {(1.0 - pow([cabs $s11], 2)) / $denominator}]
+            if {$worst eq "" || $mu < $worst} {
+                set worst $mu
+                set worst_frequency $frequency
+            }
+        }
+    }
+    figure mu_min $worst
+    figure mu_min_freq_ghz [expr {$worst_frequency / 1e9}]
+}
+
+# codes through the decoder: code gain_db
+proc measure_function {path} {
+    lassign [read_table $path 2] rows
+    foreach row $rows {
+        lassign $row code gain
+        if {$code != int($code) || $code < 0 || $code > 14} {
+            fail "$path: '$code' is no code 0..14"
+        }
+        set gains([expr {int($code)}]) $gain
+    }
+    if {![info exists gains(14)]} {
+        fail "$path: the top code is missing, so the ladder has no anchor"
+    }
+    set working 0
+    for {set code 0} {$code <= 14} {incr code} {
+        if {[info exists gains($code)] && abs($gains($code) - ($gains(14) - 3.0 * (14 - $code))) <= 1.0} {
+            incr working
+        }
+    }
+    figure codes_working $working
+}
+
+set usage "usage: measure.tcl gain|drift|compression|function FILE, settle FILE..., mu OHMS FILE..."
+if {$argc < 2} {
+    fail $usage
+}
+set paths [lrange $argv 1 end]
+switch -- [lindex $argv 0] {
+    gain        { measure_gain [lindex $paths 0] }
+    drift       { measure_drift [lindex $paths 0] }
+    compression { measure_compression [lindex $paths 0] }
+    function    { measure_function [lindex $paths 0] }
+    settle      { measure_settle $paths }
+    mu {
+        if {$argc < 3} {
+            fail $usage
+        }
+        measure_mu [lindex $paths 0] [lrange $paths 1 end]
+    }
+    default { fail $usage }
+}

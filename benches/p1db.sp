@@ -1,0 +1,56 @@
+Traga output compression at the top code
+
+.include ../ip/traga.sp
+.include load_network.sp
+.include selects.sp
+
+.param vdd=3.3 vdig=1.2 code=14 fullrange=1
+.param first_dbm=-14 dwell=3n
+.option method=gear reltol=1e-4
+
+* supplies
+vsupply vdd 0 {vdd}
+vlogic vdig 0 {vdig}
+
+* 2 GHz source stepping 1 dB every dwell, given as available power from 50 ohm differential
+bsourcep sourcep 0 v = 0.5 * sqrt(0.4 * pow(10, ({first_dbm} + floor(time / {dwell})) / 10)) * sin(2 * pi * 2e9 * time)
+rsourcep sourcep rfin_p 25
+bsourcen sourcen 0 v = -0.5 * sqrt(0.4 * pow(10, ({first_dbm} + floor(time / {dwell})) / 10)) * sin(2 * pi * 2e9 * time)
+rsourcen sourcen rfin_n 25
+
+* driver, tank and match, 50 ohm differential load
+xdut rfin_p rfin_n outp outn
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 rng
++ vdd vdig 0 traga
+xload outp outn vdd loadp loadn traga_load
+rloadp loadp 0 25
+rloadn loadn 0 25
+
+.save v(loadp) v(loadn)
+.tran 2p 75n 0 4p
+
+.control
+shell rm -f p1db_table.txt
+echo "# columns pin_dbm pout_dbm" > p1db_table.txt
+run
+
+* take the fundamental over the last nanosecond of each level
+* The loop repeats first_dbm (-14) and dwell (3 ns) of the source above.
+let load = v(loadp) - v(loadn)
+let inphase = load * cos(2 * pi * 2e9 * time)
+let quadrature = load * sin(2 * pi * 2e9 * time)
+let level = 0
+while level < 25
+  let start = level * 3e-9 + 2e-9
+  let stop = start + 1e-9
+  meas tran part_i integ inphase from=$&start to=$&stop
+  meas tran part_q integ quadrature from=$&start to=$&stop
+  let amplitude = 2 * sqrt(part_i^2 + part_q^2) / 1e-9
+  let pout = 10 * log10(amplitude^2 / 100 / 1e-3)
+  let pin = -14 + level
+  echo "$&pin $&pout" >> p1db_table.txt
+  let level = level + 1
+end
+.endc
+
+.end

@@ -1,0 +1,71 @@
+* Traga bias
+
+.subckt traga_bias vdd vss rngh rnghb iref vcas vprot vcm
+
+* Constant-gm core
+xn1 vbn vbn vss vss sg13_hv_nmos w=50u l=2u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ W/L 25 at 10 uA is moderate inversion, so the current goes about as T/R with little process spread
+xn2 vbpc vbn core_src vss sg13_hv_nmos w=400u l=2u ng=80 as=77.5p ad=76p ps=441u pd=430.4u $ eight times xn1 puts a gate-source difference of about nVt ln 8 across xrcore
+xrcore core_src vss vss rppd w=2u l=63.85u $ core current 9.9 uA at tt, iref is 40.4 times this
+xp1 mirror_ref vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ mirror unit, 10 uA at about 0.3 V overdrive, long L for matching
+xp1c vbp vbpc mirror_ref vdd sg13_hv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ cascode unit, same density as the output cascodes
+xrcasc vbp vbpc vss rppd w=1u l=192u $ 50 kohm, 0.5 V at 10 uA sets the mirror source-drain voltage under every cascode
+xp2 mirror_core vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ mirror unit feeding xn1
+xp2c vbn vbpc mirror_core vdd sg13_hv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ cascode unit feeding xn1
+xwvbp vbp vdd cparasitic c=50f $ gate bus to four mirrors
+xwvbpc vbpc vdd cparasitic c=50f $ gate bus to four cascodes
+
+* Start-up
+* The pull-up stack draws about 0.5 uA for good. Once the core runs, xnsense holds kick low and xnkick is reverse biased.
+xpkick1 kick_a vss vdd vdd sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak always-on pull-up, first of three in series
+xpkick2 kick_b vss kick_a vdd sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, second
+xpkick3 kick vss kick_b vdd sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, third
+xnsense kick vbn vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ sinks about 4 uA once started, several times the pull-up at every corner
+xnkick vbpc kick vbn vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ start-up device, pulls the PMOS gates down and lifts vbn while the core is off
+
+* Output gate lines
+* The output mirrors hang on their own gate lines, behind an NMOS mirror and with decoupling, because the
+* iref pin swings to vdd in mute and between selects and would otherwise kick the core and the replicas.
+xpbuf buffer_mid vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ one mirror unit, 10 uA
+xpbufc buffer_gate vbpc buffer_mid vdd sg13_hv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ one cascode unit
+xnbuf buffer_gate buffer_gate vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong inversion, long L for matching and low output conductance
+xnbufo vboc buffer_gate vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ twice xnbuf, 20 uA into the output diode
+xpout output_ref vbo vdd vdd sg13_hv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ output diode, two mirror units
+xpoutc vbo vboc output_ref vdd sg13_hv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ two cascode units
+xroutc vbo vboc vss rppd w=1u l=96u $ 25 kohm, the same 0.5 V as xrcasc at twice the current
+xcvbo vbo vdd cap_cmim w=82u l=82u $ 10 pF, holds the mirror gates while iref swings
+xcvboc vboc vdd cap_cmim w=58u l=58u $ 5 pF, holds the cascode gates while iref swings
+
+* Reference output, fixed half
+xpfull full_mid vbo vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 mirror units, 0.2 mA
+xpfullc iref vboc full_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 cascode units, hold the ratio with iref near 1.3 V
+
+* Reference output, switched half
+xphalf half_mid vbo vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 mirror units, 0.2 mA in the full range only
+xphalfc iref half_gate half_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 cascode units, gate switched by the range
+
+* Switch the range half
+* Only the cascode gate is switched, to keep the switch charge off vbo.
+xpsw_on half_gate rnghb vboc vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ passes vboc in the full range, gate load only
+xpsw_off half_gate rngh vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the cascode gate to vdd in the half range
+
+* Input common mode
+xpvcm vcm_mid vbp vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 mirror units, 0.2 mA
+xpvcmc vcm vbpc vcm_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 cascode units
+xnvcm vcm vcm vcm_src vss sg13_hv_nmos w=15u l=0.45u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u $ input device replica at 13.3 uA/um in 5 um fingers
+xrvcm vcm_src vss vss rppd w=2u l=17.5u $ tail headroom 0.43 V at tt, vcm moves 100 mV per 3.3 um of length
+xcvcm vcm vss cap_cmim w=82u l=82u $ 10 pF, 8 ohm at 2 GHz
+
+* Cascode gate
+xpvcas vcas_mid vbp vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 mirror units, 0.2 mA
+xpvcasc vcas vbpc vcas_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 cascode units
+xnvcas vcas vcas vcas_src vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ switched cascode replica at three times the input density
+xrvcas vcas_src vss vss rppd w=2u l=42.3u $ tail headroom plus input drain-source voltage, 1.27 V at tt, vcas moves 100 mV per 3.4 um of length
+xcvcas1 vcas vss cap_cmim w=116u l=116u $ 20 pF, holds vcas while a cascode gate and its decap are connected
+xcvcas2 vcas vss cap_cmim w=116u l=116u $ as xcvcas1, together 40 pF against about 12 pC at cell 14
+
+* Protective gate
+xrvprot vdd vprot vss rppd w=1u l=70u $ 0.40 V below vdd at tt, so the cascode keeps its drain-source voltage under the protective device's body effect
+xnvprot vprot vbn vss vss sg13_hv_nmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ twice xn1, 20 uA
+xcvprot vprot vss cap_cmim w=82u l=82u $ 10 pF, 8 ohm at 2 GHz
+
+.ends traga_bias

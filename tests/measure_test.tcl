@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# Traga measurement tests
+
+set here [file dirname [file normalize [info script]]]
+set measure [file join [file dirname $here] benches measure.tcl]
+set cases [file join $here cases]
+set passed 0
+set failed 0
+set missed 0
+
+# Cases named in tests/known_misses fail without failing the run, and stay listed.
+set known {}
+set listing [file join $here known_misses]
+if {[file exists $listing]} {
+    set handle [open $listing r]
+    foreach line [split [read $handle] "\n"] {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend known [lindex $line 0]
+        }
+    }
+    close $handle
+}
+
+proc run_measure {arguments} {
+    global measure cases
+    set command [list tclsh $measure {*}$arguments]
+    set status [catch {exec -ignorestderr {*}$command 2>@1} output]
+    return [list [expr {$status == 0}] $output]
+}
+
+proc record {name good detail} {
+    global passed failed missed known
+    if {$good} {
+        incr passed
+        puts "ok      $name"
+    } elseif {$name in $known} {
+        incr missed
+        puts "missed  $name (listed in tests/known_misses): $detail"
+    } else {
+        incr failed
+        puts "FAILED  $name: $detail"
+    }
+}
+
+# expect figures within a tolerance
+proc expect_figures {name arguments expected {tolerance 1e-3}} {
+    lassign [run_measure $arguments] ran output
+    if {!$ran} {
+        record $name 0 "measurement failed: $output"
+        return
+    }
+    foreach {figure value} $expected {
+        if {![regexp -line "^$figure = (\\S+)$" $output -> got]} {
+            record $name 0 "no figure $figure in: $output"
+            return
+        }
+        if {abs($got - $value) > $tolerance * max(1.0, abs($value))} {
+            record $name 0 "$figure is $got, expected $value"
+            return
+        }
+    }
+    record $name 1 ""
+}
+
+# expect a refusal
+proc expect_failure {name arguments} {
+    lassign [run_measure $arguments] ran output
+    record $name [expr {!$ran}] "accepted a bad input: $output"
+}
+
+cd $cases
+puts "measurement tests in $cases"
+
+set ladder {max_gain_db 8 range_full_db 42 step_error_full_db 0.5 phase_step_full_deg 7 bandwidth_spread_full_pct 20
+            range_half_db 42 step_error_half_db 0.5 phase_step_half_deg 10.5 bandwidth_spread_half_pct 0}
+expect_figures gain_ladder {gain gain_ladder.txt} $ladder
+expect_figures gain_reversed {gain gain_reversed.txt} $ladder
+expect_failure gain_missing_code {gain gain_missing_code.txt}
+expect_failure gain_garbled {gain gain_garbled.txt}
+expect_failure gain_no_file {gain no_such_file.txt}
+
+expect_figures drift_cold_high {drift drift_cold_high.txt} {gain_drift_db 1.6}
+expect_figures drift_hot_high {drift drift_hot_high.txt} {gain_drift_db 1.6}
+expect_failure drift_one_row {drift drift_one_row.txt}
+
+expect_figures compression_sweep {compression compression_sweep.txt} {ip1db_dbm 1.5 op1db_dbm 10.5}
+expect_figures compression_voltages {compression compression_voltages.txt} {op1db_dbm 10.5 vgd_peak_at_3dbm 0.3 vgd_peak_at_p1db 1.2 vds_peak_at_3dbm 2.35 vds_peak_at_p1db 1.9}
+expect_failure compression_bad_columns {compression compression_bad_columns.txt}
+expect_failure compression_linear {compression compression_linear.txt}
+expect_failure compression_unsorted {compression compression_unsorted.txt}
+
+expect_figures settle_fast_first {settle settle_fast_ramp.txt settle_slow_ramp.txt} {settle_us 3.494}
+expect_figures settle_slow_first {settle settle_slow_ramp.txt settle_fast_ramp.txt} {settle_us 3.494}
+expect_figures settle_slow_alone {settle settle_slow_ramp.txt} {settle_us 1.13}
+expect_failure settle_never {settle settle_never.txt}
+expect_failure settle_no_reference {settle settle_no_reference.txt}
+
+expect_figures mu_rising {mu 50 twoport_rising.txt} {mu_min 0.333333 mu_min_freq_ghz 3}
+expect_figures mu_falling {mu 50 twoport_falling.txt} {mu_min 0.333333 mu_min_freq_ghz 3}
+expect_figures mu_attenuator {mu 50 twoport_passive.txt} {mu_min 4 mu_min_freq_ghz 1}
+expect_failure mu_short_row {mu 50 twoport_short_row.txt}
+expect_failure mu_bad_reference {mu fifty twoport_passive.txt}
+
+expect_figures function_codes {function function_codes.txt} {codes_working 13}
+expect_failure function_no_top {function function_no_top.txt}
+
+puts "$passed passed, $failed failed"
+if {$missed > 0} {
+    puts "$missed listed misses"
+}
+exit [expr {$failed > 0}]
