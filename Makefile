@@ -16,7 +16,7 @@ $(DECODER): rtl/traga_decoder.sv
 	iverilog -g2012 -o $@ $<
 
 gain: build
-	$(SIGNOFF) sim $(CONFIG) gain --corner tt
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0
 
 test: measure-tests signoff pending
 

@@ -34,10 +34,11 @@ foreach temperature -40 -15 10 27 50 80 105
   ac lin 3 1.9e9 2.1e9
   let gain = db(2 * (v(loadp) - v(loadn)))
   meas ac gain_at find gain at=2e9
+  set gain_value = "$&gain_at"
   op
   let supply = -1000 * i(vsupply)
-  echo "$temperature $&gain_at" >> drift_table.txt
-  echo "at $temperature C: gain $&gain_at dB, supply current $&supply mA"
+  echo "$temperature $gain_value" >> drift_table.txt
+  echo "at $temperature C: gain $gain_value dB, supply current $&supply mA"
 end
 .endc
 

@@ -29,18 +29,29 @@ rloadn loadn 0 25
 set units=degrees
 shell rm -f gain_table.txt
 
+* take the logic level once
+op
+let level = v(vdig)
+set level = "$&level"
+
 * sweep ranges and codes
+* The selects are set by alter rather than alterparam, so each code needs no new parse.
 foreach range 1 0
   set rangename = half
+  alter vrng dc = 0
   if $range = 1
     set rangename = full
+    alter vrng dc = $level
   end
-  let code = 0
-  while code <= 15
-    alterparam fullrange = $range
-    alterparam code = $&code
-    reset
-    ac lin 251 1e9 3.5e9
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+      if $cell = $code
+        alter vsel$cell dc = $level
+      else
+        alter vsel$cell dc = 0
+      end
+    end
+    ac lin 51 1e9 3.5e9
 
     * take transducer gain as twice the load voltage per volt of source
     let gain = db(2 * (v(loadp) - v(loadn)))
@@ -50,21 +61,20 @@ foreach range 1 0
     meas ac phase_at find turn at=2e9
     meas ac divider_at find divider at=2e9
 
-    if code < 15
+    if $code < 15
       meas ac peak max gain
       let edge = peak - 3
       meas ac lower when gain=edge rise=1
       meas ac upper when gain=edge fall=last
       let bandwidth = (upper - lower) / 1e6
-      echo "$range $&code $&gain_at $&phase_at $&bandwidth" >> gain_table.txt
-      echo "gain_db_{$rangename}_code$&code = $&gain_at"
-      echo "phase_deg_{$rangename}_code$&code = $&phase_at"
-      echo "bandwidth_mhz_{$rangename}_code$&code = $&bandwidth"
-      echo "input_divider_db_{$rangename}_code$&code = $&divider_at"
+      echo "$range $code $&gain_at $&phase_at $&bandwidth" >> gain_table.txt
+      echo "gain_db_{$rangename}_code$code = $&gain_at"
+      echo "phase_deg_{$rangename}_code$code = $&phase_at"
+      echo "bandwidth_mhz_{$rangename}_code$code = $&bandwidth"
+      echo "input_divider_db_{$rangename}_code$code = $&divider_at"
     else
       echo "mute_gain_db_{$rangename} = $&gain_at"
     end
-    let code = code + 1
   end
 end
 .endc

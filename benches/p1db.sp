@@ -26,12 +26,13 @@ xload outp outn vdd loadp loadn traga_load
 rloadp loadp 0 25
 rloadn loadn 0 25
 
-.save v(loadp) v(loadn)
+.save v(loadp) v(loadn) v(outp) v(xdut.vprot) v(xdut.cg14) v(xdut.cg13)
+.save v(xdut.xarray.c14p) v(xdut.xarray.d14p) v(xdut.xarray.tail14) v(xdut.xarray.c13p)
 .tran 2p 75n 0 4p
 
 .control
 shell rm -f p1db_table.txt
-echo "# columns pin_dbm pout_dbm" > p1db_table.txt
+echo "# columns pin_dbm pout_dbm vgd_on_protective vds_on_protective vds_on_cascode vgd_on_cascode vds_on_input vgd_off_cascode vds_off_protective vdb_protective" > p1db_table.txt
 run
 
 * take the fundamental over the last nanosecond of each level
@@ -39,6 +40,16 @@ run
 let load = v(loadp) - v(loadn)
 let inphase = load * cos(2 * pi * 2e9 * time)
 let quadrature = load * sin(2 * pi * 2e9 * time)
+
+* take terminal-pair voltages of the on cell (14) and an off cell (13), positive side
+let on_protective_gd = v(outp) - v(xdut.vprot)
+let on_protective_ds = v(outp) - v(xdut.xarray.c14p)
+let on_cascode_ds = v(xdut.xarray.c14p) - v(xdut.xarray.d14p)
+let on_cascode_gd = v(xdut.xarray.c14p) - v(xdut.cg14)
+let on_input_ds = v(xdut.xarray.d14p) - v(xdut.xarray.tail14)
+let off_cascode_gd = v(xdut.xarray.c13p) - v(xdut.cg13)
+let off_protective_ds = v(outp) - v(xdut.xarray.c13p)
+let protective_db = v(outp)
 let level = 0
 while level < 25
   let start = level * 3e-9 + 2e-9
@@ -48,7 +59,15 @@ while level < 25
   let amplitude = 2 * sqrt(part_i^2 + part_q^2) / 1e-9
   let pout = 10 * log10(amplitude^2 / 100 / 1e-3)
   let pin = -14 + level
-  echo "$&pin $&pout" >> p1db_table.txt
+  meas tran peak1 max on_protective_gd from=$&start to=$&stop
+  meas tran peak2 max on_protective_ds from=$&start to=$&stop
+  meas tran peak3 max on_cascode_ds from=$&start to=$&stop
+  meas tran peak4 max on_cascode_gd from=$&start to=$&stop
+  meas tran peak5 max on_input_ds from=$&start to=$&stop
+  meas tran peak6 max off_cascode_gd from=$&start to=$&stop
+  meas tran peak7 max off_protective_ds from=$&start to=$&stop
+  meas tran peak8 max protective_db from=$&start to=$&stop
+  echo "$&pin $&pout $&peak1 $&peak2 $&peak3 $&peak4 $&peak5 $&peak6 $&peak7 $&peak8" >> p1db_table.txt
   let level = level + 1
 end
 .endc

@@ -27,11 +27,13 @@ rloadn loadn 0 25
 
 .save i(vsupply) i(vlogic)
 .tran 5p 30n
-.meas tran supply_avg avg i(vsupply) from=20n to=30n
-.meas tran logic_avg avg i(vlogic) from=20n to=30n
 
 .control
 run
+
+* average both supplies after settling
+meas tran supply_avg avg i(vsupply) from=20n to=30n
+meas tran logic_avg avg i(vlogic) from=20n to=30n
 let idd = -1000 * supply_avg
 let idig = -1000 * logic_avg
 echo "idd_ma = $&idd"

@@ -49,23 +49,34 @@ xpsw_on half_gate rnghb vboc vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p
 xpsw_off half_gate rngh vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the cascode gate to vdd in the half range
 
 * Input common mode
-xpvcm vcm_mid vbp vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 mirror units, 0.2 mA
-xpvcmc vcm vbpc vcm_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 cascode units
-xnvcm vcm vcm vcm_src vss sg13_hv_nmos w=15u l=0.45u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u $ input device replica at 13.3 uA/um in 5 um fingers
-xrvcm vcm_src vss vss rppd w=2u l=17.5u $ tail headroom 0.43 V at tt, vcm moves 100 mV per 3.3 um of length
+* The tail headroom is the drop on xrvcm. Half of its current comes from xrvcmflat, whose share
+* is a resistor ratio and so does not rise with temperature as the replica current does.
+xpvcm vcm_mid vbp vdd vdd sg13_hv_pmos w=120u l=2u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u $ 10 mirror units, 0.1 mA
+xpvcmc vcm vbpc vcm_mid vdd sg13_hv_pmos w=120u l=0.5u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u $ 10 cascode units
+xnvcm vcm vcm vcm_src vss sg13_hv_nmos w=7.5u l=0.45u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u $ input device replica at 13.3 uA/um
+xrvcm vcm_src vss vss rppd w=1u l=8.8u $ 2.4 kohm, tail headroom 0.44 V at tt
+xrvcmflat vdd vcm_src vss rppd w=1u l=126u $ 33 kohm, 86 uA of temperature-flat current
 xcvcm vcm vss cap_cmim w=82u l=82u $ 10 pF, 8 ohm at 2 GHz
 
+* Protective gate
+* The divider holds vprot a tenth of the supply below vdd and the cascode reference an eighth of
+* the supply below vprot. Both drops are ratios of like resistors, so they are temperature flat
+* and shrink with the supply, where the stack has the least room.
+xrdivtop vdd vprot vss rppd w=1u l=63u $ 0.1 of the divider, 16.4 kohm
+xrdivcas vprot cas_tap vss rppd w=1u l=78.75u $ 0.125 of the divider
+xrdivlow cas_tap vss vss rppd w=1u l=488.25u $ 0.775 of the divider, 20 uA from 3.3 V in total
+xcvprot vprot vss cap_cmim w=82u l=82u $ 10 pF, 8 ohm at 2 GHz
+
 * Cascode gate
+* A replica of the protective device follows the reference and a cascode replica at the cell
+* density sits on its source, so the cell cascode keeps the reference drop less the small
+* difference in body effect at every corner and temperature.
+xnrprot vdd cas_tap cas_ref vss sg13_hv_nmos w=2.1u l=0.45u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u $ one protective finger at the cell density, 85 uA
+xnrcas vcas vcas cas_ref vss sg13_hv_nmos w=5u l=0.45u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ cascode replica at the cell density, 200 uA
+xnsink cas_ref buffer_gate vss vss sg13_hv_nmos w=114u l=4u ng=12 as=24.51p ad=21.66p ps=88.76u pd=118.56u $ 28.5 times xnbuf, 285 uA for both replicas
 xpvcas vcas_mid vbp vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 mirror units, 0.2 mA
 xpvcasc vcas vbpc vcas_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 cascode units
-xnvcas vcas vcas vcas_src vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ switched cascode replica at three times the input density
-xrvcas vcas_src vss vss rppd w=2u l=42.3u $ tail headroom plus input drain-source voltage, 1.27 V at tt, vcas moves 100 mV per 3.4 um of length
 xcvcas1 vcas vss cap_cmim w=116u l=116u $ 20 pF, holds vcas while a cascode gate and its decap are connected
 xcvcas2 vcas vss cap_cmim w=116u l=116u $ as xcvcas1, together 40 pF against about 12 pC at cell 14
-
-* Protective gate
-xrvprot vdd vprot vss rppd w=1u l=70u $ 0.40 V below vdd at tt, so the cascode keeps its drain-source voltage under the protective device's body effect
-xnvprot vprot vbn vss vss sg13_hv_nmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ twice xn1, 20 uA
-xcvprot vprot vss cap_cmim w=82u l=82u $ 10 pF, 8 ohm at 2 GHz
 
 .ends traga_bias

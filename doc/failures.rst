@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and
+its fix. Figures are from the schematic.
+
+Input device lagging at 2 GHz
+-----------------------------
+
+A top-cell input device drawn as one 800 um instance lagged its gm by about
+35 degrees at 2 GHz. The kit's model adds a fixed gate resistance to every
+instance, whatever its width. The wide devices are now split into units of at
+most 40 um, and the layout must draw the same units.
+
+Step error from mixed finger widths
+-----------------------------------
+
+Cells whose input fingers had different widths showed a 0.32 dB step error,
+because gm/I moved with finger width in the model. Every input finger is now
+about 3.2 um and every cascode finger about 2.1 um, which brought the worst
+step to 0.15 dB.
+
+Switched cascode in triode
+--------------------------
+
+With VPROT at VDD - 0.6 V the switched cascode of the top cell ran in triode at
+tt (Vds 0.34 V against Vdsat 0.43 V). The protective device's source sits
+about 1.5 V above the substrate, so its Vgs is 1.3 to 1.43 V. VPROT was raised
+to VDD - 0.4 V.
+
+Tank off resonance
+------------------
+
+With 3.3 nH per side the transducer gain peaked at 2.175 GHz and the top code
+gave 4.9 dB at 2 GHz. The inductance had been set before the array's drain
+capacitance (0.45 pF per side with the wire load) was known. It is now 3.9 nH,
+which puts the peak at 2.0 GHz and gives 7.3 dB at tt.
+
+Cascode-gate decap drained VCAS
+-------------------------------
+
+Each turn-on of cell 14 took about 60 pC from VCAS, because its cascode-gate
+decap was 25 pF. The differential signal cancels on cg_k, which both cascodes
+of a cell share, so the decap only grounds the common mode. It is now 4 pF at
+cell 14, scaled down with the cells, and VCAS carries 40 pF.
+
+Bias kicked by the reference output
+-----------------------------------
+
+Leaving mute kicked the constant-gm core by 18% and moved VCM by 0.46 V and
+VCAS by 0.71 V, because the iref output swings to VDD in mute and its mirror
+shared the core's gate lines. The output mirrors now hang on their own
+decoupled gate lines, and the core and replicas move by less than 5 uV.
+
+Slow cascode-gate settling
+--------------------------
+
+With the first switch sizes cg14 settled to 2% of VCAS in 15 ns, because the
+PMOS switch slewed the decap while saturated. The PMOS was doubled to 128 um
+and the NMOS raised to 32 um.
+
+Top-code gain falling with temperature
+--------------------------------------
+
+At tt the top-code gain fell from 8.4 dB at -40 C to 5.2 dB at 105 C, and to
+2.9 dB at ss and 105 C. VCAS was a replica Vgs plus an IR drop carrying the
+core's T/R current, so it rose by 0.66 V over temperature, while VPROT, VDD
+less a drop of the same current, fell. The switched cascode's Vds shrank from
+0.76 V to 0.27 V.
