@@ -22,12 +22,12 @@ rclock clock_source clock 50
 vreset reset_source 0 pwl(0 {vdig} 2n {vdig} 2.1n 0 8n 0 8.1n {vdig})
 rreset reset_source reset 200
 
-* code inputs step 0 to 14, one code every 20 ns between clock edges, then the range falls
-vcode0 code0_source 0 pwl(0 0 30n 0 30.1n {vdig} 50n {vdig} 50.1n 0 70n 0 70.1n {vdig} 90n {vdig} 90.1n 0 110n 0 110.1n {vdig} 130n {vdig} 130.1n 0 150n 0 150.1n {vdig} 170n {vdig} 170.1n 0 190n 0 190.1n {vdig} 210n {vdig} 210.1n 0 230n 0 230.1n {vdig} 250n {vdig} 250.1n 0 270n 0 270.1n {vdig} 290n {vdig} 290.1n 0)
-vcode1 code1_source 0 pwl(0 0 50n 0 50.1n {vdig} 90n {vdig} 90.1n 0 130n 0 130.1n {vdig} 170n {vdig} 170.1n 0 210n 0 210.1n {vdig} 250n {vdig} 250.1n 0 290n 0 290.1n {vdig})
-vcode2 code2_source 0 pwl(0 0 90n 0 90.1n {vdig} 170n {vdig} 170.1n 0 250n 0 250.1n {vdig})
-vcode3 code3_source 0 pwl(0 0 170n 0 170.1n {vdig})
-vrange range_source 0 pwl(0 {vdig} 310n {vdig} 310.1n 0)
+* code inputs step 0 to 14, one code every 30 ns between clock edges, then the range falls
+vcode0 code0_source 0 pwl(0 0 40n 0 40.1n {vdig} 70n {vdig} 70.1n 0 100n 0 100.1n {vdig} 130n {vdig} 130.1n 0 160n 0 160.1n {vdig} 190n {vdig} 190.1n 0 220n 0 220.1n {vdig} 250n {vdig} 250.1n 0 280n 0 280.1n {vdig} 310n {vdig} 310.1n 0 340n 0 340.1n {vdig} 370n {vdig} 370.1n 0 400n 0 400.1n {vdig} 430n {vdig} 430.1n 0)
+vcode1 code1_source 0 pwl(0 0 70n 0 70.1n {vdig} 130n {vdig} 130.1n 0 190n 0 190.1n {vdig} 250n {vdig} 250.1n 0 310n 0 310.1n {vdig} 370n {vdig} 370.1n 0 430n 0 430.1n {vdig})
+vcode2 code2_source 0 pwl(0 0 130n 0 130.1n {vdig} 250n {vdig} 250.1n 0 370n 0 370.1n {vdig})
+vcode3 code3_source 0 pwl(0 0 250n 0 250.1n {vdig})
+vrange range_source 0 pwl(0 {vdig} 460n {vdig} 460.1n 0)
 rcode0 code0_source code0 200
 rcode1 code1_source code1 200
 rcode2 code2_source code2 200
@@ -69,23 +69,24 @@ rloadp loadp 0 25
 rloadn loadn 0 25
 
 .save v(loadp) v(loadn) i(vsupply) v(sel0) v(sel14) v(rng)
-.tran 10p 345n 0 20p
+.tran 10p 500n 0 20p
 
 .control
 shell rm -f function_table.txt
 run
 
-* take the fundamental of each code over 8 ns, 10 ns after its clock edge
+* take the fundamental of each code over 12 ns, 16 ns after its clock edge
+* The top cell's mirror gate needs about 15 ns to settle within 2%.
 let load = v(loadp) - v(loadn)
 let inphase = load * cos(2 * pi * 2e9 * time)
 let quadrature = load * sin(2 * pi * 2e9 * time)
 let code = 0
 while code < 15
-  let start = 25e-9 + code * 20e-9
-  let stop = start + 8e-9
+  let start = 31e-9 + code * 30e-9
+  let stop = start + 12e-9
   meas tran part_i integ inphase from=$&start to=$&stop
   meas tran part_q integ quadrature from=$&start to=$&stop
-  let amplitude = 2 * sqrt(part_i^2 + part_q^2) / 8e-9
+  let amplitude = 2 * sqrt(part_i^2 + part_q^2) / 12e-9
   let gain = 20 * log10(2 * amplitude / 0.0632)
   echo "$&code $&gain" >> function_table.txt
   echo "function_gain_db_code$&code = $&gain"
@@ -93,8 +94,8 @@ while code < 15
 end
 
 * compare supply current with the range pin at 1 and at 0
-meas tran supply_full avg i(vsupply) from=303n to=314n
-meas tran supply_half avg i(vsupply) from=330n to=345n
+meas tran supply_full avg i(vsupply) from=451n to=463n
+meas tran supply_half avg i(vsupply) from=485n to=500n
 let ratio = supply_full / supply_half
 let full = -1000 * supply_full
 let half = -1000 * supply_half
@@ -103,9 +104,9 @@ echo "supply_ma_range0 = $&half"
 echo "range_current_ratio = $&ratio"
 
 * show that the decoder drove the selects
-meas tran sel14_high max v(sel14) from=303n to=345n
-meas tran sel0_high max v(sel0) from=25n to=33n
-meas tran rng_low min v(rng) from=330n to=345n
+meas tran sel14_high max v(sel14) from=451n to=500n
+meas tran sel0_high max v(sel0) from=31n to=43n
+meas tran rng_low min v(rng) from=485n to=500n
 .endc
 
 .end

@@ -8,10 +8,10 @@
 .subckt traga_load outp outn vdd loadp loadn
 
 * tank inductor, centre tap on vdd
-ltankp outp tankp 3.9n
-rtankp tankp vdd 4.147
-ltankn outn tankn 3.9n
-rtankn tankn vdd 4.147
+ltankp outp tankp 3.02n
+rtankp tankp vdd 3.795
+ltankn outn tankn 3.02n
+rtankn tankn vdd 3.795
 
 * tank capacitor
 ctank outp tankc 0.2p

@@ -67,3 +67,28 @@ At tt the top-code gain fell from 8.4 dB at -40 C to 5.2 dB at 105 C, and to
 core's T/R current, so it rose by 0.66 V over temperature, while VPROT, VDD
 less a drop of the same current, fell. The switched cascode's Vds shrank from
 0.76 V to 0.27 V.
+The bias lines were then reworked. VPROT is now 0.9 VDD from a resistor
+divider, and VCAS copies the cell's stack from a tap of that divider, so the
+switched cascode keeps about 0.125 VDD of Vds at every temperature. This
+brought the spread at tt to 2.8 dB, which still misses the 2 dB limit. The
+rest comes from the input devices, whose gm/I falls from 8.8 to 5.0 between
+-40 and 105 C while the tail current rises by only 44%.
+
+Level shifters powering up selected
+-----------------------------------
+
+With a 1 ms supply ramp every level shifter latched with selh high while vdig
+was still too low to set it, so all fifteen cells were selected at once. When
+vdig came up, the fifteen latches flipped together and the transient stopped
+with a time step too small. The latch is now skewed (the PMOS on the
+deselected side is three times as wide), so it powers up deselected.
+
+Top codes too slow for a clocked code change
+--------------------------------------------
+
+Stepping the code every 20 ns through the decoder gave the right gain up to
+code 10, but code 14 measured 25 dB low and drew 1.9 mA instead of 21.5 mA.
+The top cell's mirror gate was about 20 pF (4520 um at L = 1 um), which iref
+charges in about 50 ns. The mirror L is now 0.5 um, which cuts the gate to
+about 5 pF and the settling to about 15 ns within 2%, and the code step of the
+function bench is 30 ns.

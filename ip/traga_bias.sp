@@ -3,9 +3,11 @@
 .subckt traga_bias vdd vss rngh rnghb iref vcas vprot vcm
 
 * Constant-gm core
-xn1 vbn vbn vss vss sg13_hv_nmos w=50u l=2u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ W/L 25 at 10 uA is moderate inversion, so the current goes about as T/R with little process spread
-xn2 vbpc vbn core_src vss sg13_hv_nmos w=400u l=2u ng=80 as=77.5p ad=76p ps=441u pd=430.4u $ eight times xn1 puts a gate-source difference of about nVt ln 8 across xrcore
-xrcore core_src vss vss rppd w=2u l=63.85u $ core current 9.9 uA at tt, iref is 40.4 times this
+* The core sits nearer strong inversion than a T/R core would, to steepen the hot end of the
+* current. Making it stronger still drops the slow cold current below 0.7 of typical.
+xn1 vbn vbn vss vss sg13_hv_nmos w=12.5u l=2u ng=10 as=2.75p ad=2.375p ps=19.4u pd=16.3u $ W/L 6.25 at 10 uA, nearer strong inversion, so the current rises faster than T/R above room temperature
+xn2 vbpc vbn core_src vss sg13_hv_nmos w=100u l=2u ng=80 as=19.38p ad=19p ps=133.5u pd=130.4u $ eight times xn1 puts a gate-source difference of about nVt ln 8 across xrcore
+xrcore core_src vss vss rppd w=2u l=94.0u $ core current 9.9 uA at tt, iref is 40.4 times this
 xp1 mirror_ref vbp vdd vdd sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ mirror unit, 10 uA at about 0.3 V overdrive, long L for matching
 xp1c vbp vbpc mirror_ref vdd sg13_hv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ cascode unit, same density as the output cascodes
 xrcasc vbp vbpc vss rppd w=1u l=192u $ 50 kohm, 0.5 V at 10 uA sets the mirror source-drain voltage under every cascode
@@ -53,7 +55,7 @@ xpsw_off half_gate rngh vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p 
 * is a resistor ratio and so does not rise with temperature as the replica current does.
 xpvcm vcm_mid vbp vdd vdd sg13_hv_pmos w=120u l=2u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u $ 10 mirror units, 0.1 mA
 xpvcmc vcm vbpc vcm_mid vdd sg13_hv_pmos w=120u l=0.5u ng=20 as=24.6p ad=22.8p ps=140.2u pd=127.6u $ 10 cascode units
-xnvcm vcm vcm vcm_src vss sg13_hv_nmos w=7.5u l=0.45u ng=2 as=2.55p ad=1.425p ps=16.36u pd=8.26u $ input device replica at 13.3 uA/um
+xnvcm vcm vcm vcm_src vss sg13_hv_nmos w=11.25u l=0.45u ng=3 as=2.7p ad=2.7p ps=16.44u pd=16.44u $ input device replica at 9 uA/um
 xrvcm vcm_src vss vss rppd w=1u l=8.8u $ 2.4 kohm, tail headroom 0.44 V at tt
 xrvcmflat vdd vcm_src vss rppd w=1u l=126u $ 33 kohm, 86 uA of temperature-flat current
 xcvcm vcm vss cap_cmim w=82u l=82u $ 10 pF, 8 ohm at 2 GHz
@@ -71,12 +73,15 @@ xcvprot vprot vss cap_cmim w=82u l=82u $ 10 pF, 8 ohm at 2 GHz
 * A replica of the protective device follows the reference and a cascode replica at the cell
 * density sits on its source, so the cell cascode keeps the reference drop less the small
 * difference in body effect at every corner and temperature.
-xnrprot vdd cas_tap cas_ref vss sg13_hv_nmos w=2.1u l=0.45u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u $ one protective finger at the cell density, 85 uA
-xnrcas vcas vcas cas_ref vss sg13_hv_nmos w=5u l=0.45u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ cascode replica at the cell density, 200 uA
+xnrprot vdd cas_tap cas_ref vss sg13_hv_nmos w=4.725u l=0.45u ng=2 as=1.607p ad=0.8978p ps=10.81u pd=5.485u $ protective replica at the cell density, 85 uA
+xnrcas vcas vcas cas_ref vss sg13_hv_nmos w=11.25u l=0.45u ng=4 as=2.981p ad=2.138p ps=18.995u pd=12.77u $ cascode replica at the cell density, 18 uA/um
 xnsink cas_ref buffer_gate vss vss sg13_hv_nmos w=114u l=4u ng=12 as=24.51p ad=21.66p ps=88.76u pd=118.56u $ 28.5 times xnbuf, 285 uA for both replicas
 xpvcas vcas_mid vbp vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 mirror units, 0.2 mA
 xpvcasc vcas vbpc vcas_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ 20 cascode units
 xcvcas1 vcas vss cap_cmim w=116u l=116u $ 20 pF, holds vcas while a cascode gate and its decap are connected
-xcvcas2 vcas vss cap_cmim w=116u l=116u $ as xcvcas1, together 40 pF against about 12 pC at cell 14
+xcvcas2 vcas vss cap_cmim w=116u l=116u $ as xcvcas1
+xcvcas3 vcas vss cap_cmim w=116u l=116u $ as xcvcas1
+xcvcas4 vcas vss cap_cmim w=116u l=116u $ as xcvcas1
+xcvcas5 vcas vss cap_cmim w=116u l=116u $ as xcvcas1, together 100 pF, so the 9 pC that cell 14 takes dips vcas by about 0.1 V
 
 .ends traga_bias

@@ -2,11 +2,11 @@
 """Writes ip/traga_array.sp from the sizing rules; run from the project root."""
 import math, argparse
 p = argparse.ArgumentParser()
-p.add_argument("--w14", type=float, default=800.0)
-p.add_argument("--casf", type=float, default=1/3)
-p.add_argument("--r14", type=float, default=56.5)
-p.add_argument("--w6", type=float, default=80.0)
-p.add_argument("--lm", type=float, default=1.0)
+p.add_argument("--w14", type=float, default=1200.0)
+p.add_argument("--casf", type=float, default=0.5)
+p.add_argument("--r14", type=float, default=60.0)
+p.add_argument("--w6", type=float, default=40.0)
+p.add_argument("--lm", type=float, default=0.5)
 p.add_argument("--unit", type=float, default=40.0)
 p.add_argument("--fin", type=float, default=3.18)
 p.add_argument("--fcas", type=float, default=2.12)
@@ -76,8 +76,8 @@ for k in range(15):
         for i in range(ncs):
             out.append(dev(f"xprot{k}{side}{i}", o, "vprot", c, wcu, 0.45, fcs,
                            "protective unit" if i else "matches the cascode, shared drains on the output"))
-    out.append(dev(f"xtail{k}", f"tail{k}", f"mg{k}", "vss", w5, a.lm, n5, f"{0.4*r:.4g} mA at full range, 5 um fingers as the diode"))
-    out.append(dev(f"xdiode{k}", f"mg{k}", f"mg{k}", "vss", a.w6, a.lm, 16, "5 uA/um at 0.4 mA, L 1 um for ratio accuracy"))
+    out.append(dev(f"xtail{k}", f"tail{k}", f"mg{k}", "vss", w5, a.lm, n5, f"{0.4*r:.4g} mA at full range, 2.5 um fingers as the diode"))
+    out.append(dev(f"xdiode{k}", f"mg{k}", f"mg{k}", "vss", a.w6, a.lm, 16, "10 uA/um at 0.4 mA; L 0.5 um keeps the top mirror gate near 5 pF, so iref charges it in about 12 ns"))
     out.append(dev(f"xsteer{k}", "iref", f"selh{k}", f"mg{k}", 10, 0.45, 2, "drop under 20 mV at 0.4 mA"))
     out.append(dev(f"xoff{k}", f"mg{k}", f"selhb{k}", "vss", 4, 0.45, 2, "empties the mirror gate in tens of ns"))
     if not a.noswitch:

@@ -73,7 +73,7 @@ for k in range(15):
 o("xshiftr vdd vdig vss rng rngh rnghb traga_driver_shifter")
 o("")
 
-C14 = 4.0     # pF
+C14 = 2.0     # pF
 WP14, WN14 = 128.0, 32.0
 CAREA = 1.5e-3  # pF/um^2
 o("* Size the decaps for common mode only. The differential signal cancels on cg, which both")
@@ -99,7 +99,7 @@ for k in range(14, -1, -1):
     side = math.sqrt(c / n / CAREA)
     side = round(side, 1)
     for i in range(n):
-        reason = ("4 pF, 20 ohm at 2 GHz, a common-mode ground for the cascodes" if k == 14
+        reason = ("2 pF, 40 ohm at 2 GHz, a common-mode ground for the cascodes" if k == 14
                   else f"{c:.3g} pF, cell 14 decap scaled by 1.4125^{k-14}")
         if i > 0:
             reason = "same as the first plate"
