@@ -59,9 +59,9 @@ work. A sign-off run leaves its logs and `spec/table.md` under
 
 The array has a vcm port that the plan did not have: it feeds the switches that
 tie the tails of the off cells to VCM. `ip/traga_array.sp` and
-`ip/traga_driver.sp` are written by `scripts/make_array.py` and
-`scripts/make_driver.py` from their sizing rules; edit the scripts and run them
-from the project root.
+`ip/traga_driver.sp` are written by `scripts/make_array.tcl` and
+`scripts/make_driver.tcl` from their sizing rules; edit the scripts and run
+them from the project root.
 
 ### Decoder
 
