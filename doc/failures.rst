@@ -74,6 +74,18 @@ brought the spread at tt to 2.8 dB, which still misses the 2 dB limit. The
 rest comes from the input devices, whose gm/I falls from 8.8 to 5.0 between
 -40 and 105 C while the tail current rises by only 44%.
 
+In a third attempt the top input grew to 1200 um (every cell scaled with it),
+the switched cascode and protective devices to half the input width, and the
+bias core moved nearer strong inversion (xn1 12.5 um, xrcore 94 um) so that
+its current rises faster at the hot end. The tank was retuned to 3.02 nH. The
+sign-off run now gives a spread of 2.03 dB at tt, 2.13 dB at slow and 2.03 dB
+at fast, and 5.0 dB of gain at slow and 105 C. Both still miss (2 dB and 6 dB).
+A steeper core drops the cold current at slow below 0.7 of typical, which the
+output compression at the cold end needs.
+
+The three attempts give 3.22, 2.78 and 2.03 dB at tt, all from the schematic
+(the first two with the tank resistor error described below).
+
 Level shifters powering up selected
 -----------------------------------
 
@@ -92,3 +104,19 @@ The top cell's mirror gate was about 20 pF (4520 um at L = 1 um), which iref
 charges in about 50 ns. The mirror L is now 0.5 um, which cuts the gate to
 about 5 pF and the settling to about 15 ns within 2%, and the code step of the
 function bench is 30 ns.
+
+Tank resistor left at the old inductance
+----------------------------------------
+
+When the tank inductance moved from 3.3 to 3.9 nH, its series resistor stayed
+at the value for 3.3 nH, so the inductor's Q was 11.8 instead of 10 and the
+gain read about 0.5 dB high. The resistor now follows the inductance
+(3.795 ohm at 3.02 nH).
+
+Half-range steps over mismatch
+------------------------------
+
+With the tail mirrors at L = 0.5 um, the worst half-range step over 12 mismatch
+samples at tt is 0.76 dB against 0.6 dB, while the full range stays at
+0.54 dB. The shorter mirrors settle fast enough for a clocked code change but
+match worse, and at half current their overdrive is lower. This is open.

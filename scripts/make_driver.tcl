@@ -75,7 +75,9 @@ lappend lines "" "* resolve the level on VDD"
 lappend lines [mos xmn1 a in vss vss n 8 0.45 2 "still flips the latch at vdig 0.85 V at ss, -40 C, VDD 3.6 V"]
 lappend lines [mos xmn2 b inb vss vss n 8 0.45 2 "matches xmn1"]
 lappend lines "* Skew the latch towards a high, so that it powers up deselected while vdig is still low."
+lappend lines "* The gate of xmp1 alone couples b to vdd more than a, so a small MIM ties a to vdd."
 lappend lines [mos xmp1 a b vdd vdd p 1.5 1.0 1 "three times xmp2 for the power-up state, still well below xmn1 at ss, -40 C"]
+lappend lines "xcpower a vdd cap_cmim w=7u l=7u  \$ about 75 fF, far above the gate loads on a, so a follows a rising vdd"
 lappend lines [mos xmp2 b a vdd vdd p 0.5 1.0 1 "long and narrow, about a fifth of the xmn2 current at ss, -40 C"]
 lappend lines "" "* buffer the latch nodes"
 lappend lines "* Each output follows its falling latch node first, so selh and selhb are both low for about"

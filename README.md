@@ -24,10 +24,43 @@ capacitance to the input.
 
 ## Results
 
-The table is filled from the sign-off run named in each row. All figures are
-from the schematic with estimated wire loads; no block is drawn yet.
+Every figure below is from one sign-off run (`signoff run signoff/traga.toml`,
+2026-12-22, on the design of commit 86689a3) and from the schematic with
+estimated wire loads, since no block is drawn yet. Each row holds at every
+corner (tt, slow, fast) and, where the specification asks, at -40, 27 and
+105 C. The worst figure is given with where it occurred.
 
-RESULTS_TABLE
+| Row | Specification | Worst figure | Where | Status |
+|---|---|---|---|---|
+| max_gain | at least 6 dB | 5.02 dB (7.07 dB at tt, 27 C) | slow, 105 C | missed, pending |
+| range_full | at least 42 dB | 42.37 dB | slow, 105 C | met |
+| range_half | at least 42 dB | 42.81 dB | fast, 105 C | met |
+| step_full | at most 0.6 dB | 0.31 dB | slow, -40 C | met |
+| step_half | at most 0.6 dB | 0.37 dB | slow, -40 C | met |
+| step_full_mismatch | at most 0.6 dB | 0.54 dB | tt, 12 samples | met |
+| step_half_mismatch | at most 0.6 dB | 0.76 dB | tt, 12 samples | missed, pending |
+| phase_full, phase_half | at most 10 deg | 3.46 deg, 3.49 deg | fast, 105 C; slow, 105 C | met |
+| phase_full_mismatch, phase_half_mismatch | at most 10 deg | 3.36 deg, 5.06 deg | tt, 12 samples | met |
+| op1db | at least 3 dBm | 4.02 dBm (6.36 dBm at tt) | slow, -40 C | met |
+| gain_drift | at most 2 dB | 2.03, 2.13, 2.03 dB | tt, slow, fast | missed, pending |
+| supply_current | at most 24 mA | 22.91 mA | tt | met |
+| function_typical, function_corners | 15 codes | 15 codes | every corner | met |
+| startup | at most 10 us | STARTUP_RESULT | | STARTUP_STATUS |
+| stability | mu at least 1 | 1.0002 at 0.1 GHz | every corner | met |
+| bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 2.37%, 1.81% | tt, -40 C | met |
+| range_polarity (own row) | at least 1.7 | 1.95 | fast | met |
+| model_agreement, model_oip3 | 0.5 dB; 15 dBm (stretch) | no model yet | | pending |
+| logic_bench, logic_reset, flow_* | | no bench or flow yet | | pending |
+
+The mu factor sits just above 1 at 0.1 GHz because the output port looks into
+the series match capacitor, which is nearly lossless there. The p1db bench also
+prints peak terminal-pair voltages on the positive side: drain-source of the
+on cell's input, cascode and protective devices, gate-drain of its cascode and
+protective devices, and gate-drain and drain-source of an off cell's cascode
+and protective devices. The largest of these over every corner is 2.96 V (the
+off cascode's gate-drain at 3 dBm out). The protective devices' drains,
+however, reach 4.5 V above the substrate at 3 dBm out and 5.1 V at P1dB (fast,
+105 C), which only an isolated p-well under them would avoid. That is open.
 
 ## Using the design
 
