@@ -133,28 +133,9 @@ while pass < 2
     let k = k + 1
   end
 
-  * Reduce steps and range
-  let worst = 0
-  let worst_phase = 0
-  let k = 0
-  while k < 14
-    let error = abs(gmdb[k+1] - gmdb[k] - 3)
-    if error > worst
-      let worst = error
-    end
-    let error = abs(phase[k+1] - phase[k])
-    if error > worst_phase
-      let worst_phase = error
-    end
-    let k = k + 1
-  end
-  let span = gmdb[14] - gmdb[0]
-  if failed = 0
-    echo "step_error_{$range}_db = $&worst"
-    echo "phase_step_{$range}_deg = $&worst_phase"
-    echo "range_{$range}_db = $&span"
-  else
-    echo "array bench: an analysis failed in the $range range, no step or range figures"
+  * The ladder's steps and range are reduced from the gain bench by benches/measure.tcl.
+  if failed = 1
+    echo "array bench: an analysis failed in the $range range"
   end
 
   * Measure feedthrough in mute

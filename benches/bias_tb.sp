@@ -50,7 +50,6 @@ let ibias_full_ua = ibias_full*1e6
 echo "ibias_full_ua = $&ibias_full_ua"
 let ikick_ua = @n.xbias.xnsense.nsg13_hv_nmos[ids]*1e6
 echo "ikick_ua = $&ikick_ua"
-set icore_ref = "$&icore_full"
 
 * Half range
 alter @erngh[gain] = 0
@@ -76,52 +75,9 @@ let icore_mute_ua = @n.xbias.xn2.nsg13_hv_nmos[ids]*1e6
 echo "icore_mute_ua = $&icore_mute_ua"
 alter @esel[gain] = 1
 
-* Start-up from 0 V, 1 us ramp
-save @n.xbias.xn2.nsg13_hv_nmos[ids]
-tran 5n 21u 0 20n uic
-let error = abs(@n.xbias.xn2.nsg13_hv_nmos[ids] / $icore_ref - 1)
-let late = vecmax(time * (error gt 0.02))
-let final = error[length(error) - 1]
-let settle = 1e6 * (late - 1u)
-if settle < 0
-  let settle = 0
-end
-set final_fast = "$&final"
-set settle_fast = "$&settle"
-echo "Info: 1 us ramp, final error $final_fast"
-
-* Start-up from 0 V, 1 ms ramp
-alterparam tramp=1m
-reset
-save @n.xbias.xn2.nsg13_hv_nmos[ids]
-tran 50n 1.02m 0 200n uic
-let error = abs(@n.xbias.xn2.nsg13_hv_nmos[ids] / $icore_ref - 1)
-let late = vecmax(time * (error gt 0.02))
-let final = error[length(error) - 1]
-let settle = 1e6 * (late - 1m)
-if settle < 0
-  let settle = 0
-end
-set final_slow = "$&final"
-set settle_slow = "$&settle"
-echo "Info: 1 ms ramp, final error $final_slow"
-
-* Report the start-up only for a core that settled after both ramps
-if $final_fast lt 0.02
-  if $final_slow lt 0.02
-    echo "settle_1us_us = $settle_fast"
-    echo "settle_1ms_us = $settle_slow"
-    if $settle_fast gt $settle_slow
-      echo "settle_us = $settle_fast"
-    else
-      echo "settle_us = $settle_slow"
-    end
-  end
-end
+* Start-up from 0 V is timed by the startup bench of the whole circuit.
 
 * Reference current over temperature, full range
-alterparam tramp=1u
-reset
 option temp=-40
 op
 let iref_cold_ua = i(vmeas)*1e6

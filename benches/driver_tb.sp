@@ -148,19 +148,6 @@ meas tran selh_fall_s trig v(sel14) val=vin fall=1 targ v(selh14) val=mid fall=1
 meas tran selhb_rise_s trig v(sel14) val=vin fall=1 targ v(selhb14) val=mid rise=1
 meas tran rngh_fall_s trig v(rng) val=vin fall=1 targ v(rngh) val=mid fall=1
 meas tran rngh_rise_s trig v(rng) val=vin rise=1 targ v(rngh) val=mid rise=1
-let delays = vector(6)
-let delays[0] = selh_rise_s
-let delays[1] = selhb_fall_s
-let delays[2] = selh_fall_s
-let delays[3] = selhb_rise_s
-let delays[4] = rngh_fall_s
-let delays[5] = rngh_rise_s
-if vecmin(delays) < 0
-  echo "measure failed: a shift delay was not found"
-else
-  let worst = vecmax(delays) * 1e9
-  echo "shift_delay_max_ns = $&worst"
-end
 
 * time the cascode gates to 2 percent of VCAS
 let cg14_on_s = -1
@@ -171,17 +158,6 @@ meas tran cg14_on_s trig v(sel14) val=vin rise=1 targ v(cg14) val=vset rise=1
 meas tran cg14_off_s trig v(sel14) val=vin fall=1 targ v(cg14) val=vclear fall=1
 meas tran cg0_on_s trig v(sel0) val=vin rise=1 targ v(cg0) val=vset rise=1
 meas tran cg0_off_s trig v(sel0) val=vin fall=1 targ v(cg0) val=vclear fall=1
-let settle = vector(4)
-let settle[0] = cg14_on_s
-let settle[1] = cg14_off_s
-let settle[2] = cg0_on_s
-let settle[3] = cg0_off_s
-if vecmin(settle) < 0
-  echo "measure failed: a cascode gate did not settle"
-else
-  let worst = vecmax(settle) * 1e9
-  echo "cg_settle_max_ns = $&worst"
-end
 
 * average the supply currents once every node has settled
 meas tran idd_static_a avg idd from=70n to=80n

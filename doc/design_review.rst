@@ -66,7 +66,8 @@ First review
      - serious
      - The figure is taken on the core's own branch against the started
        core's operating point, timed from the end of the ramp.
-     - Row startup at every corner (sign-off run): STARTUP_DONE. A run outside
+     - Row startup at every corner: 1.41, 1.70 and 1.22 us at tt, slow and fast
+       (signoff sim of the startup bench after the level-shifter fix), met. A run outside
        CI at tt with the start-up device removed left the core at 58 pA after
        both ramps, so the measurement gave no value, as it must.
    * - R6

@@ -92,8 +92,11 @@ Level shifters powering up selected
 With a 1 ms supply ramp every level shifter latched with selh high while vdig
 was still too low to set it, so all fifteen cells were selected at once. When
 vdig came up, the fifteen latches flipped together and the transient stopped
-with a time step too small. The latch is now skewed (the PMOS on the
-deselected side is three times as wide), so it powers up deselected.
+with a time step too small. Skewing the latch by widening the PMOS on the
+deselected side to three times the other did not hold at slow, because that
+wider gate couples the other latch node to the rising supply. A 75 fF MIM from
+the deselected-side node to VDD now sets the state, and the whole circuit
+starts from 0 V with both ramps at tt and slow.
 
 Top codes too slow for a clocked code change
 --------------------------------------------

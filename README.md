@@ -45,12 +45,19 @@ corner (tt, slow, fast) and, where the specification asks, at -40, 27 and
 | gain_drift | at most 2 dB | 2.03, 2.13, 2.03 dB | tt, slow, fast | missed, pending |
 | supply_current | at most 24 mA | 22.91 mA | tt | met |
 | function_typical, function_corners | 15 codes | 15 codes | every corner | met |
-| startup | at most 10 us | STARTUP_RESULT | | STARTUP_STATUS |
+| startup | at most 10 us | 1.70 us (1.41 us at tt) | slow | met (see below) |
 | stability | mu at least 1 | 1.0002 at 0.1 GHz | every corner | met |
 | bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 2.37%, 1.81% | tt, -40 C | met |
 | range_polarity (own row) | at least 1.7 | 1.95 | fast | met |
 | model_agreement, model_oip3 | 0.5 dB; 15 dBm (stretch) | no model yet | | pending |
 | logic_bench, logic_reset, flow_* | | no bench or flow yet | | pending |
+
+The startup figures come from `signoff sim signoff/traga.toml startup`, run
+after the level shifters gained their power-up capacitor, because in the
+sign-off run above the transient stopped with a time step too small at tt and
+slow (the change is in `doc/failures.rst`). The function rows were rerun the
+same way for that change. Every other row is unaffected by it, since it only
+acts while the supply comes up.
 
 The mu factor sits just above 1 at 0.1 GHz because the output port looks into
 the series match capacitor, which is nearly lossless there. The p1db bench also
