@@ -5,7 +5,7 @@ The plan of Traga was reviewed before any circuit was drawn. Each finding
 below has a failing case, its severity, the fix taken into the plan, and the
 bench or run that covers it, with its result where it has run. Results are from
 the schematic. "Sign-off run" means the full `signoff run signoff/traga.toml`
-made on 2026-12-22 on the design of commit 86689a3; "run outside CI" means a
+made on 2026-12-22 on the design of commit 3cd1d7f; "run outside CI" means a
 single ngspice run of the named bench.
 
 First review

@@ -17,7 +17,8 @@ A range pin halves every tail current for low-power operation.
 
 Each cell is an NMOS input pair, a switched cascode whose gate the driver
 grounds when the cell is off, and a protective common-gate pair at VPROT that
-keeps every terminal pair within 3.6 V while the drains swing above VDD. Each
+keeps the gate and drain-source voltages within 3.6 V while the drains swing
+above VDD. Each
 cell has its own tail mirror, fed from a constant-gm bias on rppd. An off cell
 also ties its tail to VCM, so its input pair stays depleted and adds no channel
 capacitance to the input.
@@ -25,7 +26,7 @@ capacitance to the input.
 ## Results
 
 Every figure below is from one sign-off run (`signoff run signoff/traga.toml`,
-2026-12-22, on the design of commit 86689a3) and from the schematic with
+2026-12-22, on the design of commit 3cd1d7f) and from the schematic with
 estimated wire loads, since no block is drawn yet. Each row holds at every
 corner (tt, slow, fast) and, where the specification asks, at -40, 27 and
 105 C. The worst figure is given with where it occurred.
@@ -56,8 +57,8 @@ The startup figures come from `signoff sim signoff/traga.toml startup`, run
 after the level shifters gained their power-up capacitor, because in the
 sign-off run above the transient stopped with a time step too small at tt and
 slow (the change is in `doc/failures.rst`). The function rows were rerun the
-same way for that change. Every other row is unaffected by it, since it only
-acts while the supply comes up.
+same way for that change. The other rows hold one code throughout, and the
+capacitor only acts when a latch changes state, so they were not rerun.
 
 The mu factor sits just above 1 at 0.1 GHz because the output port looks into
 the series match capacitor, which is nearly lossless there. The p1db bench also
@@ -79,7 +80,7 @@ on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the decoder and runs the gain bench at the typical corner, printing gain, phase and bandwidth per code |
+| `make` | Builds the decoder and runs the gain bench at the typical corner at -40, 27 and 105 C, printing gain, phase and bandwidth per code |
 | `make test` | Runs the measurement tests, then `signoff run signoff/traga.toml`, then prints `signoff/pending` |
 
 `signoff sim signoff/traga.toml BENCH --corner tt` runs one bench while you
@@ -97,8 +98,8 @@ work. A sign-off run leaves its logs and `spec/table.md` under
 | traga | ip/traga.sp | rfin_p rfin_n outp outn sel0..sel14 rng vdd vdig vss |
 | traga_decoder | rtl/traga_decoder.sv | clk rst_n code[3:0] range sel[14:0] rng |
 
-The array has a vcm port that the plan did not have: it feeds the switches that
-tie the tails of the off cells to VCM. `ip/traga_array.sp` and
+The array's vcm port feeds the switches that tie the tails of the off cells
+to VCM. `ip/traga_array.sp` and
 `ip/traga_driver.sp` are written by `scripts/make_array.tcl` and
 `scripts/make_driver.tcl` from their sizing rules; edit the scripts and run
 them from the project root.
@@ -120,7 +121,7 @@ to VDD.
 ### Load network
 
 The tank and L-match are not part of the IP. `benches/load_network.sp` models
-them for the benches: 3.9 nH per side centre-tapped to VDD, 0.2 pF across the
+them for the benches: 3.02 nH per side centre-tapped to VDD, 0.2 pF across the
 tank and 0.85 pF in series with each side of the 50 ohm differential load, each
 with Q = 10 at 2 GHz as an ideal element and its series loss resistor. Gain is
 transducer gain from a 50 ohm differential source into that load.
@@ -136,6 +137,11 @@ transducer gain from a 50 ohm differential source into that load.
 | function | the whole circuit with the decoder RTL in Icarus (d_cosim), codes 0 to 14 clocked in, then the range pin dropped |
 | startup | VDD ramps of 1 us and 1 ms from every node at 0 V, timed on the bias core's own branch |
 | stability | open-circuit Z parameters from 0.1 to 10 GHz at the top code, both ranges, turned into the Edwards-Sinsky mu factor |
+
+The block testbenches `benches/array_tb.sp`, `benches/bias_tb.sp` and
+`benches/driver_tb.sp` drive one block with ideal stand-ins for its
+neighbours. They print operating points and per-code values while you design,
+and sign-off does not run them.
 
 The benches write their raw tables in their run folders, and
 `benches/measure.tcl` turns them into figures. `tests/measure_test.tcl` checks
