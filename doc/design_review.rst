@@ -27,7 +27,9 @@ First review
      - serious
      - Core in weak to moderate inversion, so its current moves as T/R and
        hardly with the MOS corner. Top tail 21.5 mA. The budget counts the
-       0.84 fraction of the tail at 1 dB compression.
+       0.84 fraction of the tail at 1 dB compression. For the gain drift the
+       core later moved nearer strong inversion, which keeps the slow cold
+       tail at 0.71 of typical.
      - Row op1db at every corner and temperature: worst 4.02 dBm at slow,
        -40 C (sign-off run), met. The crossing ff, res wcs, -40 C, 3.0 V has
        not been run yet.
