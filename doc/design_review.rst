@@ -133,7 +133,8 @@ Second review
      - range = 1 and rng = 1 mean the full current, and reset sets rng to 1.
        The function bench switches the range through the decoder.
      - Project row range_polarity (supply current at range 1 over range 0,
-       at least 1.7): worst 1.95 at fast (sign-off run), met.
+       at least 1.7): 2.01 at tt and 1.98 at fast (signoff sim of the function
+       bench after the level-shifter fix), 2.01 at slow (sign-off run), met.
    * - S3
      - Constant bandwidth, part of the main figure, was never measured, so
        cells resized to fix the steps at 2 GHz could leave the bandwidth

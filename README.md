@@ -49,16 +49,20 @@ corner (tt, slow, fast) and, where the specification asks, at -40, 27 and
 | startup | at most 10 us | 1.70 us (1.41 us at tt) | slow | met (see below) |
 | stability | mu at least 1 | 1.0002 at 0.1 GHz | every corner | met |
 | bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 2.37%, 1.81% | tt, -40 C | met |
-| range_polarity (own row) | at least 1.7 | 1.95 | fast | met |
+| range_polarity (own row) | at least 1.7 | 1.98 | fast | met |
 | model_agreement, model_oip3 | 0.5 dB; 15 dBm (stretch) | no model yet | | pending |
 | logic_bench, logic_reset, flow_* | | no bench or flow yet | | pending |
 
 The startup figures come from `signoff sim signoff/traga.toml startup`, run
 after the level shifters gained their power-up capacitor, because in the
 sign-off run above the transient stopped with a time step too small at tt and
-slow (the change is in `doc/failures.rst`). The function rows were rerun the
-same way for that change. The other rows hold one code throughout, and the
-capacitor only acts when a latch changes state, so they were not rerun.
+slow (the change is in `doc/failures.rst`). The function bench was rerun the
+same way at tt and fast (15 codes, range ratios 2.01 and 1.98). Its slow run
+passed the 30-minute limit of one run while other runs loaded the machine, so
+the bench now allows 90 minutes, and its slow figures (15 codes, ratio 2.01)
+are from the sign-off run, before the change. The other rows hold one code
+throughout, and the capacitor only acts when a latch changes state, so they
+were not rerun.
 
 The mu factor sits just above 1 at 0.1 GHz because the output port looks into
 the series match capacitor, which is nearly lossless there. The p1db bench also
