@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built, with its cause and
-its fix. Figures are from the schematic.
+its fix. Figures are from the schematic. Unless an entry names the sign-off
+run, they come from single ngspice runs of the block or whole-circuit bench
+made outside CI at tt on the design of that moment, and those runs are not
+kept.
 
 Input device lagging at 2 GHz
 -----------------------------

@@ -72,11 +72,11 @@ lappend lines "* invert the input on vdig"
 lappend lines [mos xmpi inb in vdig vdig p 4 0.4 1 "twice the NMOS width, the thick-oxide PMOS is weak at 1.08 V of drive"]
 lappend lines [mos xmni inb in vss vss n 2 0.45 1 "only drives xmn2"]
 lappend lines "" "* resolve the level on VDD"
-lappend lines [mos xmn1 a in vss vss n 8 0.45 2 "still flips the latch at vdig 0.85 V at ss, -40 C, VDD 3.6 V"]
+lappend lines [mos xmn1 a in vss vss n 8 0.45 2 "strong pull-down; its margin at ss, -40 C, VDD 3.6 V was run with a 0.5 um xmp1 and not rerun since"]
 lappend lines [mos xmn2 b inb vss vss n 8 0.45 2 "matches xmn1"]
 lappend lines "* Skew the latch towards a high, so that it powers up deselected while vdig is still low."
 lappend lines "* The gate of xmp1 alone couples b to vdd more than a, so a small MIM ties a to vdd."
-lappend lines [mos xmp1 a b vdd vdd p 1.5 1.0 1 "three times xmp2 for the power-up state, still well below xmn1 at ss, -40 C"]
+lappend lines [mos xmp1 a b vdd vdd p 1.5 1.0 1 "three times xmp2 for the power-up state"]
 lappend lines "xcpower a vdd cap_cmim w=7u l=7u  \$ about 75 fF, far above the gate loads on a, so a follows a rising vdd"
 lappend lines [mos xmp2 b a vdd vdd p 0.5 1.0 1 "long and narrow, about a fifth of the xmn2 current at ss, -40 C"]
 lappend lines "" "* buffer the latch nodes"
