@@ -37,9 +37,9 @@ rrange range_source range 200
 * decoder RTL in Icarus between bridges
 ainputs [clock reset code3 code2 code1 code0 range] [clock_d reset_d code3_d code2_d code1_d code0_d range_d] logic_in
 .model logic_in adc_bridge(in_low={vdig/2} in_high={vdig/2} rise_delay=10p fall_delay=10p)
-adecoder [clock_d reset_d code3_d code2_d code1_d code0_d range_d] [sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rng_d] decoder
+adecoder [clock_d reset_d code3_d code2_d code1_d code0_d range_d] [sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rng_d mute_d] decoder
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/traga_decoder.vvp"] delay=150p
-alogic [sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rng_d] [sel14_q sel13_q sel12_q sel11_q sel10_q sel9_q sel8_q sel7_q sel6_q sel5_q sel4_q sel3_q sel2_q sel1_q sel0_q rng_q] logic_out
+alogic [sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rng_d mute_d] [sel14_q sel13_q sel12_q sel11_q sel10_q sel9_q sel8_q sel7_q sel6_q sel5_q sel4_q sel3_q sel2_q sel1_q sel0_q rng_q mute_q] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdig} out_undef=0 t_rise=80p t_fall=80p)
 
 * flip-flop outputs through their output resistance
@@ -59,10 +59,11 @@ rsel12 sel12_q sel12 1k
 rsel13 sel13_q sel13 1k
 rsel14 sel14_q sel14 1k
 rrng rng_q rng 1k
+rmute mute_q mute 1k
 
 * driver, tank and match, 50 ohm differential load
 xdut rfin_p rfin_n outp outn
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 rng
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 rng mute
 + vdd vdig 0 traga
 xload outp outn vdd loadp loadn traga_load
 rloadp loadp 0 25

@@ -19,7 +19,7 @@ rsourcen sourcen rfin_n 25
 
 * driver, tank and match, 50 ohm differential load
 xdut rfin_p rfin_n outp outn
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 rng
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 rng mute
 + vdd vdig 0 traga
 xload outp outn vdd loadp loadn traga_load
 rloadp loadp 0 25
@@ -50,6 +50,10 @@ foreach range 1 0
       else
         alter vsel$cell dc = 0
       end
+    end
+    alter vmute dc = 0
+    if $code = 15
+      alter vmute dc = $level
     end
     ac lin 51 1e9 3.5e9
 

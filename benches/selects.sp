@@ -35,3 +35,5 @@ vsel14 sel14_level 0 {(code==14)?vdig:0}
 rsel14 sel14_level sel14 1k
 vrng rng_level 0 {(fullrange==1)?vdig:0}
 rrng rng_level rng 1k
+vmute mute_level 0 {(code==15)?vdig:0}
+rmute mute_level mute 1k

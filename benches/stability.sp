@@ -15,7 +15,7 @@ vlogic vdig 0 {vdig}
 * Z parameters in one sweep: the first is driven at its input port, the
 * second at its load port. The 1 Gohm resistors only give the ports a DC path.
 xforward inf inn outfp outfn
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 rng
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 rng mute
 + vdd vdig 0 traga
 xloadf outfp outfn vdd loadfp loadfn traga_load
 iforward inn inf dc 0 ac 1
@@ -25,7 +25,7 @@ rloadfp loadfp 0 1g
 rloadfn loadfn 0 1g
 
 xreverse inrp inrn outrp outrn
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 rng
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 rng mute
 + vdd vdig 0 traga
 xloadr outrp outrn vdd loadrp loadrn traga_load
 ireverse loadrn loadrp dc 0 ac 1

@@ -1,6 +1,6 @@
 * Traga bias
 
-.subckt traga_bias vdd vss rngh rnghb iref vcas vprot vcm
+.subckt traga_bias vdd vss rngh rnghb muteh muteb iref vcas vprot vcm
 
 * Constant-gm core
 * The core sits nearer strong inversion than a T/R core would, to steepen the hot end of the

@@ -8,7 +8,8 @@ module traga_decoder (
     input  logic [3:0]  code,
     input  logic        range,
     output logic [14:0] sel,
-    output logic        rng
+    output logic        rng,
+    output logic        mute
 );
 
   localparam logic [3:0] MUTE = 4'd15;
@@ -22,16 +23,18 @@ module traga_decoder (
       sel_next[code] = 1'b1;
   end
 
-  // register selects and range
+  // register selects, range and mute
   // Every output comes straight from a flip-flop, so a select never glitches
   // between clock edges. Reset gives mute in the full range (rng = 1).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sel <= '0;
       rng <= 1'b1;
+      mute <= 1'b1;
     end else begin
       sel <= sel_next;
       rng <= range;
+      mute <= (code == MUTE);
     end
   end
 

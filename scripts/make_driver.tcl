@@ -51,10 +51,10 @@ foreach group {sel cg selh selhb} {
         lappend ports $group$k
     }
     if {$group eq "sel"} {
-        lappend ports rng
+        lappend ports rng mute
     }
 }
-lappend ports rngh rnghb
+lappend ports rngh rnghb muteh muteb
 lappend lines ".subckt traga_driver vdd vdig vss vcas"
 set line "+"
 foreach port $ports {
@@ -92,12 +92,13 @@ lappend lines [mos xmp6 outhb d vdd vdd p 8 0.4 2 "matches xmp4"]
 lappend lines [mos xmn6 outhb d vss vss n 4 0.45 1 "matches xmn4"]
 lappend lines "" ".ends traga_driver_shifter" ""
 
-# shift the selects and the range
-lappend lines "* shift the selects and the range"
+# shift the selects, the range and mute
+lappend lines "* shift the selects, the range and mute"
 for {set k 0} {$k < 15} {incr k} {
     lappend lines "xshift$k vdd vdig vss sel$k selh$k selhb$k traga_driver_shifter"
 }
-lappend lines "xshiftr vdd vdig vss rng rngh rnghb traga_driver_shifter" ""
+lappend lines "xshiftr vdd vdig vss rng rngh rnghb traga_driver_shifter"
+lappend lines "xshiftm vdd vdig vss mute muteh muteb traga_driver_shifter" ""
 
 # switch and decouple every cascode gate
 lappend lines "* Size the decaps for common mode only. The differential signal cancels on cg, which both"
@@ -134,9 +135,11 @@ for {set k 14} {$k >= 0} {incr k -1} {
     lappend lines "xcwh$k selh$k vss cparasitic c=20f  \$ estimated wire load"
     lappend lines "xcwb$k selhb$k vss cparasitic c=20f  \$ estimated wire load" ""
 }
-lappend lines "* load the range outputs"
+lappend lines "* load the range and mute outputs"
 lappend lines "xcwr rngh vss cparasitic c=20f  \$ estimated wire load"
-lappend lines "xcwrb rnghb vss cparasitic c=20f  \$ estimated wire load" ""
+lappend lines "xcwrb rnghb vss cparasitic c=20f  \$ estimated wire load"
+lappend lines "xcwm muteh vss cparasitic c=20f  \$ estimated wire load"
+lappend lines "xcwmb muteb vss cparasitic c=20f  \$ estimated wire load" ""
 lappend lines ".ends traga_driver"
 
 set handle [open $option(-out) w]
