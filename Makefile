@@ -3,8 +3,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/traga.toml
 DECODER := build/traga_decoder.vvp
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build gain test measure-tests signoff pending clean
+.PHONY: all build layout gain test measure-tests signoff pending clean
 
 # gain and phase per code at the typical corner
 all: gain
@@ -14,6 +15,10 @@ build: $(DECODER)
 $(DECODER): rtl/traga_decoder.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# cell array GDS and .mag files under build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/traga_array.tcl
 
 gain: build
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0

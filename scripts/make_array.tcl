@@ -99,14 +99,6 @@ foreach cell $cells {
         [expr {$k == 14 ? "ties an off tail to vcm so its pair stays depleted" : ""}]]
 }
 
-# add the wire loads
-lappend lines "" "* Wire loads"
-lappend lines "xwire_outp outp vss cparasitic c=100f" "xwire_outn outn vss cparasitic c=100f"
-lappend lines "xwire_gp gp vss cparasitic c=60f" "xwire_gn gn vss cparasitic c=60f"
-lappend lines "xwire_iref iref vss cparasitic c=30f"
-foreach k $range {
-    lappend lines "xwire_cg$k cg$k vss cparasitic c=10f"
-}
 lappend lines ".ends traga_array"
 
 set handle [open $option(-out) w]

@@ -1,0 +1,593 @@
+# Traga cell array layout
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts array_table.tcl]
+
+# Rows and tracks (um)
+set line_max 160.0
+set unit_gap 0.6
+set row_gap 0.5
+set sd_width 0.6
+set sd_pitch 0.9
+set gate_width 0.4
+set gate_pitch 0.8
+set cut 0.2
+set riser_width 0.6
+set tap_height 0.36
+set tap_margin 1.2
+
+# Vertical buses on metal5: x of the centre, width
+set buses {
+    vprot {{0.0 2.0}}
+    gp {{-4.5 2.5}}
+    gn {{4.5 2.5}}
+    outp {{-9.0 3.0}}
+    outn {{9.0 3.0}}
+    vss {{-13.0 2.0} {13.0 2.0}}
+    iref {{-16.0 1.0}}
+    vcm {{16.0 1.0}}
+}
+
+# Riser groups on metal4, repeated outwards from the buses on both sides
+set riser_start 18.0
+set riser_period 12.0
+set riser_roles {d 0.0 c 1.4 tail 2.8 mg 4.2}
+
+# round to the 5 nm grid
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc via {layer x y} {
+    global cut
+    set half [expr {$cut / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Devices
+
+# finger pitch of the kit's MOS generator at this length
+proc pitch {length} {
+    return [expr {$length + 0.38}]
+}
+
+# round a finger width to 10 nm, as the kit's generators expect
+proc finger_width {total fingers} {
+    return [format %.2f [expr {double($total) / $fingers}]]
+}
+
+# generate one device cell per size and reuse it
+proc device_cell {width length fingers} {
+    global device_cells
+    set key "$width/$length/$fingers"
+    if {[info exists device_cells($key)]} {
+        return $device_cells($key)
+    }
+    if {$fingers < 2} {
+        error "traga_array: a device of one finger has no gate strap ($key)"
+    }
+
+    # Only the top gate contact is drawn, so the source and drain straps
+    # leave the device downwards. Contacts and vias cover 80% of the finger
+    # to keep metal1 and metal2 0.21 um clear of the gate strap (M1.b, M2.b).
+    set parameters [dict merge [sg13g2::sg13_hv_nmos_defaults] [list \
+        w $width l $length nf $fingers conn_gates 1 guard 0 topc 1 botc 0 \
+        diffcov 80 viasrc 80 viadrn 80]]
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_hv_nmos generated {*}$parameters
+    set name [instance list celldef generated]
+    select cell generated
+    delete
+    set device_cells($key) $name
+    return $name
+}
+
+# make one line item: a unit with its nets
+proc item {width length fingers source drain gate} {
+    return [dict create w $width l $length nf $fingers source $source drain $drain gate $gate]
+}
+
+proc item_length {item} {
+    return [expr {[dict get $item nf] * [pitch [dict get $item l]] + 0.3}]
+}
+
+proc line_length {items} {
+    global unit_gap
+    set total [expr {-$unit_gap}]
+    foreach item $items {
+        set total [expr {$total + [item_length $item] + $unit_gap}]
+    }
+    return $total
+}
+
+# split a count over lines as evenly as possible
+proc spread {count lines} {
+    set result {}
+    for {set i 0} {$i < $lines} {incr i} {
+        lappend result [expr {($count * ($i + 1)) / $lines - ($count * $i) / $lines}]
+    }
+    return $result
+}
+
+# units of one side that fit on half a line
+proc per_half {item} {
+    global line_max unit_gap
+    return [expr {max(1, int(($line_max / 2.0 + $unit_gap) / ([item_length $item] + $unit_gap)))}]
+}
+
+# Device groups
+
+# protective or switched cascode pairs: the p side left, the n side mirrored right
+proc pair_lines {size units source drain gate k} {
+    set width [finger_width [dict get $size w] [dict get $size ng]]
+    set unit_p [item $width [dict get $size l] [dict get $size ng] ${source}p ${drain}p $gate]
+    set unit_n [item $width [dict get $size l] [dict get $size ng] ${source}n ${drain}n $gate]
+    set lines {}
+    foreach count [spread $units [expr {int(ceil(double($units) / [per_half $unit_p]))}]] {
+        lappend lines [concat [lrepeat $count $unit_p] [lrepeat $count $unit_n]]
+    }
+    return $lines
+}
+
+# input pairs: ABBA by unit on every line, so each line has its own centroid
+proc input_lines {size units k} {
+    set width [finger_width [dict get $size w] [dict get $size ng]]
+    set unit_p [item $width [dict get $size l] [dict get $size ng] tail$k d${k}p gp]
+    set unit_n [item $width [dict get $size l] [dict get $size ng] tail$k d${k}n gn]
+    set per_line [per_half $unit_p]
+    if {$per_line > 1} {
+        set per_line [expr {$per_line - $per_line % 2}]
+    }
+    set lines {}
+    foreach count [spread $units [expr {int(ceil(double($units) / $per_line))}]] {
+        set line {}
+        for {set i 0} {$i < 2 * $count} {incr i} {
+            lappend line [expr {$i % 4 == 0 || $i % 4 == 3 ? $unit_p : $unit_n}]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# tail mirror: the diode between the two halves of the tail on the middle
+# line, a dummy at both ends of every line
+proc mirror_lines {tail diode k} {
+    global line_max unit_gap
+    set tail_fingers [dict get $tail ng]
+    set tail_width [finger_width [dict get $tail w] $tail_fingers]
+    set diode_fingers [dict get $diode ng]
+    set diode_width [finger_width [dict get $diode w] $diode_fingers]
+    set tail_pitch [pitch [dict get $tail l]]
+    set dummy [item $tail_width [dict get $tail l] 2 vss vss vss]
+
+    # fingers that fit between the dummies
+    set room [expr {$line_max - 2 * ([item_length $dummy] + $unit_gap) - 2 * $unit_gap - 0.3}]
+    set per_line [expr {max(2, int($room / $tail_pitch))}]
+    set diode_share [expr {int(ceil(([dict get $diode ng] * [pitch [dict get $diode l]] + 0.9) / $tail_pitch))}]
+    set count [expr {int(ceil(double($tail_fingers + $diode_share) / $per_line))}]
+    set middle [expr {$count / 2}]
+
+    # take the diode's room from the middle line only
+    set shares [spread $tail_fingers $count]
+    set lines {}
+    for {set i 0} {$i < $count} {incr i} {
+        set fingers [lindex $shares $i]
+        set line [list $dummy]
+        if {$i == $middle} {
+            set left [expr {$fingers / 2}]
+            set right [expr {$fingers - $left}]
+            if {$left > 0} {
+                lappend line [item $tail_width [dict get $tail l] $left vss tail$k mg$k]
+            }
+            lappend line [item $diode_width [dict get $diode l] $diode_fingers vss mg$k mg$k]
+            if {$right > 0} {
+                lappend line [item $tail_width [dict get $tail l] $right vss tail$k mg$k]
+            }
+        } else {
+            lappend line [item $tail_width [dict get $tail l] $fingers vss tail$k mg$k]
+        }
+        lappend line $dummy
+        lappend lines $line
+    }
+    return $lines
+}
+
+# steering, mirror-gate pull-down and tail clamp
+proc switch_lines {devices k} {
+    set line {}
+    foreach {name source drain gate} [list steer mg$k iref selh$k off vss mg$k selhb$k clamp vcm tail$k selhb$k] {
+        set size [dict get $devices $name]
+        lappend line [item [finger_width [dict get $size w] [dict get $size ng]] [dict get $size l] [dict get $size ng] $source $drain $gate]
+    }
+    return [list $line]
+}
+
+# Nets
+
+proc riser_role {net} {
+    if {[regexp {^(d|c)[0-9]+(p|n)$} $net -> role side]} {
+        return [list $role $side]
+    }
+    if {[regexp {^(tail|mg)[0-9]+$} $net -> role]} {
+        return [list $role both]
+    }
+    return {}
+}
+
+proc is_pin {net} {
+    return [regexp {^(cg|selh|selhb)[0-9]+$} $net]
+}
+
+# x of every riser slot of a role on one side, within reach
+proc riser_slots {role side reach} {
+    global riser_start riser_period riser_roles
+    set offset [dict get $riser_roles $role]
+    set result {}
+    for {set x [expr {$riser_start + $offset}]} {$x <= $reach} {set x [expr {$x + $riser_period}]} {
+        if {$side ne "n"} {
+            lappend result [expr {-$x}]
+        }
+        if {$side ne "p"} {
+            lappend result $x
+        }
+    }
+    if {[llength $result] == 0} {
+        set x [expr {$riser_start + $offset}]
+        set result [expr {$side eq "n" ? $x : -$x}]
+    }
+    return $result
+}
+
+# the riser that every track of a net reaches
+proc home_slot {net} {
+    global riser_start riser_roles
+    lassign [riser_role $net] role side
+    set x [expr {$riser_start + [dict get $riser_roles $role]}]
+    return [expr {$side eq "n" ? $x : -$x}]
+}
+
+proc pin_slot {net} {
+    global pin_x
+    regexp {^(cg|selh|selhb)} $net -> role
+    return $pin_x($role)
+}
+
+# Placement
+
+# place one line of items with its gate tracks above and its source and
+# drain tracks below; return the y below the line
+proc draw_line {items top} {
+    global unit_gap row_gap sd_pitch gate_pitch tracks
+
+    # gate nets above the strap, source and drain nets below the fingers
+    set gate_nets {}
+    set sd_nets {}
+    set widest 0.0
+    foreach item $items {
+        if {[dict get $item gate] ni $gate_nets} {
+            lappend gate_nets [dict get $item gate]
+        }
+        foreach net [list [dict get $item source] [dict get $item drain]] {
+            if {$net ni $sd_nets} {
+                lappend sd_nets $net
+            }
+        }
+        set widest [expr {max($widest, [dict get $item w])}]
+    }
+
+    # align every gate top on the line
+    set gate_top [expr {$top - 0.2 - 0.22 - ([llength $gate_nets] - 1) * $gate_pitch}]
+    set strap [expr {$gate_top + 0.22}]
+    set first_sd [expr {$gate_top - $widest - 0.68}]
+    set bottom [expr {$first_sd - ([llength $sd_nets] - 1) * $sd_pitch - 0.3}]
+
+    set x [snap [expr {-[line_length $items] / 2.0}]]
+    set spans [dict create]
+    foreach item $items {
+        set width [dict get $item w]
+        set fingers [dict get $item nf]
+        set step [pitch [dict get $item l]]
+        set half [expr {[item_length $item] / 2.0}]
+        set origin_x [expr {$x + $half}]
+        set origin_y [expr {$gate_top - $width / 2.0 + 0.095}]
+        set name [device_cell $width [dict get $item l] $fingers]
+        box [snap $origin_x] [snap $origin_y] [snap $origin_x] [snap $origin_y]
+        getcell $name child 0 0 parent [snap $origin_x] [snap $origin_y]
+
+        # source and drain straps down to their tracks, sources on the even strips
+        set middle [expr {$origin_y - 0.095}]
+        for {set i 0} {$i <= $fingers} {incr i} {
+            set strip_x [expr {$origin_x + ($i - $fingers / 2.0) * $step}]
+            set net [dict get $item [expr {$i % 2 == 0 ? "source" : "drain"}]]
+            set y [expr {$first_sd - [lsearch $sd_nets $net] * $sd_pitch}]
+            rect m2 [expr {$strip_x - 0.1}] [expr {$y - 0.15}] [expr {$strip_x + 0.1}] $middle
+            via via2 $strip_x $y
+            dict lappend spans $net $strip_x
+        }
+
+        # gate on its track: through the strap between the end strips, or up
+        # a stub over the first and last gate contacts
+        set index [lsearch $gate_nets [dict get $item gate]]
+        set y [expr {$strap + $index * $gate_pitch}]
+        if {$index == 0} {
+            for {set i 1} {$i < $fingers} {incr i} {
+                via via2 [expr {$origin_x + ($i - $fingers / 2.0) * $step}] $strap
+            }
+        } else {
+            foreach i [list 0 [expr {$fingers - 1}]] {
+                set gate_x [expr {$origin_x + ($i + 0.5 - $fingers / 2.0) * $step}]
+                rect m2 [expr {$gate_x - 0.1}] [expr {$strap - 0.1}] [expr {$gate_x + 0.1}] [expr {$y + 0.15}]
+                via via2 $gate_x $y
+            }
+        }
+        dict lappend spans gate:[dict get $item gate] [expr {$origin_x - $half + 0.15}] [expr {$origin_x + $half - 0.15}]
+        set x [expr {$x + 2 * $half + $unit_gap}]
+    }
+
+    # record the tracks for the risers and buses
+    foreach net $sd_nets {
+        lappend tracks [list $net [expr {$first_sd - [lsearch $sd_nets $net] * $sd_pitch}] sd [dict get $spans $net]]
+    }
+    foreach net $gate_nets {
+        lappend tracks [list $net [expr {$strap + [lsearch $gate_nets $net] * $gate_pitch}] gate [dict get $spans gate:$net]]
+    }
+    return [expr {$bottom - $row_gap}]
+}
+
+# Wiring
+
+# every x that a track must reach: its strips, its riser, bus or pin
+proc track_targets {net} {
+    global buses
+    if {[dict exists $buses $net]} {
+        set result {}
+        foreach bus [dict get $buses $net] {
+            lappend result [lindex $bus 0]
+        }
+        return $result
+    }
+    if {[is_pin $net]} {
+        return [list [pin_slot $net]]
+    }
+    return [list [home_slot $net]]
+}
+
+# draw the tracks of one band, its risers and its stacks to the buses
+proc wire_band {reach} {
+    global tracks buses sd_width gate_width riser_width cut labels
+
+    set risers [dict create]
+    foreach track $tracks {
+        lassign $track net y kind xs
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+
+        # reach the nearest bus of the net, or its riser or pin
+        set targets [track_targets $net]
+        if {[dict exists $buses $net]} {
+            set nearest [lindex $targets 0]
+            foreach target $targets {
+                if {abs($target - ($low + $high) / 2.0) < abs($nearest - ($low + $high) / 2.0)} {
+                    set nearest $target
+                }
+            }
+            set low [expr {min($low, $nearest)}]
+            set high [expr {max($high, $nearest)}]
+
+            # cover the whole width of every bus reached
+            foreach bus [dict get $buses $net] {
+                lassign $bus center width
+                if {$center >= $low && $center <= $high} {
+                    set low [expr {min($low, $center - $width / 2.0 + 0.3)}]
+                    set high [expr {max($high, $center + $width / 2.0 - 0.3)}]
+                }
+            }
+        } else {
+            foreach target $targets {
+                set low [expr {min($low, $target)}]
+                set high [expr {max($high, $target)}]
+            }
+        }
+        set half [expr {($kind eq "sd" ? $sd_width : $gate_width) / 2.0}]
+        rect m3 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
+
+        # stack down from every bus of the net that the track crosses
+        if {[dict exists $buses $net]} {
+            foreach bus [dict get $buses $net] {
+                lassign $bus center width
+                if {$center >= $low && $center <= $high} {
+                    bus_stack $center $width $y
+                }
+            }
+            continue
+        }
+
+        # note where each riser of the net meets this track
+        if {[is_pin $net]} {
+            set slots [list [pin_slot $net]]
+        } else {
+            lassign [riser_role $net] role side
+            set slots [riser_slots $role $side $reach]
+        }
+        foreach x $slots {
+            if {$x >= $low - 1e-6 && $x <= $high + 1e-6} {
+                dict lappend risers "$net $x" $y
+            }
+        }
+    }
+
+    # risers join the tracks of one net; the home riser and the pin carry the label
+    dict for {key ys} $risers {
+        lassign $key net x
+        set home [expr {[is_pin $net] || abs($x - [home_slot $net]) < 1e-6}]
+        if {[llength $ys] < 2 && !$home} {
+            continue
+        }
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+        rect m4 [expr {$x - $riser_width / 2.0}] $low [expr {$x + $riser_width / 2.0}] $high
+        foreach y $ys {
+            via via3 $x $y
+        }
+        if {$home} {
+            lappend labels [list $net m4 $x [expr {($low + $high) / 2.0}]]
+        }
+    }
+    set tracks {}
+}
+
+# metal3 track up to a metal5 bus
+proc bus_stack {center width y} {
+    set left [expr {$center - $width / 2.0 + 0.1}]
+    set right [expr {$center + $width / 2.0 - 0.1}]
+    rect m4 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+    for {set x [expr {$left + 0.2}]} {$x <= $right - 0.2 + 1e-6} {set x [expr {$x + 0.5}]} {
+        via via3 $x $y
+        via via4 $x $y
+    }
+}
+
+# substrate tie from metal1 up to a metal5 bus, just above the stripe
+proc tap_stack {center width stripe_top} {
+    set left [expr {$center - $width / 2.0 + 0.1}]
+    set right [expr {$center + $width / 2.0 - 0.1}]
+    set y [expr {$stripe_top + 0.35}]
+    rect m1 $left [expr {$stripe_top - 0.2}] $right [expr {$y + 0.25}]
+    foreach layer {m2 m3 m4} {
+        rect $layer $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+    }
+    for {set x [expr {$left + 0.2}]} {$x <= $right - 0.2 + 1e-6} {set x [expr {$x + 0.5}]} {
+        foreach layer {via1 via2 via3 via4} {
+            via $layer $x $y
+        }
+    }
+}
+
+# p+ substrate ties on vss
+proc tap_stripe {x1 y1 x2 y2} {
+    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    sg13g2::hvsubconn_draw
+}
+
+# Drawing
+
+set cells [array_table::cells]
+
+# lines of every band, from the smallest cell down
+set bands {}
+set reach 0.0
+foreach cell $cells {
+    set k [dict get $cell k]
+    set devices [dict get $cell devices]
+    set lines {}
+    lappend lines {*}[pair_lines [dict get $devices protective] [dict get $devices protective units] c$k out vprot $k]
+    lappend lines {*}[pair_lines [dict get $devices cascode] [dict get $devices cascode units] d$k c$k cg$k $k]
+    lappend lines {*}[input_lines [dict get $devices input] [dict get $devices input units] $k]
+    lappend lines {*}[mirror_lines [dict get $devices tail] [dict get $devices diode] $k]
+    lappend lines {*}[switch_lines $devices $k]
+    foreach line $lines {
+        set reach [expr {max($reach, [line_length $line] / 2.0)}]
+    }
+    lappend bands $k $lines
+}
+
+# column edges: pins on the left beyond the widest line
+set pin_x(cg) [expr {-($reach + 1.2)}]
+set pin_x(selh) [expr {-($reach + 2.6)}]
+set pin_x(selhb) [expr {-($reach + 4.0)}]
+set left_edge [expr {-($reach + 5.5)}]
+set right_edge [expr {$reach + 1.5}]
+
+cellname create traga_array
+load traga_array
+tech unlock *
+drc off
+catch {undo disable}
+
+set tracks {}
+set labels {}
+set stripes {}
+set top 0.0
+lappend stripes $top
+set top [expr {$top - $tap_height - $tap_margin}]
+foreach {k lines} $bands {
+    set count 0
+    foreach line $lines {
+        if {$count > 0 && $count % 2 == 0} {
+            set top [expr {$top + $row_gap - $tap_margin}]
+            lappend stripes $top
+            set top [expr {$top - $tap_height - $tap_margin}]
+        }
+        set top [draw_line $line $top]
+        incr count
+    }
+    wire_band $reach
+    set top [expr {$top + $row_gap - $tap_margin}]
+    lappend stripes $top
+    set top [expr {$top - $tap_height - $tap_margin}]
+}
+set bottom [lindex $stripes end]
+
+# guard rings: stripes between the bands and along both edges
+foreach y $stripes {
+    tap_stripe $left_edge [expr {$y - $tap_height}] $right_edge $y
+    foreach bus [dict get $buses vss] {
+        tap_stack {*}$bus $y
+    }
+}
+foreach x [list $left_edge $right_edge] {
+    tap_stripe [expr {$x - $tap_height / 2.0}] [expr {$bottom - $tap_height}] [expr {$x + $tap_height / 2.0}] 0.0
+}
+
+# buses over the whole column, so both sides have the same length
+dict for {net list} $buses {
+    foreach bus $list {
+        lassign $bus center width
+        rect m5 [expr {$center - $width / 2.0}] [expr {$bottom - $tap_height}] [expr {$center + $width / 2.0}] 0.8
+    }
+    lappend labels [list $net m5 [lindex $list 0 0] -0.5]
+}
+
+# ports in the schematic's order, then the inner nets
+set ports [list gp gn outp outn iref vprot vcm]
+foreach prefix {cg selh selhb} {
+    for {set k 0} {$k < 15} {incr k} {
+        lappend ports $prefix$k
+    }
+}
+lappend ports vss
+set index 0
+foreach port $ports {
+    set found [lsearch -index 0 -inline $labels $port]
+    if {$found eq ""} {
+        error "traga_array: port $port has no metal"
+    }
+    lassign $found net layer x y
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    label $net c $layer
+    select area label
+    port make [incr index]
+    select clear
+}
+foreach found $labels {
+    lassign $found net layer x y
+    if {$net in $ports} {
+        continue
+    }
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    label $net c $layer
+}
+
+# save under build/layout
+file mkdir [file join $root build layout]
+cd [file join $root build layout]
+select top cell
+puts "traga_array: [llength [cellname list allcells]] cells, box [box values]"
+writeall force
+gds write traga_array.gds
+quit -noprompt
