@@ -312,6 +312,45 @@ proc measure_function {path} {
     figure codes_working $working
 }
 
+# steps of the array alone: code gm_db gm_deg, one table per reference current
+proc measure_array_step {paths} {
+    if {[llength $paths] != 2} {
+        fail "array_step needs the full and the half table"
+    }
+    set worst ""
+    foreach path $paths range {full half} {
+        lassign [read_table $path 3] rows
+        array unset gains
+        foreach row $rows {
+            set code [lindex $row 0]
+            if {$code != int($code) || $code < 0 || $code > 14} {
+                fail "$path: '$code' is no code 0..14"
+            }
+            set code [expr {int($code)}]
+            if {[info exists gains($code)]} {
+                fail "$path: code $code appears twice"
+            }
+            set gains($code) [lindex $row 1]
+        }
+        set range_worst ""
+        for {set code 0} {$code < 14} {incr code} {
+            set next [expr {$code + 1}]
+            if {![info exists gains($code)] || ![info exists gains($next)]} {
+                fail "$path: the step from code $code to $next has no value"
+            }
+            set error [expr {abs($gains($next) - $gains($code) - 3.0)}]
+            if {$range_worst eq "" || $error > $range_worst} {
+                set range_worst $error
+            }
+        }
+        figure step_error_${range}_db $range_worst
+        if {$worst eq "" || $range_worst > $worst} {
+            set worst $range_worst
+        }
+    }
+    figure step_error_db $worst
+}
+
 set usage "usage: measure.tcl gain|drift|compression|function FILE, settle FILE..., mu OHMS FILE..."
 if {$argc < 2} {
     fail $usage
@@ -322,6 +361,7 @@ switch -- [lindex $argv 0] {
     drift       { measure_drift [lindex $paths 0] }
     compression { measure_compression [lindex $paths 0] }
     function    { measure_function [lindex $paths 0] }
+    array_step  { measure_array_step $paths }
     settle      { measure_settle $paths }
     mu {
         if {$argc < 3} {

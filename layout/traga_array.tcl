@@ -11,21 +11,25 @@ set sd_width 0.6
 set sd_pitch 0.9
 set gate_width 0.4
 set gate_pitch 0.8
+set over_width 0.5
+set over_pitch 0.8
 set cut 0.2
 set riser_width 0.6
 set tap_height 0.36
 set tap_margin 1.2
 
-# Vertical buses on metal5: x of the centre, width
+# Vertical buses on metal5: x of the centre, width. The gate buses sit
+# outside the vss buses, which shield them from the output buses to keep
+# the gate-to-drain feedthrough of the layout below that of the devices.
 set buses {
     vprot {{0.0 2.0}}
-    gp {{-4.5 2.5}}
-    gn {{4.5 2.5}}
-    outp {{-9.0 3.0}}
-    outn {{9.0 3.0}}
-    vss {{-13.0 2.0} {13.0 2.0}}
-    iref {{-16.0 1.0}}
-    vcm {{16.0 1.0}}
+    outp {{-4.5 3.0}}
+    outn {{4.5 3.0}}
+    vss {{-8.75 2.5} {8.75 2.5}}
+    gp {{-13.0 2.5}}
+    gn {{13.0 2.5}}
+    iref {{-16.5 1.0}}
+    vcm {{16.5 1.0}}
 }
 
 # Riser groups on metal4, repeated outwards from the buses on both sides
@@ -143,11 +147,14 @@ proc input_lines {size units k} {
     if {$per_line > 1} {
         set per_line [expr {$per_line - $per_line % 2}]
     }
+    # start every other line with the n side, so gp and gn take turns on the
+    # track over the gate straps
     set lines {}
     foreach count [spread $units [expr {int(ceil(double($units) / $per_line))}]] {
         set line {}
         for {set i 0} {$i < 2 * $count} {incr i} {
-            lappend line [expr {$i % 4 == 0 || $i % 4 == 3 ? $unit_p : $unit_n}]
+            set first [expr {$i % 4 == 0 || $i % 4 == 3}]
+            lappend line [expr {$first == [llength $lines] % 2 ? $unit_n : $unit_p}]
         }
         lappend lines $line
     }
@@ -259,55 +266,111 @@ proc pin_slot {net} {
 
 # Placement
 
-# place one line of items with its gate tracks above and its source and
-# drain tracks below; return the y below the line
+# place one line of items with its gate tracks above, its drain tracks over
+# the fingers where they fit and the rest of its tracks below; return the y
+# below the line
 proc draw_line {items top} {
-    global unit_gap row_gap sd_pitch gate_pitch tracks
+    global unit_gap row_gap sd_pitch gate_pitch over_pitch tracks
 
-    # gate nets above the strap, source and drain nets below the fingers
+    # gate nets, drain nets and source nets with the strips of each
     set gate_nets {}
-    set sd_nets {}
+    set strips [dict create]
+    set drains {}
     set widest 0.0
+    set narrowest ""
+    set x [snap [expr {-[line_length $items] / 2.0}]]
+    set placed {}
     foreach item $items {
+        set half [expr {[item_length $item] / 2.0}]
+        set origin_x [expr {$x + $half}]
+        lappend placed $origin_x
         if {[dict get $item gate] ni $gate_nets} {
             lappend gate_nets [dict get $item gate]
         }
-        foreach net [list [dict get $item source] [dict get $item drain]] {
-            if {$net ni $sd_nets} {
-                lappend sd_nets $net
-            }
+        set fingers [dict get $item nf]
+        set step [pitch [dict get $item l]]
+        for {set i 0} {$i <= $fingers} {incr i} {
+            set net [dict get $item [expr {$i % 2 == 0 ? "source" : "drain"}]]
+            dict lappend strips $net [expr {$origin_x + ($i - $fingers / 2.0) * $step}]
+        }
+        if {[dict get $item drain] ni $drains} {
+            lappend drains [dict get $item drain]
         }
         set widest [expr {max($widest, [dict get $item w])}]
+        set narrowest [expr {$narrowest eq "" ? [dict get $item w] : min($narrowest, [dict get $item w])}]
+        set x [expr {$x + 2 * $half + $unit_gap}]
     }
 
     # align every gate top on the line
     set gate_top [expr {$top - 0.2 - 0.22 - ([llength $gate_nets] - 1) * $gate_pitch}]
     set strap [expr {$gate_top + 0.22}]
-    set first_sd [expr {$gate_top - $widest - 0.68}]
-    set bottom [expr {$first_sd - ([llength $sd_nets] - 1) * $sd_pitch - 0.3}]
 
-    set x [snap [expr {-[line_length $items] / 2.0}]]
-    set spans [dict create]
-    foreach item $items {
+    # Drain tracks run over the fingers, so a drain strip never runs beside
+    # a source strip outside the device. Each via2 keeps its 0.05 um endcap
+    # (V2.c1) inside the metal2 of the shortest and the longest strip, whose
+    # vias cover 80% of the finger. A drain net that finds no room goes below.
+    set first_over [expr {$gate_top - max(0.44, 0.1 * $widest + 0.16)}]
+
+    # Keep drain tracks one slot clear of gp and gn on the strap, whose
+    # coupling into an off cell's drains feeds the gate through to the output.
+    if {[lsearch -regexp $gate_nets {^g[pn]$}] >= 0} {
+        set first_over [expr {$first_over - $over_pitch}]
+    }
+    set room [expr {$gate_top - 0.9 * $narrowest + 0.16}]
+    set over [dict create]
+    set ends {}
+    set sources [lmap item $items {dict get $item source}]
+    foreach net $drains {
+        if {$net in $sources} {
+            continue
+        }
+        lassign [track_extent $net [dict get $strips $net]] low high
+        for {set j 0} {1} {incr j} {
+            set y [expr {$first_over - $j * $over_pitch}]
+            if {$y < $room} {
+                break
+            }
+            if {$j >= [llength $ends] || [lindex $ends $j] + 1.0 < $low} {
+                dict set over $net $y
+                if {$j >= [llength $ends]} {
+                    lappend ends $high
+                } else {
+                    lset ends $j $high
+                }
+                break
+            }
+        }
+    }
+    set below {}
+    dict for {net xs} $strips {
+        if {![dict exists $over $net]} {
+            lappend below $net
+        }
+    }
+    set first_sd [expr {$gate_top - $widest - 0.68}]
+    set bottom [expr {$first_sd - ([llength $below] - 1) * $sd_pitch - 0.3}]
+
+    foreach item $items origin_x $placed {
         set width [dict get $item w]
         set fingers [dict get $item nf]
         set step [pitch [dict get $item l]]
-        set half [expr {[item_length $item] / 2.0}]
-        set origin_x [expr {$x + $half}]
         set origin_y [expr {$gate_top - $width / 2.0 + 0.095}]
         set name [device_cell $width [dict get $item l] $fingers]
         box [snap $origin_x] [snap $origin_y] [snap $origin_x] [snap $origin_y]
         getcell $name child 0 0 parent [snap $origin_x] [snap $origin_y]
 
-        # source and drain straps down to their tracks, sources on the even strips
+        # straps to the tracks, sources on the even strips
         set middle [expr {$origin_y - 0.095}]
         for {set i 0} {$i <= $fingers} {incr i} {
             set strip_x [expr {$origin_x + ($i - $fingers / 2.0) * $step}]
             set net [dict get $item [expr {$i % 2 == 0 ? "source" : "drain"}]]
-            set y [expr {$first_sd - [lsearch $sd_nets $net] * $sd_pitch}]
+            if {[dict exists $over $net]} {
+                via via2 $strip_x [dict get $over $net]
+                continue
+            }
+            set y [expr {$first_sd - [lsearch $below $net] * $sd_pitch}]
             rect m2 [expr {$strip_x - 0.1}] [expr {$y - 0.15}] [expr {$strip_x + 0.1}] $middle
             via via2 $strip_x $y
-            dict lappend spans $net $strip_x
         }
 
         # gate on its track: through the strap between the end strips, or up
@@ -325,16 +388,19 @@ proc draw_line {items top} {
                 via via2 $gate_x $y
             }
         }
-        dict lappend spans gate:[dict get $item gate] [expr {$origin_x - $half + 0.15}] [expr {$origin_x + $half - 0.15}]
-        set x [expr {$x + 2 * $half + $unit_gap}]
+        set half [expr {[item_length $item] / 2.0}]
+        dict lappend strips gate:[dict get $item gate] [expr {$origin_x - $half + 0.15}] [expr {$origin_x + $half - 0.15}]
     }
 
     # record the tracks for the risers and buses
-    foreach net $sd_nets {
-        lappend tracks [list $net [expr {$first_sd - [lsearch $sd_nets $net] * $sd_pitch}] sd [dict get $spans $net]]
+    dict for {net y} $over {
+        lappend tracks [list $net $y over [track_extent $net [dict get $strips $net]]]
+    }
+    foreach net $below {
+        lappend tracks [list $net [expr {$first_sd - [lsearch $below $net] * $sd_pitch}] sd [track_extent $net [dict get $strips $net]]]
     }
     foreach net $gate_nets {
-        lappend tracks [list $net [expr {$strap + [lsearch $gate_nets $net] * $gate_pitch}] gate [dict get $spans gate:$net]]
+        lappend tracks [list $net [expr {$strap + [lsearch $gate_nets $net] * $gate_pitch}] gate [track_extent $net [dict get $strips gate:$net]]]
     }
     return [expr {$bottom - $row_gap}]
 }
@@ -357,43 +423,48 @@ proc track_targets {net} {
     return [list [home_slot $net]]
 }
 
+# x range of a track: its strips and the nearest bus of the net, or its
+# riser or pin, taking in the whole width of every bus that it reaches
+proc track_extent {net xs} {
+    global buses
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set targets [track_targets $net]
+    if {![dict exists $buses $net]} {
+        foreach target $targets {
+            set low [expr {min($low, $target)}]
+            set high [expr {max($high, $target)}]
+        }
+        return [list $low $high]
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    set nearest [lindex $targets 0]
+    foreach target $targets {
+        if {abs($target - $middle) < abs($nearest - $middle)} {
+            set nearest $target
+        }
+    }
+    set low [expr {min($low, $nearest)}]
+    set high [expr {max($high, $nearest)}]
+    foreach bus [dict get $buses $net] {
+        lassign $bus center width
+        if {$center >= $low && $center <= $high} {
+            set low [expr {min($low, $center - $width / 2.0 + 0.3)}]
+            set high [expr {max($high, $center + $width / 2.0 - 0.3)}]
+        }
+    }
+    return [list $low $high]
+}
+
 # draw the tracks of one band, its risers and its stacks to the buses
 proc wire_band {reach} {
-    global tracks buses sd_width gate_width riser_width cut labels
+    global tracks buses sd_width gate_width over_width riser_width cut labels
 
     set risers [dict create]
     foreach track $tracks {
         lassign $track net y kind xs
-        set low [tcl::mathfunc::min {*}$xs]
-        set high [tcl::mathfunc::max {*}$xs]
-
-        # reach the nearest bus of the net, or its riser or pin
-        set targets [track_targets $net]
-        if {[dict exists $buses $net]} {
-            set nearest [lindex $targets 0]
-            foreach target $targets {
-                if {abs($target - ($low + $high) / 2.0) < abs($nearest - ($low + $high) / 2.0)} {
-                    set nearest $target
-                }
-            }
-            set low [expr {min($low, $nearest)}]
-            set high [expr {max($high, $nearest)}]
-
-            # cover the whole width of every bus reached
-            foreach bus [dict get $buses $net] {
-                lassign $bus center width
-                if {$center >= $low && $center <= $high} {
-                    set low [expr {min($low, $center - $width / 2.0 + 0.3)}]
-                    set high [expr {max($high, $center + $width / 2.0 - 0.3)}]
-                }
-            }
-        } else {
-            foreach target $targets {
-                set low [expr {min($low, $target)}]
-                set high [expr {max($high, $target)}]
-            }
-        }
-        set half [expr {($kind eq "sd" ? $sd_width : $gate_width) / 2.0}]
+        lassign $xs low high
+        set half [expr {[dict get [list gate $gate_width over $over_width sd $sd_width] $kind] / 2.0}]
         rect m3 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
 
         # stack down from every bus of the net that the track crosses

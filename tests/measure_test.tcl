@@ -105,6 +105,16 @@ expect_failure mu_bad_reference {mu fifty twoport_passive.txt}
 expect_figures function_codes {function function_codes.txt} {codes_working 13}
 expect_failure function_no_top {function function_no_top.txt}
 
+expect_figures array_wide_full {array_step array_wide_step.txt array_narrow_step.txt} {step_error_full_db 0.4 step_error_half_db 0.25 step_error_db 0.4}
+expect_figures array_wide_half {array_step array_narrow_step.txt array_wide_step.txt} {step_error_full_db 0.25 step_error_half_db 0.4 step_error_db 0.4}
+expect_figures array_even {array_step array_even.txt array_even.txt} {step_error_db 0}
+expect_figures array_falling {array_step array_falling.txt array_even.txt} {step_error_full_db 6 step_error_db 6}
+expect_failure array_missing_code {array_step array_even.txt array_missing_code.txt}
+expect_failure array_repeated_code {array_step array_repeated_code.txt array_even.txt}
+expect_failure array_garbled {array_step array_garbled.txt array_even.txt}
+expect_failure array_no_file {array_step array_even.txt no_such_file.txt}
+expect_failure array_one_table {array_step array_even.txt}
+
 puts "$passed passed, $failed failed"
 if {$missed > 0} {
     puts "$missed listed misses"

@@ -101,3 +101,24 @@ for {set code 0} {$code <= 14} {incr code} {
 }
 write_case function_codes.txt $codes
 write_case function_no_top.txt [lrange $codes 0 end-1]
+
+# array transconductance per code, one table per reference current
+proc array_case {name codes gain_at} {
+    set lines {}
+    foreach code $codes {
+        lappend lines [format "%d %.4f %.2f" $code [$gain_at $code] [expr {-170.0 + 0.3 * $code}]]
+    }
+    write_case $name $lines
+}
+proc array_even {code} { expr {-32.0 + 3.0 * $code} }
+proc array_wide_step {code} { expr {-32.0 + 3.0 * $code + ($code >= 9 ? 0.4 : 0.0)} }
+proc array_narrow_step {code} { expr {-32.0 + 3.0 * $code - ($code >= 4 ? 0.25 : 0.0)} }
+proc array_falling {code} { expr {10.0 - 3.0 * $code} }
+set array_codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14}
+array_case array_even.txt $array_codes array_even
+array_case array_wide_step.txt $array_codes array_wide_step
+array_case array_narrow_step.txt [lreverse $array_codes] array_narrow_step
+array_case array_falling.txt $array_codes array_falling
+array_case array_missing_code.txt [lreplace $array_codes 7 7] array_even
+array_case array_repeated_code.txt [lreplace $array_codes 7 7 6] array_even
+write_case array_garbled.txt [list "0 -32.0 -170" "1 -29.0" "2 -26.0 -169.4"]
