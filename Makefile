@@ -3,9 +3,10 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/traga.toml
 DECODER := build/traga_decoder.vvp
+PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout gain test measure-tests signoff pending clean
+.PHONY: all build layout picture gain test measure-tests signoff pending clean
 
 # gain and phase per code at the typical corner
 all: gain
@@ -19,6 +20,10 @@ $(DECODER): rtl/traga_decoder.sv
 # cell array GDS and .mag files under build/layout
 layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/traga_array.tcl
+
+# layout picture for the documents, from the GDS that make layout writes
+picture:
+	$(PYTHON_EXE) layout/render.py build/layout/traga_array.gds doc/traga_array_layout.png
 
 gain: build
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0

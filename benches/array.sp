@@ -4,7 +4,6 @@ Traga cell array transconductance steps at 2 GHz
 .include load_network.sp
 
 .param vdd=3.3
-.option method=gear reltol=1e-4
 
 * supply and bias references
 vsupply vdd 0 {vdd}

@@ -66,9 +66,9 @@ proc finger_width {total fingers} {
 }
 
 # generate one device cell per size and reuse it
-proc device_cell {width length fingers} {
+proc device_cell {width length fingers straps} {
     global device_cells
-    set key "$width/$length/$fingers"
+    set key "$width/$length/$fingers/$straps"
     if {[info exists device_cells($key)]} {
         return $device_cells($key)
     }
@@ -79,9 +79,18 @@ proc device_cell {width length fingers} {
     # Only the top gate contact is drawn, so the source and drain straps
     # leave the device downwards. Contacts and vias cover 80% of the finger
     # to keep metal1 and metal2 0.21 um clear of the gate strap (M1.b, M2.b).
+    set coverage {diffcov 80 viasrc 80 viadrn 80}
+
+    # Split straps put the source vias on the lower third of the strip and
+    # the drain vias in the middle, so the two metal2 strips hardly run side
+    # by side. Full contacts are needed for that (M1.b holds from 2 um up).
+    # The generator's drains are the even strips, which this script uses as
+    # sources, so its viadrn sets the source vias.
+    if {$straps eq "split"} {
+        set coverage {diffcov 100 viasrc 45 viadrn +35}
+    }
     set parameters [dict merge [sg13g2::sg13_hv_nmos_defaults] [list \
-        w $width l $length nf $fingers conn_gates 1 guard 0 topc 1 botc 0 \
-        diffcov 80 viasrc 80 viadrn 80]]
+        w $width l $length nf $fingers conn_gates 1 guard 0 topc 1 botc 0 {*}$coverage]]
     box 0 0 0 0
     magic::gencell sg13g2::sg13_hv_nmos generated {*}$parameters
     set name [instance list celldef generated]
@@ -92,8 +101,8 @@ proc device_cell {width length fingers} {
 }
 
 # make one line item: a unit with its nets
-proc item {width length fingers source drain gate} {
-    return [dict create w $width l $length nf $fingers source $source drain $drain gate $gate]
+proc item {width length fingers source drain gate {straps full}} {
+    return [dict create w $width l $length nf $fingers source $source drain $drain gate $gate straps $straps]
 }
 
 proc item_length {item} {
@@ -129,8 +138,9 @@ proc per_half {item} {
 # protective or switched cascode pairs: the p side left, the n side mirrored right
 proc pair_lines {size units source drain gate k} {
     set width [finger_width [dict get $size w] [dict get $size ng]]
-    set unit_p [item $width [dict get $size l] [dict get $size ng] ${source}p ${drain}p $gate]
-    set unit_n [item $width [dict get $size l] [dict get $size ng] ${source}n ${drain}n $gate]
+    set straps [expr {$width >= 2.0 ? "split" : "full"}]
+    set unit_p [item $width [dict get $size l] [dict get $size ng] ${source}p ${drain}p $gate $straps]
+    set unit_n [item $width [dict get $size l] [dict get $size ng] ${source}n ${drain}n $gate $straps]
     set lines {}
     foreach count [spread $units [expr {int(ceil(double($units) / [per_half $unit_p]))}]] {
         lappend lines [concat [lrepeat $count $unit_p] [lrepeat $count $unit_n]]
@@ -317,6 +327,12 @@ proc draw_line {items top} {
         set first_over [expr {$first_over - $over_pitch}]
     }
     set room [expr {$gate_top - 0.9 * $narrowest + 0.16}]
+
+    # split straps leave room for one drain track, in the middle of the finger
+    if {[dict get [lindex $items 0] straps] eq "split"} {
+        set first_over [expr {$gate_top - $narrowest / 2.0}]
+        set room $first_over
+    }
     set over [dict create]
     set ends {}
     set sources [lmap item $items {dict get $item source}]
@@ -355,7 +371,7 @@ proc draw_line {items top} {
         set fingers [dict get $item nf]
         set step [pitch [dict get $item l]]
         set origin_y [expr {$gate_top - $width / 2.0 + 0.095}]
-        set name [device_cell $width [dict get $item l] $fingers]
+        set name [device_cell $width [dict get $item l] $fingers [dict get $item straps]]
         box [snap $origin_x] [snap $origin_y] [snap $origin_x] [snap $origin_y]
         getcell $name child 0 0 parent [snap $origin_x] [snap $origin_y]
 
@@ -369,7 +385,8 @@ proc draw_line {items top} {
                 continue
             }
             set y [expr {$first_sd - [lsearch $below $net] * $sd_pitch}]
-            rect m2 [expr {$strip_x - 0.1}] [expr {$y - 0.15}] [expr {$strip_x + 0.1}] $middle
+            set start [expr {[dict get $item straps] eq "split" ? $middle - 0.4 * ($width - 0.15) : $middle}]
+            rect m2 [expr {$strip_x - 0.1}] [expr {$y - 0.15}] [expr {$strip_x + 0.1}] $start
             via via2 $strip_x $y
         }
 
