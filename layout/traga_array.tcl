@@ -603,6 +603,8 @@ set stripes {}
 set top 0.0
 lappend stripes $top
 set top [expr {$top - $tap_height - $tap_margin}]
+# A tie stripe after every second line keeps each active area within
+# 20 um of a substrate tie (LU.b), however tall the band.
 foreach {k lines} $bands {
     set count 0
     foreach line $lines {
