@@ -17,9 +17,10 @@ $(DECODER): rtl/traga_decoder.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# cell array GDS and .mag files under build/layout
+# cell array GDS, .mag files and merged extraction under build/layout
 layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/traga_array.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
 
 # layout picture for the documents, from the GDS that make layout writes
 picture:
