@@ -16,12 +16,18 @@ foreach {name value} $argv {
 
 set z1 0.34
 set z2 0.38
-set pmos_width 128.0
-set nmos_width 32.0
 set farad_per_area 1.5e-3
 
+# rated lengths for a device with the full supply across it
+set nmos_length 0.6
+set pmos_length 0.5
+
+# cell 14 cascode-gate switches, scaled with the cells below it
+set pmos_width 128.0
+set nmos_width 32.0
+
 # one MOS line with its junctions
-proc mos {name drain gate source bulk kind width length fingers reason} {
+proc mos {name drain gate source bulk kind width length fingers {reason ""}} {
     global z1 z2
     set finger [expr {double($width) / $fingers}]
     if {$fingers % 2} {
@@ -36,9 +42,31 @@ proc mos {name drain gate source bulk kind width length fingers reason} {
         set drain_perimeter [expr {($finger + $z2) * $fingers}]
     }
     set model [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
-    return [format "%s %s %s %s %s %s w=%gu l=%gu ng=%d as=%.4gp ad=%.4gp ps=%.4gu pd=%.4gu  \$ %s" \
+    set line [format "%s %s %s %s %s %s w=%gu l=%gu ng=%d as=%.4gp ad=%.4gp ps=%.4gu pd=%.4gu" \
         $name $drain $gate $source $bulk $model $width $length $fingers \
-        $source_area $drain_area $source_perimeter $drain_perimeter $reason]
+        $source_area $drain_area $source_perimeter $drain_perimeter]
+    if {$reason ne ""} {
+        append line "  \$ $reason"
+    }
+    return $line
+}
+
+# inverter on VDD at the rated lengths
+proc inverter {name input output pmos nmos {reason ""}} {
+    global nmos_length pmos_length
+    set pmos_fingers [expr {max(1, int(ceil($pmos / 6.0)))}]
+    set nmos_fingers [expr {max(1, int(ceil($nmos / 6.0)))}]
+    list [mos xp$name $output $input vdd vdd p $pmos $pmos_length $pmos_fingers $reason] \
+        [mos xn$name $output $input vss vss n $nmos $nmos_length $nmos_fingers]
+}
+
+# two-input NOR on VDD at the rated lengths
+proc nor {name first second output pmos nmos {reason ""}} {
+    global nmos_length pmos_length
+    list [mos xp${name}a ${name}_mid $first vdd vdd p $pmos $pmos_length 1 $reason] \
+        [mos xp${name}b $output $second ${name}_mid vdd p $pmos $pmos_length 1] \
+        [mos xn${name}a $output $first vss vss n $nmos $nmos_length 1] \
+        [mos xn${name}b $output $second vss vss n $nmos $nmos_length 1]
 }
 
 set lines [list "* Traga select level shifters and cascode-gate switches" "" \
@@ -68,28 +96,43 @@ lappend lines $line ""
 
 # write the level shifter
 lappend lines ".subckt traga_driver_shifter vdd vdig vss in outh outhb" ""
+lappend lines "* Sizing rule: every device with VDD across it is at L = $nmos_length um (NMOS) or $pmos_length um"
+lappend lines "* (PMOS) or longer, the lengths rated for 3.3 V. Only the input inverter runs on vdig." ""
 lappend lines "* invert the input on vdig"
 lappend lines [mos xmpi inb in vdig vdig p 4 0.4 1 "twice the NMOS width, the thick-oxide PMOS is weak at 1.08 V of drive"]
 lappend lines [mos xmni inb in vss vss n 2 0.45 1 "only drives xmn2"]
+
 lappend lines "" "* resolve the level on VDD"
-lappend lines [mos xmn1 a in vss vss n 8 0.45 2 "strong pull-down; its margin at ss, -40 C, VDD 3.6 V was run with a 0.5 um xmp1 and not rerun since"]
-lappend lines [mos xmn2 b inb vss vss n 8 0.45 2 "matches xmn1"]
+lappend lines [mos xmn1 a in vss vss n 16 $nmos_length 2 "strong pull-down against xmp1 with 1.08 V of drive at ss, -40 C, 3.6 V"]
+lappend lines [mos xmn2 b inb vss vss n 16 $nmos_length 2 "matches xmn1"]
 lappend lines "* Skew the latch towards a high, so that it powers up deselected while vdig is still low."
 lappend lines "* The gate of xmp1 alone couples b to vdd more than a, so a small MIM ties a to vdd."
 lappend lines [mos xmp1 a b vdd vdd p 1.5 1.0 1 "three times xmp2 for the power-up state"]
 lappend lines "xcpower a vdd cap_cmim w=7u l=7u  \$ about 75 fF, far above the gate loads on a, so a follows a rising vdd"
 lappend lines [mos xmp2 b a vdd vdd p 0.5 1.0 1 "long and narrow, about a fifth of the xmn2 current at ss, -40 C"]
-lappend lines "" "* buffer the latch nodes"
-lappend lines "* Each output follows its falling latch node first, so selh and selhb are both low for about"
-lappend lines "* 1 ns around every edge and never both high."
-lappend lines [mos xmp3 c b vdd vdd p 1.0 0.4 1 "small, the latch node rises on xmp1 alone"]
-lappend lines [mos xmn3 c b vss vss n 0.5 0.45 1 "small, the latch node rises on xmp1 alone"]
-lappend lines [mos xmp4 outh c vdd vdd p 8 0.4 2 "drives about 0.4 pF of switch gates at cell 14"]
-lappend lines [mos xmn4 outh c vss vss n 4 0.45 1 "drives about 0.4 pF of switch gates at cell 14"]
-lappend lines [mos xmp5 d a vdd vdd p 1.0 0.4 1 "matches xmp3"]
-lappend lines [mos xmn5 d a vss vss n 0.5 0.45 1 "matches xmn3"]
-lappend lines [mos xmp6 outhb d vdd vdd p 8 0.4 2 "matches xmp4"]
-lappend lines [mos xmn6 outhb d vss vss n 4 0.45 1 "matches xmn4"]
+
+lappend lines "" "* sense the select edge"
+lappend lines "* Node a falls hard on select and rises slowly behind xcpower on deselect, which starts the"
+lappend lines "* delay below. It also follows vdd at power-up, so every later node starts deselected."
+lappend lines {*}[inverter select a select 4 1 "high threshold, a small load on a beside xcpower"]
+
+lappend lines "" "* delay the deselect edge"
+lappend lines "* The pull-up runs through rppd into a MIM, so the old cell's steering stays on for a few ns"
+lappend lines "* after the new cell's has made. The pull-down is direct and keeps the select edge fast."
+lappend lines [mos xplate late_top select vdd vdd p 2 $pmos_length 1]
+lappend lines "xrlate late_top late vss rppd w=0.5u l=26u b=0  \$ about 13.5 kohm"
+lappend lines "xclate late vss cap_cmim w=5.8u l=5.8u  \$ about 50 fF"
+lappend lines [mos xnlate late select vss vss n 4 $nmos_length 1 "clears xclate in about 0.2 ns"]
+lappend lines "" "* interlock the outputs"
+lappend lines "* Each NOR waits for the other output to fall, so outh and outhb are never both high."
+lappend lines {*}[nor hnor late outhb high 8 2 "series pair, threshold near half the supply"]
+lappend lines {*}[nor lnor select outh low 8 2 "matches the high NOR"]
+
+lappend lines "" "* buffer the outputs"
+lappend lines {*}[inverter hbuf high highb 8 4]
+lappend lines {*}[inverter outh highb outh 12 6 "drives the steering gate and the other NOR"]
+lappend lines {*}[inverter lbuf low lowb 8 4]
+lappend lines {*}[inverter outhb lowb outhb 24 24 "drives about 0.5 pF of switch gates at cell 14; its fall is on the select path"]
 lappend lines "" ".ends traga_driver_shifter" ""
 
 # shift the selects, the range and mute
@@ -102,35 +145,37 @@ lappend lines "xshiftm vdd vdig vss mute muteh muteb traga_driver_shifter" ""
 
 # switch and decouple every cascode gate
 lappend lines "* Size the decaps for common mode only. The differential signal cancels on cg, which both"
-lappend lines "* cascodes of a cell share, and every turn-on takes the decap's charge from vcas." ""
+lappend lines "* cascodes of a cell share, and every turn-on takes the decap's charge from vcas."
+lappend lines "* Sizing rule: switches and decaps of cell k are those of cell 14 scaled by 1.4125^(k - 14),"
+lappend lines "* with 0.5 um the least switch width and one MIM plate of at most 6.3 pF (65 x 65 um)." ""
 for {set k 14} {$k >= 0} {incr k -1} {
     set scale [expr {pow(1.4125, $k - 14)}]
     set pmos [expr {max(double([format %.2f [expr {$pmos_width * $scale}]]), 0.5)}]
     set nmos [expr {max(double([format %.2f [expr {$nmos_width * $scale}]]), 0.5)}]
     set pmos_fingers [expr {max(1, int(ceil($pmos / 8.0)))}]
     set nmos_fingers [expr {max(1, int(ceil($nmos / 8.0)))}]
+    set pmos_reason ""
+    set nmos_reason ""
     if {$k == 14} {
-        set pmos_reason "about 45 ohm; bulk on vcas avoids body effect"
-        set nmos_reason "about 45 ohm, clears cg in a few ns"
-    } else {
-        set pmos_reason [expr {$pmos > 0.5 ? "cell 14 switch scaled by 1.4125^[expr {$k - 14}] with the decap" : "least width used here"}]
-        set nmos_reason [expr {$nmos > 0.5 ? "cell 14 switch scaled by 1.4125^[expr {$k - 14}] with the decap" : "least width used here"}]
+        set pmos_reason "about 60 ohm, settles the decap within a few ns; bulk on vcas avoids body effect"
+        set nmos_reason "about 60 ohm, clears cg in a few ns"
     }
     lappend lines "* switch the cascode gate of cell $k"
-    lappend lines [mos xmcp$k cg$k selhb$k vcas vcas p $pmos 0.4 $pmos_fingers $pmos_reason]
-    lappend lines [mos xmcn$k cg$k selhb$k vss vss n $nmos 0.45 $nmos_fingers $nmos_reason]
+    lappend lines [mos xmcp$k cg$k selhb$k vcas vcas p $pmos $pmos_length $pmos_fingers $pmos_reason]
+    lappend lines [mos xmcn$k cg$k selhb$k vss vss n $nmos $nmos_length $nmos_fingers $nmos_reason]
     set decap [expr {$option(-decap) * $scale}]
     set plates [expr {max(1, int(ceil($decap / 6.3)))}]
     set side [format %.1f [expr {sqrt($decap / $plates / $farad_per_area)}]]
     for {set i 0} {$i < $plates} {incr i} {
-        if {$i > 0} {
-            set reason "same as the first plate"
-        } elseif {$k == 14} {
+        set reason ""
+        if {$i == 0 && $k == 14} {
             set reason "[format %g $option(-decap)] pF, a common-mode ground for the cascodes"
-        } else {
-            set reason "[format %.3g $decap] pF, cell 14 decap scaled by 1.4125^[expr {$k - 14}]"
         }
-        lappend lines "xcd${k}_$i cg$k vss cap_cmim w=[format %g $side]u l=[format %g $side]u  \$ $reason"
+        set line "xcd${k}_$i cg$k vss cap_cmim w=[format %g $side]u l=[format %g $side]u"
+        if {$reason ne ""} {
+            append line "  \$ $reason"
+        }
+        lappend lines $line
     }
     lappend lines "xcwh$k selh$k vss cparasitic c=20f  \$ estimated wire load"
     lappend lines "xcwb$k selhb$k vss cparasitic c=20f  \$ estimated wire load" ""
