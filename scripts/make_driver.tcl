@@ -123,11 +123,13 @@ lappend lines [mos xplate late_top select vdd vdd p 2 $pmos_length 1]
 lappend lines "xrlate late_top late vss rppd w=0.5u l=26u b=0  \$ about 13.5 kohm"
 lappend lines "xclate late vss cap_cmim w=5.8u l=5.8u  \$ about 50 fF"
 lappend lines [mos xnlate late select vss vss n 4 $nmos_length 1 "clears xclate in about 0.2 ns"]
-lappend lines "" "* interlock the outputs"
-lappend lines "* Each NOR waits for the other output to fall, so outh and outhb are never both high."
+lappend lines "" "* order the outputs"
+lappend lines "* Node outh waits for outhb to fall, and outhb rises a stage and a higher threshold after outh"
+lappend lines "* has fallen, so the two are never both high. The order runs one way only, because a loop of"
+lappend lines "* two NORs left the whole circuit without a DC operating point."
+lappend lines {*}[inverter lateb late lateb 4 0.5 "high threshold, trips after the high NOR"]
 lappend lines {*}[nor hnor late outhb high 8 2 "series pair, threshold near half the supply"]
-lappend lines {*}[nor lnor select outh low 8 2 "matches the high NOR"]
-
+lappend lines {*}[nor lnor select lateb low 8 2 "matches the high NOR"]
 lappend lines "" "* buffer the outputs"
 lappend lines {*}[inverter hbuf high highb 8 4]
 lappend lines {*}[inverter outh highb outh 12 6 "drives the steering gate and the other NOR"]
