@@ -61,12 +61,22 @@ proc inverter {name input output pmos nmos {reason ""}} {
 }
 
 # two-input NOR on VDD at the rated lengths
-proc nor {name first second output pmos nmos {reason ""}} {
+proc nor {name first second output pmos nmos second_nmos {reason ""}} {
     global nmos_length pmos_length
+    set fingers [expr {max(1, int(ceil($second_nmos / 6.0)))}]
     list [mos xp${name}a ${name}_mid $first vdd vdd p $pmos $pmos_length 1 $reason] \
         [mos xp${name}b $output $second ${name}_mid vdd p $pmos $pmos_length 1] \
         [mos xn${name}a $output $first vss vss n $nmos $nmos_length 1] \
-        [mos xn${name}b $output $second vss vss n $nmos $nmos_length 1]
+        [mos xn${name}b $output $second vss vss n $second_nmos $nmos_length $fingers]
+}
+
+# two-input NAND on VDD at the rated lengths, the second input nearer the output
+proc nand {name first second output pmos nmos second_nmos {reason ""}} {
+    global nmos_length pmos_length
+    list [mos xp${name}a $output $first vdd vdd p $pmos $pmos_length 1 $reason] \
+        [mos xp${name}b $output $second vdd vdd p $pmos $pmos_length 1] \
+        [mos xn${name}a ${name}_mid $first vss vss n $nmos $nmos_length 1] \
+        [mos xn${name}b $output $second ${name}_mid vss n $second_nmos $nmos_length 1]
 }
 
 set lines [list "* Traga select level shifters and cascode-gate switches" "" \
@@ -124,17 +134,13 @@ lappend lines "xrlate late_top late vss rppd w=0.5u l=26u b=0  \$ about 13.5 koh
 lappend lines "xclate late vss cap_cmim w=5.8u l=5.8u  \$ about 50 fF"
 lappend lines [mos xnlate late select vss vss n 4 $nmos_length 1 "clears xclate in about 0.2 ns"]
 lappend lines "" "* order the outputs"
-lappend lines "* Node outh waits for outhb to fall, and outhb rises a stage and a higher threshold after outh"
-lappend lines "* has fallen, so the two are never both high. The order runs one way only, because a loop of"
-lappend lines "* two NORs left the whole circuit without a DC operating point."
-lappend lines {*}[inverter lateb late lateb 4 0.5 "high threshold, trips after the high NOR"]
-lappend lines {*}[nor hnor late outhb high 8 2 "series pair, threshold near half the supply"]
-lappend lines {*}[nor lnor select lateb low 8 2 "matches the high NOR"]
-lappend lines "" "* buffer the outputs"
-lappend lines {*}[inverter hbuf high highb 8 4]
-lappend lines {*}[inverter outh highb outh 12 6 "drives the steering gate and the other NOR"]
-lappend lines {*}[inverter lbuf low lowb 8 4]
-lappend lines {*}[inverter outhb lowb outhb 24 24 "drives about 0.5 pF of switch gates at cell 14; its fall is on the select path"]
+lappend lines "* Node outhb falls two stages after a, and outh rises only once outhb is low. On deselect"
+lappend lines "* outh falls as late crosses the NOR's threshold, and outhb rises only after late has also"
+lappend lines "* passed the NAND's higher one. The order runs one way only, because a loop of two gates"
+lappend lines "* left the whole circuit without a DC operating point."
+lappend lines {*}[nand done a late done 8 4 2 "fast rise on select into the outhb inverter; the weak late NMOS sets a high threshold"]
+lappend lines {*}[inverter drive done outhb 12 24 "its fall is on the select path and drives about 0.5 pF of switch gates at cell 14"]
+lappend lines {*}[nor hold late outhb outh 4 2 16 "drives the steering gate directly; the strong outhb NMOS holds outh low until outhb is nearly down"]
 lappend lines "" ".ends traga_driver_shifter" ""
 
 # shift the selects, the range and mute
