@@ -5,7 +5,7 @@ Traga top-code gain over temperature
 .include selects.sp
 
 .param vdd=3.3 vdig=1.2 code=14 fullrange=1
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu noopiter
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -24,6 +24,8 @@ xdut rfin_p rfin_n outp outn
 xload outp outn vdd loadp loadn traga_load
 rloadp loadp 0 25
 rloadn loadn 0 25
+
+.save v(loadp) v(loadn) i(vsupply)
 
 .control
 shell rm -f drift_table.txt

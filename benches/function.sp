@@ -4,17 +4,30 @@ Traga whole circuit with its decoder, codes stepped on clock edges
 .include load_network.sp
 
 .param vdd=3.3 vdig=1.2
-.option method=gear reltol=1e-4
+
+* Relaxed to the SPICE default tolerance, which halves the time points of this run. Every
+* figure here compares windows of the same run, so none of them moves with it. KLU keeps the
+* factorization cheap at the slow corner, where Sparse 1.3 pivots into six times the fill-in.
+.option method=gear reltol=1e-3 klu
 
 * supplies
 vsupply vdd 0 {vdd}
 vlogic vdig 0 {vdig}
 
-* -20 dBm available at 2 GHz from 50 ohm differential
-vsourcep sourcep 0 dc 0 sin(0 0.0316 2e9)
+* -20 dBm available at 2 GHz from 50 ohm differential, in bursts
+* The tone is on only around the measuring windows, so the stretches between take long steps.
+venvelope envelope 0 pwl(0 0 41.5n 0 42n 1 46.2n 1 46.5n 0 83.5n 0 84n 1 88.2n 1 88.5n 0 139.5n 0 140n 1 144.2n 1 144.5n 0 159.5n 0 160n 1 164.2n 1 164.5n 0 179.5n 0 180n 1 184.2n 1 184.5n 0 199.5n 0 200n 1 204.2n 1 204.5n 0 219.5n 0 220n 1 224.2n 1 224.5n 0 239.5n 0 240n 1 244.2n 1 244.5n 0 259.5n 0 260n 1 264.2n 1 264.5n 0 279.5n 0 280n 1 284.2n 1 284.5n 0 299.5n 0 300n 1 304.2n 1 304.5n 0 319.5n 0 320n 1 324.2n 1 324.5n 0 339.5n 0 340n 1 344.2n 1 344.5n 0 359.5n 0 360n 1 364.2n 1 364.5n 0 379.5n 0 380n 1 384.2n 1 384.5n 0 399.5n 0 400n 1 404.2n 1 404.5n 0)
+bsourcep sourcep 0 v = 0.0316 * sin(2 * pi * 2e9 * time) * v(envelope)
 rsourcep sourcep rfin_p 25
-vsourcen sourcen 0 dc 0 sin(0 -0.0316 2e9)
+bsourcen sourcen 0 v = -0.0316 * sin(2 * pi * 2e9 * time) * v(envelope)
 rsourcen sourcen rfin_n 25
+
+* Pace the time step during the bursts. The small outputs of the low codes would otherwise be
+* integrated in steps sized for the large bias charges, which reads them up to 2 dB low. This
+* RC sees the same envelope at 1 V and keeps every burst near 20 ps a step.
+bpace pace_source 0 v = sin(2 * pi * 2e9 * time) * v(envelope)
+rpace pace_source pace 100
+cpace pace 0 1p
 
 * 100 MHz clock, reset pulsed after the start
 vclock clock_source 0 pulse(0 {vdig} 5n 100p 100p 4.9n 10n)
@@ -22,12 +35,14 @@ rclock clock_source clock 50
 vreset reset_source 0 pwl(0 {vdig} 2n {vdig} 2.1n 0 8n 0 8.1n {vdig})
 rreset reset_source reset 200
 
-* code inputs step 0 to 14, one code every 30 ns between clock edges, then the range falls
-vcode0 code0_source 0 pwl(0 0 40n 0 40.1n {vdig} 70n {vdig} 70.1n 0 100n 0 100.1n {vdig} 130n {vdig} 130.1n 0 160n 0 160.1n {vdig} 190n {vdig} 190.1n 0 220n 0 220.1n {vdig} 250n {vdig} 250.1n 0 280n 0 280.1n {vdig} 310n {vdig} 310.1n 0 340n 0 340.1n {vdig} 370n {vdig} 370.1n 0 400n 0 400.1n {vdig} 430n {vdig} 430.1n 0)
-vcode1 code1_source 0 pwl(0 0 70n 0 70.1n {vdig} 130n {vdig} 130.1n 0 190n 0 190.1n {vdig} 250n {vdig} 250.1n 0 310n 0 310.1n {vdig} 370n {vdig} 370.1n 0 430n 0 430.1n {vdig})
-vcode2 code2_source 0 pwl(0 0 130n 0 130.1n {vdig} 250n {vdig} 250.1n 0 370n 0 370.1n {vdig})
-vcode3 code3_source 0 pwl(0 0 250n 0 250.1n {vdig})
-vrange range_source 0 pwl(0 {vdig} 460n {vdig} 460.1n 0)
+* code inputs between clock edges
+* Mute until the edge at 15 ns, then code 14, the range low from the edge at 95 ns,
+* and codes 0 to 13 in the full range every 20 ns from the edge at 125 ns.
+vcode0 code0_source 0 pwl(0 {vdig} 10n {vdig} 10.1n 0 140n 0 140.1n {vdig} 160n {vdig} 160.1n 0 180n 0 180.1n {vdig} 200n {vdig} 200.1n 0 220n 0 220.1n {vdig} 240n {vdig} 240.1n 0 260n 0 260.1n {vdig} 280n {vdig} 280.1n 0 300n 0 300.1n {vdig} 320n {vdig} 320.1n 0 340n 0 340.1n {vdig} 360n {vdig} 360.1n 0 380n 0 380.1n {vdig})
+vcode1 code1_source 0 pwl(0 {vdig} 120n {vdig} 120.1n 0 160n 0 160.1n {vdig} 200n {vdig} 200.1n 0 240n 0 240.1n {vdig} 280n {vdig} 280.1n 0 320n 0 320.1n {vdig} 360n {vdig} 360.1n 0)
+vcode2 code2_source 0 pwl(0 {vdig} 120n {vdig} 120.1n 0 200n 0 200.1n {vdig} 280n {vdig} 280.1n 0 360n 0 360.1n {vdig})
+vcode3 code3_source 0 pwl(0 {vdig} 120n {vdig} 120.1n 0 280n 0 280.1n {vdig})
+vrange range_source 0 pwl(0 {vdig} 90n {vdig} 90.1n 0 120n 0 120.1n {vdig})
 rcode0 code0_source code0 200
 rcode1 code1_source code1 200
 rcode2 code2_source code2 200
@@ -39,8 +54,13 @@ ainputs [clock reset code3 code2 code1 code0 range] [clock_d reset_d code3_d cod
 .model logic_in adc_bridge(in_low={vdig/2} in_high={vdig/2} rise_delay=10p fall_delay=10p)
 adecoder [clock_d reset_d code3_d code2_d code1_d code0_d range_d] [sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rng_d mute_d] decoder
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/traga_decoder.vvp"] delay=150p
-alogic [sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rng_d mute_d] [sel14_q sel13_q sel12_q sel11_q sel10_q sel9_q sel8_q sel7_q sel6_q sel5_q sel4_q sel3_q sel2_q sel1_q sel0_q rng_q mute_q] logic_out
+aselects [sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] [sel14_q sel13_q sel12_q sel11_q sel10_q sel9_q sel8_q sel7_q sel6_q sel5_q sel4_q sel3_q sel2_q sel1_q sel0_q] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdig} out_undef=0 t_rise=80p t_fall=80p)
+
+* The flip-flops power up in reset, so mute and the range start high before the RTL sets them.
+* The operating point is then the muted state, not one with every steering device off.
+areset [rng_d mute_d] [rng_q mute_q] logic_reset
+.model logic_reset dac_bridge(out_low=0 out_high={vdig} out_undef={vdig} t_rise=80p t_fall=80p)
 
 * flip-flop outputs through their output resistance
 rsel0 sel0_q sel0 1k
@@ -69,45 +89,68 @@ xload outp outn vdd loadp loadn traga_load
 rloadp loadp 0 25
 rloadn loadn 0 25
 
-.save v(loadp) v(loadn) i(vsupply) v(sel0) v(sel14) v(rng)
-.tran 10p 500n 0 20p
+.save v(loadp) v(loadn) i(vsupply) v(mute) v(rng)
+.save v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14)
+.tran 500p 405n
 
 .control
-shell rm -f function_table.txt
+shell rm -f function_table.txt function_mute.txt
 run
-
-* take the fundamental of each code over 12 ns, 16 ns after its clock edge
-* The top cell's mirror gate needs about 15 ns to settle within 2%.
+let logic = @vlogic[dc]
 let load = v(loadp) - v(loadn)
 let inphase = load * cos(2 * pi * 2e9 * time)
 let quadrature = load * sin(2 * pi * 2e9 * time)
-let code = 0
-while code < 15
-  let start = 31e-9 + code * 30e-9
-  let stop = start + 12e-9
-  meas tran part_i integ inphase from=$&start to=$&stop
-  meas tran part_q integ quadrature from=$&start to=$&stop
-  let amplitude = 2 * sqrt(part_i^2 + part_q^2) / 12e-9
+
+* show that the decoder muted before the edge at 15 ns
+meas tran mute_before avg v(mute) from=12n to=15n
+let level = mute_before / logic
+echo "# mute_level $&level" > function_mute.txt
+
+* take the top code in 2 ns windows centred 30 and 72 ns after leaving mute
+* Every window of this run has the same burst around it, 2.5 ns of lead and 2 ns long.
+foreach after 30 72
+  let from = (14 + $after) * 1e-9
+  let to = from + 2e-9
+  meas tran part_i integ inphase from=$&from to=$&to
+  meas tran part_q integ quadrature from=$&from to=$&to
+  let amplitude = 2 * sqrt(part_i^2 + part_q^2) / 2e-9
   let gain = 20 * log10(2 * amplitude / 0.0632)
-  echo "$&code $&gain" >> function_table.txt
+  meas tran select_top avg v(sel14) from=$&from to=$&to
+  let fraction = select_top / logic
+  echo "$after $&gain $&fraction" >> function_mute.txt
+  echo "mute_exit_gain_db_at_{$after}ns = $&gain"
+end
+echo "14 $&gain $&fraction" > function_table.txt
+
+* take each code 17 to 19 ns after its edge
+let code = 0
+while code < 14
+  let from = (142 + code * 20) * 1e-9
+  let to = from + 2e-9
+  meas tran part_i integ inphase from=$&from to=$&to
+  meas tran part_q integ quadrature from=$&from to=$&to
+  let amplitude = 2 * sqrt(part_i^2 + part_q^2) / 2e-9
+  let gain = 20 * log10(2 * amplitude / 0.0632)
+  set line = "$&code"
+  meas tran select_level avg v(sel$line) from=$&from to=$&to
+  let fraction = select_level / logic
+  echo "$&code $&gain $&fraction" >> function_table.txt
   echo "function_gain_db_code$&code = $&gain"
   let code = code + 1
 end
 
 * compare supply current with the range pin at 1 and at 0
-meas tran supply_full avg i(vsupply) from=451n to=463n
-meas tran supply_half avg i(vsupply) from=485n to=500n
+meas tran supply_full avg i(vsupply) from=75n to=95n
+meas tran supply_half avg i(vsupply) from=110n to=125n
+meas tran range_low avg v(rng) from=110n to=125n
 let ratio = supply_full / supply_half
 let full = -1000 * supply_full
 let half = -1000 * supply_half
+let rng_fraction = range_low / logic
 echo "supply_ma_range1 = $&full"
 echo "supply_ma_range0 = $&half"
+echo "rng_level_range0 = $&rng_fraction"
 echo "range_current_ratio = $&ratio"
-
-* show that the decoder drove the selects
-meas tran sel14_high max v(sel14) from=451n to=500n
-meas tran sel0_high max v(sel0) from=31n to=43n
-meas tran rng_low min v(rng) from=485n to=500n
 .endc
 
 .end

@@ -7,6 +7,10 @@ Traga gain over codes at 2 GHz
 .param vdd=3.3 vdig=1.2 code=14 fullrange=1
 .option method=gear reltol=1e-4
 
+* Direct Newton never converges on the whole circuit, so every operating point goes
+* straight to gmin stepping instead of first spending the iteration limit.
+.option noopiter klu
+
 * supplies
 vsupply vdd 0 {vdd}
 vlogic vdig 0 {vdig}
@@ -25,13 +29,16 @@ xload outp outn vdd loadp loadn traga_load
 rloadp loadp 0 25
 rloadn loadn 0 25
 
+* Probe one finger of the top cell's switched cascode. It sits on the cascode's own drain,
+* gate and source, so it carries the same current density, and its Vdsat is the cell's.
+* Its finger follows the array's cascode sizing rule (2.12 um at L = 0.45 um).
+xprobe xdut.xarray.c14p xdut.cg14 xdut.xarray.d14p 0 sg13_hv_nmos w=2.12u l=0.45u ng=1
++ as=0.7208p ad=0.7208p ps=4.92u pd=4.92u
+
 .control
 set units=degrees
 shell rm -f gain_table.txt
-
-* take the logic level once
-op
-let level = v(vdig)
+let level = @vlogic[dc]
 set level = "$&level"
 
 * sweep ranges and codes
@@ -44,6 +51,11 @@ foreach range 1 0
     alter vrng dc = $level
   end
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    if $code = 15
+      if $range = 0
+        break
+      end
+    end
     foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
       if $cell = $code
         alter vsel$cell dc = $level
@@ -55,6 +67,7 @@ foreach range 1 0
     if $code = 15
       alter vmute dc = $level
     end
+    save v(loadp) v(loadn) v(xdut.gp) v(xdut.gn) v(rfin_p) v(rfin_n) v(sourcep)
     ac lin 51 1e9 3.5e9
 
     * take transducer gain as twice the load voltage per volt of source
@@ -79,6 +92,34 @@ foreach range 1 0
     else
       echo "mute_gain_db_{$rangename} = $&gain_at"
     end
+
+    * take the differential input impedance at the end codes
+    if $range = 1
+      if $code = 0 | $code = 14
+        let impedance = (v(rfin_p) - v(rfin_n)) * 25 / (v(sourcep) - v(rfin_p))
+        let resistance = real(impedance)
+        let reactance = imag(impedance)
+        meas ac input_r find resistance at=2e9
+        meas ac input_x find reactance at=2e9
+        echo "input_resistance_ohm_code$code = $&input_r"
+        echo "input_reactance_ohm_code$code = $&input_x"
+      end
+    end
+
+    * take the top cascode's headroom from the operating point of this run
+    if $range = 1
+      if $code = 14
+        let vds = @n.xprobe.nsg13_hv_nmos[vds]
+        let vdsat = @n.xprobe.nsg13_hv_nmos[vdss]
+        let headroom = vds - vdsat
+        let probe = @n.xprobe.nsg13_hv_nmos[ids] * 1e6
+        echo "cascode_probe_ua = $&probe"
+        echo "cascode_vds_v = $&vds"
+        echo "cascode_vdsat_v = $&vdsat"
+        echo "cascode_headroom_v = $&headroom"
+      end
+    end
+    destroy all
   end
 end
 .endc

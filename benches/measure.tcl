@@ -290,29 +290,183 @@ proc measure_mu {reference paths} {
     figure mu_min_freq_ghz [expr {$worst_frequency / 1e9}]
 }
 
-# codes through the decoder: code gain_db
+# codes through the decoder: code gain_db select_fraction
+# The ideal ladder steps by 3 dB and is placed through the median offset of the codes, so
+# neither one broken code nor the extra tenths of a dB per step that the range margin asks
+# for moves it. A code counts only if the decoder drove its select to at least 0.9 of vdig.
 proc measure_function {path} {
-    lassign [read_table $path 2] rows
+    lassign [read_table $path 3] rows
     foreach row $rows {
-        lassign $row code gain
+        lassign $row code gain fraction
         if {$code != int($code) || $code < 0 || $code > 14} {
             fail "$path: '$code' is no code 0..14"
         }
-        set gains([expr {int($code)}]) $gain
+        set code [expr {int($code)}]
+        if {[info exists gains($code)]} {
+            fail "$path: code $code appears twice"
+        }
+        set gains($code) $gain
+        set selected($code) [expr {$fraction >= 0.9}]
     }
-    if {![info exists gains(14)]} {
-        fail "$path: the top code is missing, so the ladder has no anchor"
-    }
-    set working 0
+    set offsets {}
     for {set code 0} {$code <= 14} {incr code} {
-        if {[info exists gains($code)] && abs($gains($code) - ($gains(14) - 3.0 * (14 - $code))) <= 1.0} {
+        if {![info exists gains($code)]} {
+            fail "$path: code $code is missing"
+        }
+        lappend offsets [expr {$gains($code) - 3.0 * $code}]
+    }
+    set offset [lindex [lsort -real $offsets] 7]
+    set working 0
+    set driven 0
+    set worst 0.0
+    for {set code 0} {$code <= 14} {incr code} {
+        if {!$selected($code)} {
+            continue
+        }
+        incr driven
+        set error [expr {abs($gains($code) - $offset - 3.0 * $code)}]
+        if {$error <= 1.0} {
             incr working
+            set worst [expr {max($worst, $error)}]
         }
     }
+    figure codes_selected $driven
     figure codes_working $working
+    figure ladder_error_db $worst
 }
 
-set usage "usage: measure.tcl gain|drift|compression|function FILE, settle FILE..., mu OHMS FILE..."
+# gain after leaving mute: '# mute_level FRACTION', then ns_after_edge gain_db select_fraction
+# The latest row is the settled reference. The mute level is the fraction of vdig on the
+# mute pin before the edge and the select fraction that on the top select in each window,
+# which together show that the decoder muted and then selected the top code.
+proc measure_mute_exit {path} {
+    lassign [read_table $path 3] rows comments
+    set level ""
+    foreach comment $comments {
+        regexp {^mute_level\s+(\S+)$} $comment -> level
+    }
+    if {![string is double -strict $level]} {
+        fail "$path: no usable '# mute_level FRACTION' line"
+    }
+    if {$level < 0.9} {
+        fail "$path: the mute pin sat at [format %.3g $level] of vdig before the edge, so the decoder never muted"
+    }
+    set at_30 ""
+    set reference ""
+    foreach row $rows {
+        lassign $row time gain fraction
+        if {$fraction < 0.9} {
+            fail "$path: the top select sat at [format %.3g $fraction] of vdig $time ns after the edge"
+        }
+        if {abs($time - 30.0) <= 0.5} {
+            if {$at_30 ne ""} {
+                fail "$path: two rows at 30 ns"
+            }
+            set at_30 $gain
+        }
+        if {$reference eq "" || $time > $reference_time} {
+            set reference $gain
+            set reference_time $time
+        }
+    }
+    if {$at_30 eq ""} {
+        fail "$path: no row at 30 ns after the edge"
+    }
+    if {$reference_time < 50.0} {
+        fail "$path: the settled reference at $reference_time ns is too close to the edge"
+    }
+    figure mute_exit_gain_30ns_db $at_30
+    figure mute_exit_settled_db $reference
+    figure mute_exit_offset_db [expr {$at_30 - $reference}]
+    figure mute_exit_error_db [expr {abs($at_30 - $reference)}]
+}
+
+# operating-point listings of 'show n : l vgs vds' with altshow set, one per state
+# A MOS counts once if any terminal pair (g-s, g-d, d-s) carries more than the rated 3.3 V
+# while its L is below the length rated for that voltage (0.6 um NMOS, 0.5 um PMOS).
+proc read_show {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path r]
+    set devices {}
+    set name ""
+    set kind ""
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        if {[regexp {^(\S+):$} $line -> found]} {
+            set name $found
+            set kind ""
+            continue
+        }
+        if {[regexp {^\s+model\s*=\s*(\S+)$} $line -> model]} {
+            if {$name eq ""} {
+                close $handle
+                fail "$path line $number: a model with no device"
+            }
+            if {[regexp {_hv_(n|p)mos} $model -> kind]} {
+                dict set devices $name kind $kind
+            } elseif {[regexp -nocase {(n|p)mos} $model]} {
+                close $handle
+                fail "$path: $name is a MOS of unrated kind ($model)"
+            }
+            continue
+        }
+        if {[regexp {^\s+(l|vgs|vds)\s+(\S+)$} $line -> key value] && $kind ne ""} {
+            if {![string is double -strict $value]} {
+                close $handle
+                fail "$path line $number: $key of $name is '$value'"
+            }
+            dict set devices $name $key $value
+        }
+    }
+    close $handle
+    if {[dict size $devices] == 0} {
+        fail "$path holds no MOS"
+    }
+    dict for {name device} $devices {
+        foreach key {l vgs vds} {
+            if {![dict exists $device $key]} {
+                fail "$path: $name has no $key"
+            }
+        }
+    }
+    return $devices
+}
+
+proc measure_stress {paths} {
+    set rating 3.3
+    array set rated_length {n 0.6e-6 p 0.5e-6}
+    set flagged {}
+    set worst 0.0
+    foreach path $paths {
+        set count 0
+        dict for {name device} [read_show $path] {
+            set kind [dict get $device kind]
+            set length [dict get $device l]
+            set vgs [dict get $device vgs]
+            set vds [dict get $device vds]
+            set peak [expr {max(abs($vgs), abs($vds), abs($vgs - $vds))}]
+            if {$length >= $rated_length($kind) * (1 - 1e-6)} {
+                continue
+            }
+            set worst [expr {max($worst, $peak)}]
+            if {$peak > $rating} {
+                incr count
+                if {$name ni $flagged} {
+                    lappend flagged $name
+                }
+                puts [format "overstressed in %s: %s, L %.3g um, %.3f V" [file tail $path] $name [expr {$length * 1e6}] $peak]
+            }
+        }
+        figure overstress_devices_[file rootname [file tail $path]] $count
+    }
+    figure short_channel_peak_v $worst
+    figure overstress_devices [llength $flagged]
+}
+
+set usage "usage: measure.tcl gain|drift|compression FILE, function CODES MUTE, settle|stress FILE..., mu OHMS FILE..."
 if {$argc < 2} {
     fail $usage
 }
@@ -321,7 +475,14 @@ switch -- [lindex $argv 0] {
     gain        { measure_gain [lindex $paths 0] }
     drift       { measure_drift [lindex $paths 0] }
     compression { measure_compression [lindex $paths 0] }
-    function    { measure_function [lindex $paths 0] }
+    function {
+        if {$argc != 3} {
+            fail $usage
+        }
+        measure_function [lindex $paths 0]
+        measure_mute_exit [lindex $paths 1]
+    }
+    stress      { measure_stress $paths }
     settle      { measure_settle $paths }
     mu {
         if {$argc < 3} {

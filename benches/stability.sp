@@ -5,7 +5,7 @@ Traga two-port stability at the top code
 .include selects.sp
 
 .param vdd=3.3 vdig=1.2 code=14 fullrange=1
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu noopiter
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -33,6 +33,8 @@ rreversep inrp 0 1g
 rreversen inrn 0 1g
 rloadrp loadrp 0 1g
 rloadrn loadrn 0 1g
+
+.save v(inf) v(inn) v(loadfp) v(loadfn) v(inrp) v(inrn) v(loadrp) v(loadrn)
 
 .control
 shell rm -f stability_full.txt stability_half.txt

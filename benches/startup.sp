@@ -5,7 +5,7 @@ Traga bias start-up from every node at 0 V
 .include selects.sp
 
 .param vdd=3.3 vdig=1.2 code=14 fullrange=1 ramp=1u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * supplies ramped from 0 V
 vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})

@@ -5,7 +5,7 @@ Traga supply current at the top code
 .include selects.sp
 
 .param vdd=3.3 vdig=1.2 code=14 fullrange=1
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -26,14 +26,14 @@ rloadp loadp 0 25
 rloadn loadn 0 25
 
 .save i(vsupply) i(vlogic)
-.tran 5p 30n
+.tran 20p 25n
 
 .control
 run
 
 * average both supplies after settling
-meas tran supply_avg avg i(vsupply) from=20n to=30n
-meas tran logic_avg avg i(vlogic) from=20n to=30n
+meas tran supply_avg avg i(vsupply) from=15n to=25n
+meas tran logic_avg avg i(vlogic) from=15n to=25n
 let idd = -1000 * supply_avg
 let idig = -1000 * logic_avg
 echo "idd_ma = $&idd"

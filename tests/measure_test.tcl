@@ -102,8 +102,34 @@ expect_figures mu_attenuator {mu 50 twoport_passive.txt} {mu_min 4 mu_min_freq_g
 expect_failure mu_short_row {mu 50 twoport_short_row.txt}
 expect_failure mu_bad_reference {mu fifty twoport_passive.txt}
 
-expect_figures function_codes {function function_codes.txt} {codes_working 13}
-expect_failure function_no_top {function function_no_top.txt}
+expect_figures function_codes {function function_codes.txt mute_exit_high.txt} {codes_selected 15 codes_working 13 ladder_error_db 0.9}
+expect_figures function_reversed {function function_reversed.txt mute_exit_high.txt} {codes_selected 15 codes_working 13 ladder_error_db 0.9}
+expect_figures function_trend {function function_trend.txt mute_exit_high.txt} {codes_working 15 ladder_error_db 0.7}
+expect_figures function_unselected {function function_unselected.txt mute_exit_high.txt} {codes_selected 14 codes_working 12}
+expect_failure function_no_top {function function_no_top.txt mute_exit_high.txt}
+expect_failure function_duplicate {function function_duplicate.txt mute_exit_high.txt}
+expect_failure function_two_columns {function function_two_columns.txt mute_exit_high.txt}
+expect_failure function_no_mute_table {function function_codes.txt}
+
+set high {mute_exit_gain_30ns_db 8.45 mute_exit_settled_db 8.2 mute_exit_offset_db 0.25 mute_exit_error_db 0.25}
+expect_figures mute_exit_high {function function_codes.txt mute_exit_high.txt} $high
+expect_figures mute_exit_reversed {function function_codes.txt mute_exit_reversed.txt} $high
+expect_figures mute_exit_low {function function_codes.txt mute_exit_low.txt} {mute_exit_offset_db -0.3 mute_exit_error_db 0.3}
+expect_failure mute_exit_no_30 {function function_codes.txt mute_exit_no_30.txt}
+expect_failure mute_exit_not_muted {function function_codes.txt mute_exit_not_muted.txt}
+expect_failure mute_exit_not_selected {function function_codes.txt mute_exit_not_selected.txt}
+expect_failure mute_exit_no_level {function function_codes.txt mute_exit_no_level.txt}
+expect_failure mute_exit_two_columns {function function_codes.txt mute_exit_two_columns.txt}
+expect_failure mute_exit_close {function function_codes.txt mute_exit_close.txt}
+
+set stress {overstress_devices_stress_code 2 overstress_devices_stress_mute 2 short_channel_peak_v 3.55 overstress_devices 3}
+expect_figures stress_code_first {stress stress_code.txt stress_mute.txt} $stress
+expect_figures stress_mute_first {stress stress_mute.txt stress_code.txt} $stress
+expect_figures stress_code_alone {stress stress_code.txt} {short_channel_peak_v 3.5 overstress_devices 2}
+expect_failure stress_garbled {stress stress_garbled.txt}
+expect_failure stress_unknown {stress stress_unknown.txt}
+expect_failure stress_no_mos {stress stress_no_mos.txt}
+expect_failure stress_no_file {stress stress_code.txt no_such_file.txt}
 
 puts "$passed passed, $failed failed"
 if {$missed > 0} {

@@ -90,14 +90,60 @@ write_case twoport_falling.txt [list $negative $unilateral $attenuator]
 write_case twoport_passive.txt [list $attenuator]
 write_case twoport_short_row.txt [list $attenuator "2e9 50 0 0 0 100 0"]
 
-# codes through the decoder
+# codes through the decoder: code gain select_fraction
 set codes {}
 for {set code 0} {$code <= 14} {incr code} {
-    if {$code == 9} {
-        continue
-    }
-    set gain [expr {7.0 - 3.0 * (14 - $code) + ($code == 3 ? 1.5 : 0.0) + ($code == 5 ? -0.9 : 0.0)}]
-    lappend codes [format "%d %.4f" $code $gain]
+    set gain [expr {7.0 - 3.0 * (14 - $code) + ($code == 3 ? 1.5 : 0.0) + ($code == 5 ? -0.9 : 0.0) + ($code == 9 ? -4.0 : 0.0)}]
+    lappend codes [format "%d %.4f 0.98" $code $gain]
 }
 write_case function_codes.txt $codes
+write_case function_reversed.txt [lreverse $codes]
 write_case function_no_top.txt [lrange $codes 0 end-1]
+write_case function_unselected.txt [lreplace $codes 7 7 [format "7 %.4f 0.2" [expr {7.0 - 21.0}]]]
+write_case function_duplicate.txt [linsert $codes 4 [lindex $codes 4]]
+set two_columns {}
+foreach row $codes {
+    lappend two_columns [lrange $row 0 1]
+}
+write_case function_two_columns.txt $two_columns
+set trend {}
+for {set code 0} {$code <= 14} {incr code} {
+    lappend trend [format "%d %.4f 1.0" $code [expr {7.0 - 3.1 * (14 - $code)}]]
+}
+write_case function_trend.txt $trend
+
+# gain after leaving mute: ns_after_edge gain select_fraction
+write_case mute_exit_high.txt {"# mute_level 1.0" "30 8.45 1.0" "60 8.22 1.0" "90 8.2 0.99"}
+write_case mute_exit_reversed.txt {"# mute_level 1.0" "90 8.2 0.99" "60 8.22 1.0" "30 8.45 1.0"}
+write_case mute_exit_low.txt {"# mute_level 0.97" "30 7.9 1.0" "90 8.2 1.0"}
+write_case mute_exit_no_30.txt {"# mute_level 1.0" "25 8.45 1.0" "90 8.2 1.0"}
+write_case mute_exit_not_muted.txt {"# mute_level 0.02" "30 8.45 1.0" "90 8.2 1.0"}
+write_case mute_exit_not_selected.txt {"# mute_level 1.0" "30 -90.1 0.0" "90 -90.1 0.0"}
+write_case mute_exit_no_level.txt {"30 8.45 1.0" "90 8.2 1.0"}
+write_case mute_exit_close.txt {"# mute_level 1.0" "30 8.45 1.0" "40 8.2 1.0"}
+write_case mute_exit_two_columns.txt {"# mute_level 1.0" "30 8.45" "90 8.2"}
+
+# operating-point listings in the layout of 'show n : l vgs vds' with altshow set
+proc show_device {name model l vgs vds} {
+    list "$name:" [format "    %-19s= %s" model $model] \
+        [format "%11s %21s" l $l] [format "%11s %21s" vgs $vgs] [format "%11s %21s" vds $vds]
+}
+set resistor [list "n.xr1.nr3_cmc:" [format "    %-19s= %s" model xr1:rppd_core] [format "%11s %21s" l ?????????]]
+set code_state [concat \
+    [show_device n.x1.nsg13_hv_nmos x1:sg13g2_hv_nmos_psp 4.5e-07 1.0 3.5] \
+    [show_device n.x2.nsg13_hv_nmos x2:sg13g2_hv_nmos_psp 6e-07 3.6 0] \
+    [show_device n.x3.nsg13_hv_pmos x3:sg13g2_hv_pmos_psp 4e-07 1.2 -2.2] \
+    [show_device n.x4.nsg13_hv_nmos x4:sg13g2_hv_nmos_psp 4.5e-07 2.0 1.0] \
+    [show_device n.x5.nsg13_hv_pmos x5:sg13g2_hv_pmos_psp 5e-07 0.2 3.6] \
+    [show_device n.x6.nsg13_hv_nmos x6:sg13g2_hv_nmos_psp 4.5e-07 3.2 -0.05] \
+    $resistor]
+set mute_state [concat \
+    [show_device n.x1.nsg13_hv_nmos x1:sg13g2_hv_nmos_psp 4.5e-07 0.5 3.55] \
+    [show_device n.x4.nsg13_hv_nmos x4:sg13g2_hv_nmos_psp 4.5e-07 0.1 3.0] \
+    [show_device n.x7.nsg13_hv_nmos x7:sg13g2_hv_nmos_psp 4.5e-07 3.31 3.31] \
+    $resistor]
+write_case stress_code.txt $code_state
+write_case stress_mute.txt $mute_state
+write_case stress_garbled.txt [lreplace $code_state 4 4]
+write_case stress_unknown.txt [lreplace $code_state 8 8 [format "%11s %21s" vgs ?????????]]
+write_case stress_no_mos.txt $resistor
