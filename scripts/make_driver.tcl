@@ -165,8 +165,8 @@ for {set k 14} {$k >= 0} {incr k -1} {
     set pmos_reason ""
     set nmos_reason ""
     if {$k == 14} {
-        set pmos_reason "about 60 ohm, settles the decap within a few ns; bulk on vcas avoids body effect"
-        set nmos_reason "about 60 ohm, clears cg in a few ns"
+        set pmos_reason "settles cg14 to 2% of VCAS in about 3 ns (4 ns at slow); bulk on vcas avoids body effect"
+        set nmos_reason "clears cg14 to 2% about 2 ns after selhb rises"
     }
     lappend lines "* switch the cascode gate of cell $k"
     lappend lines [mos xmcp$k cg$k selhb$k vcas vcas p $pmos $pmos_length $pmos_fingers $pmos_reason]
