@@ -20,7 +20,8 @@ xdriver vdd vdig 0 vcas
 
 * flip-flop outputs with 100 ps edges through 1 kohm
 * Codes step 14, 13, mute, 14, 0 on clock edges at 10, 30, 50 and 70 ns, and the range is
-* half from 20 to 40 ns. In a ramp run (start = 0) the flip-flops sit in reset: mute only.
+* half from 20 to 40 ns. In a ramp run (start = 0) the flip-flops sit in reset, muted in the
+* full range.
 bcode14 ff14 0 v = start * v(vdig) * pwl(time, 0, 1, 10n, 1, 10.1n, 0, 50n, 0, 50.1n, 1, 70n, 1, 70.1n, 0)
 bcode13 ff13 0 v = start * v(vdig) * pwl(time, 0, 0, 10n, 0, 10.1n, 1, 30n, 1, 30.1n, 0)
 bcode0 ff0 0 v = start * v(vdig) * pwl(time, 0, 0, 70n, 0, 70.1n, 1)
