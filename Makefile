@@ -2,11 +2,14 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/traga.toml
+ARRAY_CONFIG := signoff/traga_array.toml
+CROSSINGS := scripts/crossings.toml
 DECODER := build/traga_decoder.vvp
+CORES ?= $(shell nproc)
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout picture gain test measure-tests signoff pending clean
+.PHONY: all build layout picture gain test measure-tests signoff crossings pending clean
 
 # gain and phase per code at the typical corner
 all: gain
@@ -26,16 +29,29 @@ layout:
 picture:
 	$(PYTHON_EXE) layout/render.py build/layout/traga_array.gds doc/traga_array_layout.png
 
-gain: build
-	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0
+gain: build layout
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0 -j $(CORES)
 
 test: measure-tests signoff pending
 
 measure-tests:
 	tclsh tests/measure_test.tcl
 
-signoff: build
-	$(SIGNOFF) run $(CONFIG)
+# sign off the drawn array, then the whole driver; both run, and either failing fails
+signoff: build layout
+	status=0; \
+	$(SIGNOFF) run $(ARRAY_CONFIG) -j $(CORES) || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(CORES) || status=1; \
+	exit $$status
+
+# shortest benches at the crossings of the corner ranges, each at its own temperature, outside CI
+crossings: build layout
+	for crossing in ss_cold_high:-40 ff_hot_low:105 ff_wcs_cold_low:-40 ss_bcs_hot:105; do \
+		name=$${crossing%%:*}; temp=$${crossing##*:}; \
+		$(SIGNOFF) sim $(CROSSINGS) gain supply startup function --corner $$name --at temp=$$temp \
+			--samples 0 -j $(CORES) --out build/crossings/$$name || exit 1; \
+	done
+	$(SIGNOFF) sim $(CROSSINGS) p1db --corner ff_wcs_cold_low --at temp=-40 -j $(CORES) --out build/crossings/p1db
 
 pending:
 	@echo "Rows and parts still pending (signoff/pending):"
