@@ -2,8 +2,8 @@ Traga cell array testbench
 .include ../ip/traga_array.sp
 
 .param vdd=3.3
-.param vcm=1.45 vcas=2.4 vprot={vdd-0.4}
-.param code=14 iref=0.4m ain=0.5 aout=0
+.param vcm=1.28 vcas=2.47 vprot={0.9*vdd}
+.param code=14 iref=0.5m ain=0.5 aout=0
 
 * Supplies and bias
 vdd vdd 0 {vdd}
@@ -87,10 +87,12 @@ let pass = 0
 while pass < 2
   if pass = 0
     set range = full
-    alterparam iref=0.4m
+    alterparam iref=0.5m
+    let reference = 0.5e-3
   else
     set range = half
-    alterparam iref=0.2m
+    alterparam iref=0.25m
+    let reference = 0.25e-3
   end
   alterparam ain=0.5
   alterparam aout=0
@@ -130,6 +132,8 @@ while pass < 2
     echo "phase_{$range}_deg_$&k = $&value"
     let value = itail[k]*1e3
     echo "itail_{$range}_ma_$&k = $&value"
+    let value = itail[k]/reference
+    echo "ratio_{$range}_$&k = $&value"
     let k = k + 1
   end
 
@@ -139,7 +143,9 @@ while pass < 2
   end
 
   * Measure feedthrough in mute
+  * No cell takes iref in mute, so the reference is switched off here as the bias block steers it away.
   alterparam code=15
+  alterparam iref=0
   reset
   ac lin 1 2e9 2e9
   let leak = db(i(voutn) - i(voutp))
@@ -151,7 +157,7 @@ while pass < 2
 end
 
 * Measure input and output capacitance at codes 0, 7 and 14
-alterparam iref=0.4m
+alterparam iref=0.5m
 foreach code 0 7 14
   alterparam code=$code
   alterparam ain=0.5

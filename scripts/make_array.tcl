@@ -63,7 +63,9 @@ lappend lines ".subckt traga_array $ports" ""
 lappend lines "* Sizing rules"
 lappend lines "* Input widths step by 1.4125 (3 dB) from [um $array_table::rule(input_top)] at cell 14, fingers near [um $array_table::rule(input_finger)] in every cell."
 lappend lines "* Switched cascodes [expr {$array_table::rule(cascode_share)}] and protective devices [expr {$array_table::rule(protective_share)}] of the input width, fingers near [um $array_table::rule(cascode_finger)]."
-lappend lines "* Tail mirror ratios step by $array_table::rule(current_step) from $array_table::rule(mirror_top) at cell 14 over a [um $array_table::rule(diode_width)] diode."
+lappend lines "* Tail mirror ratios step by $array_table::rule(current_step) from $array_table::rule(mirror_top) at cell 14, as finger counts of one [um $array_table::rule(mirror_finger)] finger."
+lappend lines "* Every diode has a W/L near $array_table::rule(mirror_density), so every tail runs at the same density. The mirror length"
+lappend lines "* falls from [um $array_table::rule(mirror_length_max)] in the small cells, where it sets the match, to [um $array_table::rule(mirror_length_top)] at cell 14, where it sets the settling."
 lappend lines "* Wide devices are split into units of at most [um $array_table::rule(unit)]. The kit model adds a fixed"
 lappend lines "* gate resistance (RGO, 35 ohm) to every instance whatever its width, which on one"
 lappend lines "* 800 um device lags gm by 35 degrees at 2 GHz. Layout draws the same units."
@@ -72,10 +74,10 @@ lappend lines "* 800 um device lags gm by 35 degrees at 2 GHz. Layout draws the 
 foreach cell $cells {
     set k [dict get $cell k]
     set devices [dict get $cell devices]
-    puts [format "%2d input %7.2f um x%-2d | cascode %6.2f um x%-2d | tail %7.1f um | %.4f mA" \
+    puts [format "%2d input %7.2f um x%-2d | cascode %6.2f um x%-2d | mirror %3d/%-3d L %.2f um | %.4f mA" \
         $k [dict get $cell input_width] [dict get $devices input units] \
         [expr {[dict get $devices cascode w] * [dict get $devices cascode units]}] [dict get $devices cascode units] \
-        [dict get $devices tail w] [dict get $cell current_ma]]
+        [dict get $devices tail ng] [dict get $devices diode ng] [dict get $devices tail l] [dict get $cell current_ma]]
 
     lappend lines "" "* Cell $k"
     foreach {side gate drain inner output} [list p gp d${k}p c${k}p outp n gn d${k}n c${k}n outn] {
@@ -91,12 +93,10 @@ foreach cell $cells {
     }
     lappend lines [device xtail$k tail$k mg$k vss [dict get $devices tail] \
         [expr {$k == 14 ? "[format %.4g [dict get $cell current_ma]] mA at full range" : ""}]]
-    lappend lines [device xdiode$k mg$k mg$k vss [dict get $devices diode] \
-        [expr {$k == 14 ? "L 0.5 um keeps the top mirror gate near 5 pF, so iref charges it in about 12 ns" : ""}]]
+    lappend lines [device xdiode$k mg$k mg$k vss [dict get $devices diode]]
     lappend lines [device xsteer$k iref selh$k mg$k [dict get $devices steer]]
     lappend lines [device xoff$k mg$k selhb$k vss [dict get $devices off]]
-    lappend lines [device xclamp$k tail$k selhb$k vcm [dict get $devices clamp] \
-        [expr {$k == 14 ? "ties an off tail to vcm so its pair stays depleted" : ""}]]
+    lappend lines [device xclamp$k tail$k selhb$k vcm [dict get $devices clamp]]
 }
 
 # add the wire loads
