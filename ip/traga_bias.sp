@@ -73,8 +73,8 @@ xpvcm vcm_mid vbo vdd vdd sg13_hv_pmos w=53.0u l=2u ng=8 as=12.06p ad=10.07p ps=
 xpvcmc vcm_gate vboc vcm_mid vdd sg13_hv_pmos w=53.0u l=0.5u ng=8 as=12.06p ad=10.07p ps=69.89u pd=56.04u $ cascode
 xnvlev vcm_gate vcm_gate vcm_ref vss sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ level shift at the density of xnvfol
 xnvcm vcm_ref vcm_ref vcm_src vss sg13_hv_nmos w=7.7u l=0.45u ng=2 as=2.618p ad=1.463p ps=16.76u pd=8.46u $ two input fingers at the input's current per um
-xnvfol vdd vcm_gate vcm vss sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ follower, same source voltage and density as xnvlev, so vcm sits on vcm_ref
-xnvfsink vcm buffer_gate vss vss sg13_hv_nmos w=9.5u l=4u ng=2 as=3.23p ad=1.805p ps=20.36u pd=10.26u $ 55 uA of the sum, as xpvcm
+xnvfol vdd vcm_gate vcm vss sg13_hv_nmos w=58u l=0.45u ng=15 as=11.6p ad=11.6p ps=67.867u pd=67.867u $ follower at the density of xnvlev, so vcm sits on vcm_ref
+xnvfsink vcm buffer_gate vss vss sg13_hv_nmos w=34.5u l=4u ng=8 as=7.849p ad=6.555p ps=46.765u pd=37.54u $ 200 uA of the sum, so the follower refills vcm within a few ns after a deselected tail joins it
 xpvcmflat vcm_src flat_ref vdd vdd sg13_hv_pmos w=61.5u l=2u ng=8 as=13.99p ad=11.69p ps=80.515u pd=64.54u $ 53 uA of the flat share
 xrvcm vcm_src vss vss rppd w=1u l=13.6u $ 3.5 kohm, tail headroom about 0.38 V at tt
 xcvcm vcm vss cap_cmim w=75u l=75u $ 8.4 pF
