@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts array_table.tcl]
 
 # Rows and tracks (um)
-set line_max 160.0
+set line_max 200.0
 set unit_gap 0.6
 set row_gap 0.5
 set sd_width 0.6
@@ -13,27 +13,33 @@ set gate_width 0.4
 set gate_pitch 0.8
 set over_width 0.5
 set over_pitch 0.8
+set inner_pitch 0.75
+set gate_lift 1.2
+set output_clearance 2.2
 set cut 0.2
 set riser_width 0.6
 set tap_height 0.36
 set tap_margin 1.2
+set tie_span 20.0
 
-# Vertical buses on metal5: x of the centre, width. The gate buses sit
-# outside the vss buses, which shield them from the output buses to keep
-# the gate-to-drain feedthrough of the layout below that of the devices.
+# Vertical buses on metal5: x of the centre, width. A vss bus sits between
+# each output bus and its gate bus to keep the gate-to-drain feedthrough of
+# the layout below that of the devices. Every gap is about 6 um, because a
+# bus loads its neighbours through its side walls at closer spacing. The
+# gate buses carry no current, so they are narrow.
 set buses {
-    vprot {{0.0 2.0}}
-    outp {{-4.5 3.0}}
-    outn {{4.5 3.0}}
-    vss {{-8.75 2.5} {8.75 2.5}}
-    gp {{-13.0 2.5}}
-    gn {{13.0 2.5}}
-    iref {{-16.5 1.0}}
-    vcm {{16.5 1.0}}
+    vprot {{0.0 1.0}}
+    outp {{-7.0 2.0}}
+    outn {{7.0 2.0}}
+    vss {{-15.5 1.5} {15.5 1.5}}
+    gp {{-23.0 1.0}}
+    gn {{23.0 1.0}}
+    iref {{-33.0 0.6}}
+    vcm {{33.0 0.6}}
 }
 
 # Riser groups on metal4, repeated outwards from the buses on both sides
-set riser_start 18.0
+set riser_start 37.0
 set riser_period 12.0
 set riser_roles {d 0.0 c 1.4 tail 2.8 mg 4.2}
 
@@ -66,9 +72,9 @@ proc finger_width {total fingers} {
 }
 
 # generate one device cell per size and reuse it
-proc device_cell {width length fingers straps} {
+proc device_cell {width length fingers straps bare} {
     global device_cells
-    set key "$width/$length/$fingers/$straps"
+    set key "$width/$length/$fingers/$straps/$bare"
     if {[info exists device_cells($key)]} {
         return $device_cells($key)
     }
@@ -89,6 +95,12 @@ proc device_cell {width length fingers straps} {
     if {$straps eq "split"} {
         set coverage {diffcov 100 viasrc 45 viadrn +35}
     }
+
+    # A bare gate strap is metal1 alone. Its metal2 would add about a sixth
+    # to the gate's own wiring capacitance, and a few stubs reach it instead.
+    if {$bare} {
+        lappend coverage viagate 0
+    }
     set parameters [dict merge [sg13g2::sg13_hv_nmos_defaults] [list \
         w $width l $length nf $fingers conn_gates 1 guard 0 topc 1 botc 0 {*}$coverage]]
     box 0 0 0 0
@@ -100,9 +112,11 @@ proc device_cell {width length fingers straps} {
     return $name
 }
 
-# make one line item: a unit with its nets
-proc item {width length fingers source drain gate {straps full}} {
-    return [dict create w $width l $length nf $fingers source $source drain $drain gate $gate straps $straps]
+# make one line item: a unit with its nets, upside down when flipped, with a
+# bare gate strap when bare
+proc item {width length fingers source drain gate {straps full} {flip 0} {bare 0}} {
+    return [dict create w $width l $length nf $fingers source $source drain $drain gate $gate \
+        straps $straps flip $flip bare $bare]
 }
 
 proc item_length {item} {
@@ -136,11 +150,11 @@ proc per_half {item} {
 # Device groups
 
 # protective or switched cascode pairs: the p side left, the n side mirrored right
-proc pair_lines {size units source drain gate k} {
+proc pair_lines {size units source drain gate k {bare 0}} {
     set width [finger_width [dict get $size w] [dict get $size ng]]
     set straps [expr {$width >= 2.0 ? "split" : "full"}]
-    set unit_p [item $width [dict get $size l] [dict get $size ng] ${source}p ${drain}p $gate $straps]
-    set unit_n [item $width [dict get $size l] [dict get $size ng] ${source}n ${drain}n $gate $straps]
+    set unit_p [item $width [dict get $size l] [dict get $size ng] ${source}p ${drain}p $gate $straps 0 $bare]
+    set unit_n [item $width [dict get $size l] [dict get $size ng] ${source}n ${drain}n $gate $straps 0 $bare]
     set lines {}
     foreach count [spread $units [expr {int(ceil(double($units) / [per_half $unit_p]))}]] {
         lappend lines [concat [lrepeat $count $unit_p] [lrepeat $count $unit_n]]
@@ -148,23 +162,46 @@ proc pair_lines {size units source drain gate k} {
     return $lines
 }
 
-# input pairs: ABBA by unit on every line, so each line has its own centroid
+# Input pairs: ABBA by unit on every line, so each line has its own
+# centroid. One side has its gate strap on top and the other, drawn upside
+# down, at the bottom, so the gp and gn tracks never run side by side. The
+# side on top alternates from line to line, so facing tracks of neighbouring
+# lines belong to the same net.
 proc input_lines {size units k} {
     set width [finger_width [dict get $size w] [dict get $size ng]]
-    set unit_p [item $width [dict get $size l] [dict get $size ng] tail$k d${k}p gp]
-    set unit_n [item $width [dict get $size l] [dict get $size ng] tail$k d${k}n gn]
-    set per_line [per_half $unit_p]
+    set fingers [dict get $size ng]
+    set length [dict get $size l]
+
+    # split a lone unit into two, so that it can be drawn ABBA too
+    if {$units == 1 && $fingers >= 4} {
+        set first [expr {$fingers / 2}]
+        set parts [list $first [expr {$fingers - $first}]]
+        set line {}
+        foreach {side flip} {p 0 n 1 n 1 p 0} index {0 0 1 1} {
+            lappend line [item $width $length [lindex $parts $index] tail$k d$k$side g$side full $flip 1]
+        }
+        return [list $line]
+    }
+
+    set per_line [per_half [item $width $length $fingers tail$k d${k}p gp]]
     if {$per_line > 1} {
         set per_line [expr {$per_line - $per_line % 2}]
     }
-    # start every other line with the n side, so gp and gn take turns on the
-    # track over the gate straps
+    # Use an odd number of lines, so that gp and gn each face one neighbour
+    # line of the band.
+    set count [expr {int(ceil(double($units) / $per_line))}]
+    set count [expr {$count + 1 - $count % 2}]
     set lines {}
-    foreach count [spread $units [expr {int(ceil(double($units) / $per_line))}]] {
+    foreach count [spread $units $count] {
+        set top [expr {[llength $lines] % 2 ? "n" : "p"}]
+        set units_of [dict create]
+        foreach side {p n} {
+            dict set units_of $side [item $width $length $fingers tail$k d$k$side g$side full [expr {$side ne $top}] 1]
+        }
         set line {}
         for {set i 0} {$i < 2 * $count} {incr i} {
             set first [expr {$i % 4 == 0 || $i % 4 == 3}]
-            lappend line [expr {$first == [llength $lines] % 2 ? $unit_n : $unit_p}]
+            lappend line [dict get $units_of [expr {$first == [llength $lines] % 2 ? "n" : "p"}]]
         }
         lappend lines $line
     }
@@ -276,16 +313,20 @@ proc pin_slot {net} {
 
 # Placement
 
-# place one line of items with its gate tracks above, its drain tracks over
+# Place one line of items with its gate tracks above, its drain tracks over
 # the fingers where they fit and the rest of its tracks below; return the y
-# below the line
+# below the line. Flipped items have their gate tracks below the line, and
+# then every strip of the line goes to a track over the fingers.
 proc draw_line {items top} {
-    global unit_gap row_gap sd_pitch gate_pitch over_pitch tracks
+    global unit_gap row_gap sd_pitch gate_pitch over_pitch inner_pitch gate_lift output_clearance tracks
 
-    # gate nets, drain nets and source nets with the strips of each
-    set gate_nets {}
+    # gate nets above and below, drain nets and source nets with the strips of each
+    set gates_above {}
+    set gates_below {}
     set strips [dict create]
-    set drains {}
+    set drains_above {}
+    set drains_below {}
+    set sources {}
     set widest 0.0
     set narrowest ""
     set x [snap [expr {-[line_length $items] / 2.0}]]
@@ -294,8 +335,26 @@ proc draw_line {items top} {
         set half [expr {[item_length $item] / 2.0}]
         set origin_x [expr {$x + $half}]
         lappend placed $origin_x
-        if {[dict get $item gate] ni $gate_nets} {
-            lappend gate_nets [dict get $item gate]
+        set flip [dict get $item flip]
+        set gate [dict get $item gate]
+        set drain [dict get $item drain]
+        if {$flip} {
+            if {$gate ni $gates_below} {
+                lappend gates_below $gate
+            }
+            if {$drain ni $drains_below} {
+                lappend drains_below $drain
+            }
+        } else {
+            if {$gate ni $gates_above} {
+                lappend gates_above $gate
+            }
+            if {$drain ni $drains_above} {
+                lappend drains_above $drain
+            }
+        }
+        if {[dict get $item source] ni $sources} {
+            lappend sources [dict get $item source]
         }
         set fingers [dict get $item nf]
         set step [pitch [dict get $item l]]
@@ -303,85 +362,124 @@ proc draw_line {items top} {
             set net [dict get $item [expr {$i % 2 == 0 ? "source" : "drain"}]]
             dict lappend strips $net [expr {$origin_x + ($i - $fingers / 2.0) * $step}]
         }
-        if {[dict get $item drain] ni $drains} {
-            lappend drains [dict get $item drain]
-        }
         set widest [expr {max($widest, [dict get $item w])}]
         set narrowest [expr {$narrowest eq "" ? [dict get $item w] : min($narrowest, [dict get $item w])}]
         set x [expr {$x + 2 * $half + $unit_gap}]
     }
+    set sandwich [expr {[llength $gates_below] > 0}]
 
-    # align every gate top on the line
-    set gate_top [expr {$top - 0.2 - 0.22 - ([llength $gate_nets] - 1) * $gate_pitch}]
+    if {$sandwich && ([llength $gates_above] == 0 || $widest != $narrowest
+            || [lsearch -exact [lmap item $items {dict get $item bare}] 0] >= 0)} {
+        error "traga_array: a line with flipped items needs a gate above, one finger width and bare straps"
+    }
+
+    # Align every gate top on the line. Gate tracks of a line with flipped
+    # items stand off from their straps, so that they keep clear of the
+    # tracks over the fingers.
+    set lift [expr {$sandwich ? $gate_lift : 0.0}]
+    set bare [expr {[lsearch -exact [lmap item $items {dict get $item bare}] 1] >= 0}]
+    set gate_top [expr {$top - 0.2 - 0.22 - ($bare ? max($lift, 0.1) : 0.0) - ([llength $gates_above] - 1) * $gate_pitch}]
     set strap [expr {$gate_top + 0.22}]
+    set strap_below [expr {$gate_top - $widest - 0.22}]
 
-    # Drain tracks run over the fingers, so a drain strip never runs beside
-    # a source strip outside the device. Each via2 keeps its 0.05 um endcap
-    # (V2.c1) inside the metal2 of the shortest and the longest strip, whose
-    # vias cover 80% of the finger. A drain net that finds no room goes below.
-    set first_over [expr {$gate_top - max(0.44, 0.1 * $widest + 0.16)}]
-
-    # Keep drain tracks one slot clear of gp and gn on the strap, whose
-    # coupling into an off cell's drains feeds the gate through to the output.
-    if {[lsearch -regexp $gate_nets {^g[pn]$}] >= 0} {
-        set first_over [expr {$first_over - $over_pitch}]
-    }
-    set room [expr {$gate_top - 0.9 * $narrowest + 0.16}]
-
-    # split straps leave room for one drain track, in the middle of the finger
-    if {[dict get [lindex $items 0] straps] eq "split"} {
-        set first_over [expr {$gate_top - $narrowest / 2.0}]
-        set room $first_over
-    }
     set over [dict create]
-    set ends {}
-    set sources [lmap item $items {dict get $item source}]
-    foreach net $drains {
-        if {$net in $sources} {
-            continue
-        }
-        lassign [track_extent $net [dict get $strips $net]] low high
-        for {set j 0} {1} {incr j} {
-            set y [expr {$first_over - $j * $over_pitch}]
-            if {$y < $room} {
-                break
-            }
-            if {$j >= [llength $ends] || [lindex $ends $j] + 1.0 < $low} {
-                dict set over $net $y
-                if {$j >= [llength $ends]} {
-                    lappend ends $high
-                } else {
-                    lset ends $j $high
-                }
-                break
-            }
-        }
-    }
     set below {}
-    dict for {net xs} $strips {
-        if {![dict exists $over $net]} {
-            lappend below $net
+    set stubs [dict create]
+    if {$sandwich} {
+        # Put the tracks in the middle of the fingers, away from both gate
+        # straps, with the sources between the drains of the two sides. The
+        # drains of a selected pair carry its signal current at the cascode
+        # sources, so they are kept apart, from each other above all.
+        set margin [expr {0.1 * $widest + 0.16}]
+        set room [expr {$widest - 2.0 * $margin}]
+        set order [concat $drains_above $sources $drains_below]
+        set spacing [expr {min($room / max(1, [llength $order] - 1), $inner_pitch * 1.6)}]
+        if {$spacing < $inner_pitch} {
+            error "traga_array: no room for [llength $order] tracks over fingers of [format %.2f $widest] um"
         }
+        set high [expr {$gate_top - $widest / 2.0 + ([llength $order] - 1) * $spacing / 2.0}]
+        set slot 0
+        foreach net $order {
+            dict lappend over $net [expr {$high - $slot * $spacing}]
+            incr slot
+        }
+        set bottom [expr {$strap_below - $lift - ([llength $gates_below] - 1) * $gate_pitch - 0.2}]
+    } else {
+        # Drain tracks run over the fingers, so a drain strip never runs beside
+        # a source strip outside the device. Each via2 keeps its 0.05 um endcap
+        # (V2.c1) inside the metal2 of the shortest and the longest strip, whose
+        # vias cover 80% of the finger. A drain net that finds no room goes below.
+        set first_over [expr {$gate_top - max(0.44, 0.1 * $widest + 0.16)}]
+        set room [expr {$gate_top - 0.9 * $narrowest + 0.16}]
+
+        # split straps leave room for one drain track, in the middle of the finger
+        if {[dict get [lindex $items 0] straps] eq "split"} {
+            set first_over [expr {$gate_top - $narrowest / 2.0}]
+            set room $first_over
+        }
+        set ends {}
+        foreach net $drains_above {
+            if {$net in $sources} {
+                continue
+            }
+            lassign [track_extent $net [dict get $strips $net]] low high
+            for {set j 0} {1} {incr j} {
+                set y [expr {$first_over - $j * $over_pitch}]
+                if {$y < $room} {
+                    break
+                }
+                if {$j >= [llength $ends] || [lindex $ends $j] + 1.0 < $low} {
+                    dict set over $net [list $y]
+                    if {$j >= [llength $ends]} {
+                        lappend ends $high
+                    } else {
+                        lset ends $j $high
+                    }
+                    break
+                }
+            }
+        }
+        dict for {net xs} $strips {
+            if {![dict exists $over $net]} {
+                lappend below $net
+            }
+        }
+        set first_sd [expr {$gate_top - $widest - 0.68}]
+
+        # an output track keeps clear of the sd tracks below it
+        dict for {net ys} $over {
+            if {$net in {outp outn}} {
+                set first_sd [expr {min($first_sd, [lindex $ys 0] - $output_clearance)}]
+            }
+        }
+        set bottom [expr {$first_sd - ([llength $below] - 1) * $sd_pitch - 0.3}]
     }
-    set first_sd [expr {$gate_top - $widest - 0.68}]
-    set bottom [expr {$first_sd - ([llength $below] - 1) * $sd_pitch - 0.3}]
 
     foreach item $items origin_x $placed {
         set width [dict get $item w]
         set fingers [dict get $item nf]
         set step [pitch [dict get $item l]]
-        set origin_y [expr {$gate_top - $width / 2.0 + 0.095}]
-        set name [device_cell $width [dict get $item l] $fingers [dict get $item straps]]
-        box [snap $origin_x] [snap $origin_y] [snap $origin_x] [snap $origin_y]
-        getcell $name child 0 0 parent [snap $origin_x] [snap $origin_y]
+        set flip [dict get $item flip]
+        set name [device_cell $width [dict get $item l] $fingers [dict get $item straps] [dict get $item bare]]
+        if {$flip} {
+            set origin_y [expr {$gate_top - $width / 2.0 - 0.095}]
+            box [snap $origin_x] [snap $origin_y] [snap $origin_x] [snap $origin_y]
+            getcell $name v child 0 0 parent [snap $origin_x] [snap $origin_y]
+        } else {
+            set origin_y [expr {$gate_top - $width / 2.0 + 0.095}]
+            box [snap $origin_x] [snap $origin_y] [snap $origin_x] [snap $origin_y]
+            getcell $name child 0 0 parent [snap $origin_x] [snap $origin_y]
+        }
 
         # straps to the tracks, sources on the even strips
-        set middle [expr {$origin_y - 0.095}]
+        set middle [expr {$gate_top - $width / 2.0}]
         for {set i 0} {$i <= $fingers} {incr i} {
             set strip_x [expr {$origin_x + ($i - $fingers / 2.0) * $step}]
             set net [dict get $item [expr {$i % 2 == 0 ? "source" : "drain"}]]
             if {[dict exists $over $net]} {
-                via via2 $strip_x [dict get $over $net]
+                foreach y [dict get $over $net] {
+                    via via2 $strip_x $y
+                }
                 continue
             }
             set y [expr {$first_sd - [lsearch $below $net] * $sd_pitch}]
@@ -391,12 +489,27 @@ proc draw_line {items top} {
         }
 
         # gate on its track: through the strap between the end strips, or up
-        # a stub over the first and last gate contacts
-        set index [lsearch $gate_nets [dict get $item gate]]
-        set y [expr {$strap + $index * $gate_pitch}]
-        if {$index == 0} {
+        # (down when flipped) a stub over the first and last gate contacts
+        set gate [dict get $item gate]
+        set rise [expr {[dict get $item bare] ? max($lift, 0.1) : 0.0}]
+        if {$flip} {
+            set index [lsearch $gates_below $gate]
+            set own_strap $strap_below
+            set y [expr {$strap_below - $rise - $index * $gate_pitch}]
+        } else {
+            set index [lsearch $gates_above $gate]
+            set own_strap $strap
+            set y [expr {$strap + $rise + $index * $gate_pitch}]
+        }
+        if {[dict get $item bare]} {
+            set pair {}
+            foreach i [list 0 [expr {$fingers - 1}]] {
+                lappend pair [expr {$origin_x + ($i + 0.5 - $fingers / 2.0) * $step}]
+            }
+            dict lappend stubs $gate:$y:$own_strap $pair
+        } elseif {$index == 0} {
             for {set i 1} {$i < $fingers} {incr i} {
-                via via2 [expr {$origin_x + ($i - $fingers / 2.0) * $step}] $strap
+                via via2 [expr {$origin_x + ($i - $fingers / 2.0) * $step}] $own_strap
             }
         } else {
             foreach i [list 0 [expr {$fingers - 1}]] {
@@ -406,23 +519,106 @@ proc draw_line {items top} {
             }
         }
         set half [expr {[item_length $item] / 2.0}]
-        dict lappend strips gate:[dict get $item gate] [expr {$origin_x - $half + 0.15}] [expr {$origin_x + $half - 0.15}]
+        dict lappend strips gate:$gate [expr {$origin_x - $half + 0.15}] [expr {$origin_x + $half - 0.15}]
     }
 
     # record the tracks for the risers and buses
-    dict for {net y} $over {
-        lappend tracks [list $net $y over [track_extent $net [dict get $strips $net]]]
+    dict for {net ys} $over {
+        foreach y $ys {
+            lappend tracks [list $net $y over [track_extent $net [dict get $strips $net]]]
+        }
     }
     foreach net $below {
         lappend tracks [list $net [expr {$first_sd - [lsearch $below $net] * $sd_pitch}] sd [track_extent $net [dict get $strips $net]]]
     }
-    foreach net $gate_nets {
-        lappend tracks [list $net [expr {$strap + [lsearch $gate_nets $net] * $gate_pitch}] gate [track_extent $net [dict get $strips gate:$net]]]
+    # Stubs from bare gate straps, where a bridge ends. The metal1 strap is
+    # only as wide as the via1, so a pad outwards gives the via its
+    # enclosure (V1.c, V1.c1). Without lift the stub is a pad of the minimum
+    # metal2 area (M2.d) and the bridge sits just outside the strap.
+    dict for {key pairs} $stubs {
+        lassign [split $key :] net y own_strap
+        set outward [expr {$y >= $own_strap ? 1.0 : -1.0}]
+        set segments [gate_segments $net $pairs]
+        set via1_y [expr {$own_strap + 0.05 * $outward}]
+        set m1_ends [list [expr {$own_strap - 0.1 * $outward}] [expr {$own_strap + 0.2 * $outward}]]
+        if {$lift > 0.0} {
+            set half 0.1
+            set m2_ends [list [expr {$own_strap - 0.1 * $outward}] [expr {$y + 0.15 * $outward}]]
+        } else {
+            set half 0.3
+            set m2_ends [list [expr {$own_strap - 0.1 * $outward}] [expr {$own_strap + 0.25 * $outward}]]
+        }
+        foreach gate_x [concat {*}$pairs] {
+            foreach segment $segments {
+                lassign $segment low high
+                if {$gate_x >= $low - 1e-6 && $gate_x <= $high + 1e-6} {
+                    rect m1 [expr {$gate_x - 0.15}] [tcl::mathfunc::min {*}$m1_ends] [expr {$gate_x + 0.15}] [tcl::mathfunc::max {*}$m1_ends]
+                    via via1 $gate_x $via1_y
+                    rect m2 [expr {$gate_x - $half}] [tcl::mathfunc::min {*}$m2_ends] [expr {$gate_x + $half}] [tcl::mathfunc::max {*}$m2_ends]
+                    via via2 $gate_x $y
+                    break
+                }
+            }
+        }
+        foreach segment $segments {
+            lappend tracks [list $net $y gate $segment]
+        }
+    }
+    foreach net $gates_above {
+        if {[lsearch -glob [dict keys $stubs] $net:*] >= 0} {
+            continue
+        }
+        lappend tracks [list $net [expr {$strap + [lsearch $gates_above $net] * $gate_pitch}] gate [track_extent $net [dict get $strips gate:$net]]]
     }
     return [expr {$bottom - $row_gap}]
 }
 
 # Wiring
+
+# Gate track of a line with flipped items: the strap of each unit joins its
+# two stubs, so the track only bridges from one unit to the next of its net
+# and reaches over to the nearest bus.
+proc gate_segments {net pairs} {
+    global buses
+    set segments {}
+    set previous ""
+    foreach pair $pairs {
+        lassign $pair left right
+        if {$previous ne ""} {
+            lappend segments [list $previous $left]
+        }
+        set previous $right
+    }
+
+    # bus nearest the middle of the stubs
+    set edges [concat {*}$pairs]
+    set middle [expr {([tcl::mathfunc::min {*}$edges] + [tcl::mathfunc::max {*}$edges]) / 2.0}]
+    set nearest ""
+    foreach bus [dict get $buses $net] {
+        if {$nearest eq "" || abs([lindex $bus 0] - $middle) < abs([lindex $nearest 0] - $middle)} {
+            set nearest $bus
+        }
+    }
+    lassign $nearest center width
+
+    # reach the bus from the nearest stub unless a bridge already crosses it
+    set crossing [lsearch -exact [lmap segment $segments {
+        expr {$center >= [lindex $segment 0] && $center <= [lindex $segment 1]}
+    }] 1]
+    if {$crossing < 0} {
+        set stub [lindex $edges 0]
+        foreach x $edges {
+            if {abs($x - $center) < abs($stub - $center)} {
+                set stub $x
+            }
+        }
+        lappend segments [list [expr {min($stub, $center)}] [expr {max($stub, $center)}]]
+        set crossing [expr {[llength $segments] - 1}]
+    }
+    lassign [lindex $segments $crossing] low high
+    lset segments $crossing [list [expr {min($low, $center - $width / 2.0 + 0.3)}] [expr {max($high, $center + $width / 2.0 - 0.3)}]]
+    return $segments
+}
 
 # every x that a track must reach: its strips, its riser, bus or pin
 proc track_targets {net} {
@@ -475,7 +671,7 @@ proc track_extent {net xs} {
 
 # draw the tracks of one band, its risers and its stacks to the buses
 proc wire_band {reach} {
-    global tracks buses sd_width gate_width over_width riser_width cut labels
+    global tracks buses spans sd_width gate_width over_width riser_width cut labels
 
     set risers [dict create]
     foreach track $tracks {
@@ -490,6 +686,12 @@ proc wire_band {reach} {
                 lassign $bus center width
                 if {$center >= $low && $center <= $high} {
                     bus_stack $center $width $y
+                    if {[dict exists $spans $net]} {
+                        lassign [dict get $spans $net] bus_low bus_high
+                        dict set spans $net [list [expr {min($bus_low, $y)}] [expr {max($bus_high, $y)}]]
+                    } else {
+                        dict set spans $net [list $y $y]
+                    }
                 }
             }
             continue
@@ -573,7 +775,7 @@ foreach cell $cells {
     set k [dict get $cell k]
     set devices [dict get $cell devices]
     set lines {}
-    lappend lines {*}[pair_lines [dict get $devices protective] [dict get $devices protective units] c$k out vprot $k]
+    lappend lines {*}[pair_lines [dict get $devices protective] [dict get $devices protective units] c$k out vprot $k 1]
     lappend lines {*}[pair_lines [dict get $devices cascode] [dict get $devices cascode units] d$k c$k cg$k $k]
     lappend lines {*}[input_lines [dict get $devices input] [dict get $devices input units] $k]
     lappend lines {*}[mirror_lines [dict get $devices tail] [dict get $devices diode] $k]
@@ -599,22 +801,23 @@ catch {undo disable}
 
 set tracks {}
 set labels {}
+set spans [dict create]
 set stripes {}
 set top 0.0
 lappend stripes $top
 set top [expr {$top - $tap_height - $tap_margin}]
-# A tie stripe after every second line keeps each active area within
-# 20 um of a substrate tie (LU.b), however tall the band.
+# A new tie stripe starts once the lines since the last one pass tie_span,
+# which keeps each active area well within 20 um of a substrate tie (LU.b).
 foreach {k lines} $bands {
-    set count 0
+    set stripe [lindex $stripes end]
     foreach line $lines {
-        if {$count > 0 && $count % 2 == 0} {
+        if {$stripe - $top > $tie_span} {
             set top [expr {$top + $row_gap - $tap_margin}]
             lappend stripes $top
+            set stripe $top
             set top [expr {$top - $tap_height - $tap_margin}]
         }
         set top [draw_line $line $top]
-        incr count
     }
     wire_band $reach
     set top [expr {$top + $row_gap - $tap_margin}]
@@ -634,13 +837,22 @@ foreach x [list $left_edge $right_edge] {
     tap_stripe [expr {$x - $tap_height / 2.0}] [expr {$bottom - $tap_height}] [expr {$x + $tap_height / 2.0}] 0.0
 }
 
-# buses over the whole column, so both sides have the same length
+# Buses end at the last track that they serve, and both sides of a pair
+# get the same length. The vss buses run the whole column for the ties.
+dict set spans vss [list [expr {$bottom - $tap_height}] 0.3]
+foreach pair {{outp outn} {gp gn} {iref vcm}} {
+    set ends [concat {*}[lmap net $pair {dict get $spans $net}]]
+    foreach net $pair {
+        dict set spans $net [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+    }
+}
 dict for {net list} $buses {
+    lassign [dict get $spans $net] low high
     foreach bus $list {
         lassign $bus center width
-        rect m5 [expr {$center - $width / 2.0}] [expr {$bottom - $tap_height}] [expr {$center + $width / 2.0}] 0.8
+        rect m5 [expr {$center - $width / 2.0}] [expr {$low - 0.5}] [expr {$center + $width / 2.0}] [expr {$high + 0.5}]
     }
-    lappend labels [list $net m5 [lindex $list 0 0] -0.5]
+    lappend labels [list $net m5 [lindex $list 0 0] [expr {$high}]]
 }
 
 # ports in the schematic's order, then the inner nets
