@@ -1,11 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and
-its fix. Figures are from the schematic. Unless an entry names the sign-off
-run, they come from single ngspice runs of the block or whole-circuit bench
-made outside CI at tt on the design of that moment, and those runs are not
-kept.
+Each entry is a failure met while the design was built, with its cause and
+its fix. Figures are from the schematic unless an entry says extracted. Unless
+an entry names the sign-off run, they come from single ngspice runs of the
+block or whole-circuit bench made outside CI at tt on the design of that
+moment, and those runs are not kept.
 
 Input device lagging at 2 GHz
 -----------------------------
@@ -44,8 +44,9 @@ Cascode-gate decap drained VCAS
 
 Each turn-on of cell 14 took about 60 pC from VCAS, because its cascode-gate
 decap was 25 pF. The differential signal cancels on cg_k, which both cascodes
-of a cell share, so the decap only grounds the common mode. It is now 4 pF at
-cell 14, scaled down with the cells, and VCAS carries 40 pF.
+of a cell share, so the decap only grounds the common mode. It is now 2 pF at
+cell 14, scaled down with the cells, and VCAS carries six 75 x 75 um MIM
+devices (about 50 pF).
 
 Bias kicked by the reference output
 -----------------------------------
@@ -126,3 +127,59 @@ With the tail mirrors at L = 0.5 um, the worst half-range step over 12 mismatch
 samples at tt is 0.76 dB against 0.6 dB, while the full range stays at
 0.54 dB. The shorter mirrors settle fast enough for a clocked code change but
 match worse, and at half current their overdrive is lower. This is open.
+
+Level shifters without a DC operating point
+-------------------------------------------
+
+The first make-before-break shifter closed a loop of two gates between its
+outputs, so that each output waited for the other. The whole circuit then had
+no DC operating point. The order now runs one way only: outh falls through a
+NOR, and outhb rises through a NAND with a higher threshold only after outh
+has fallen.
+
+Low codes reading low in the function bench
+-------------------------------------------
+
+The function bench read the lowest codes up to 2 dB low. Their small outputs
+were integrated in time steps sized for the large bias charges. A small RC in
+the bench, driven by the same burst envelope, now keeps every burst near
+20 ps a step.
+
+Slow factorization at the slow corner
+-------------------------------------
+
+At the slow corner the whole-circuit transient spent most of its time in the
+matrix factorization, because the default sparse solver pivoted into about
+six times the fill-in. The benches use KLU.
+
+Array extraction read from the Magic views
+------------------------------------------
+
+Extracting the drawn array from its .mag files gave coupling capacitances
+about a hundred times too large. The extraction now reads the GDS that the
+drawing script writes.
+
+Whole-circuit runs on one device per finger
+-------------------------------------------
+
+Magic's extraction writes one device per finger, about 10,000 for the array,
+which made every whole-circuit run several times slower. Parallel fingers
+are now merged (ext2spice merge conservative), which leaves about 200
+devices with a multiplier, and the runs take about as long as on the
+schematic.
+
+Gate-to-drain feedthrough in the drawn array
+--------------------------------------------
+
+The first drawn array ran the gate buses beside the output buses, and their
+side-wall coupling fed the input to the output around the cells. A vss bus now
+sits between each output bus and its gate bus.
+
+Tank detuned by the drawn array
+-------------------------------
+
+The first drawn array added about 0.5 pF to each output, and the extracted
+whole circuit peaked at 1.79 GHz with 2.60 dB of gain at 2 GHz at tt
+(extracted), against about 7 dB on the schematic. The explicit tank capacitor
+of 0.2 pF could not absorb that, so the tank inductance was set again from the
+extracted output capacitance.
