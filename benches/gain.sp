@@ -31,9 +31,9 @@ rloadn loadn 0 25
 
 * Probe one finger of the top cell's switched cascode. It sits on the cascode's own drain,
 * gate and source, so it carries the same current density, and its Vdsat is the cell's.
-* Its finger follows the array's cascode sizing rule (2.12 um at L = 0.45 um).
-xprobe xdut.xarray.c14p xdut.cg14 xdut.xarray.d14p 0 sg13_hv_nmos w=2.12u l=0.45u ng=1
-+ as=0.7208p ad=0.7208p ps=4.92u pd=4.92u
+* Its finger follows the array's cascode sizing rule (4 um at L = 0.45 um).
+xprobe xdut.xarray.c14p xdut.cg14 xdut.xarray.d14p 0 sg13_hv_nmos w=4u l=0.45u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
 set units=degrees

@@ -13,11 +13,17 @@ vlogic vdig 0 {vdig}
 
 * 2 GHz source stepped in available power from 50 ohm differential
 * The first level holds 4 ns and sets the small-signal gain, two coarse levels follow, and
-* 1 dB steps of 3 ns cover the compression at every corner.
-vlevel level 0 pwl(0 -14 4n -14 4.001n -10 7n -10 7.001n -6 10n -6 10.001n -5 13n -5 13.001n -4 16n -4 16.001n -3 19n -3 19.001n -2 22n -2 22.001n -1 25n -1 25.001n 0 28n 0 28.001n 1 31n 1 31.001n 2 34n 2 34.001n 3 37n 3 37.001n 4 40n 4 40.001n 5 43n 5 43.001n 6 46n 6 46.001n 8)
-bsourcep sourcep 0 v = 0.5 * sqrt(0.4 * pow(10, v(level) / 10)) * sin(2 * pi * 2e9 * time)
+* 1 dB steps of 3 ns cover the compression at every corner, which lies below 1 dBm in.
+* The level is a function of time, not a node, because a source that reads a node kept the
+* operating point from converging at fast. The sweep stops at 6 dBm in because a higher
+* level stalled the transient at fast, far beyond compression.
+.func level(t) = pwl(t, 0, -14, 4n, -14, 4.001n, -10, 7n, -10, 7.001n, -6, 10n, -6,
++ 10.001n, -5, 13n, -5, 13.001n, -4, 16n, -4, 16.001n, -3, 19n, -3, 19.001n, -2, 22n, -2,
++ 22.001n, -1, 25n, -1, 25.001n, 0, 28n, 0, 28.001n, 1, 31n, 1, 31.001n, 2, 34n, 2,
++ 34.001n, 3, 37n, 3, 37.001n, 4, 40n, 4, 40.001n, 5, 43n, 5, 43.001n, 6, 46n, 6)
+bsourcep sourcep 0 v = 0.5 * sqrt(0.4 * pow(10, level(time) / 10)) * sin(2 * pi * 2e9 * time)
 rsourcep sourcep rfin_p 25
-bsourcen sourcen 0 v = -0.5 * sqrt(0.4 * pow(10, v(level) / 10)) * sin(2 * pi * 2e9 * time)
+bsourcen sourcen 0 v = -0.5 * sqrt(0.4 * pow(10, level(time) / 10)) * sin(2 * pi * 2e9 * time)
 rsourcen sourcen rfin_n 25
 
 * driver, tank and match, 50 ohm differential load
@@ -30,7 +36,7 @@ rloadn loadn 0 25
 
 .save v(loadp) v(loadn) v(outp) v(xdut.vprot) v(xdut.cg14) v(xdut.cg13)
 .save v(xdut.xarray.c14p) v(xdut.xarray.d14p) v(xdut.xarray.tail14) v(xdut.xarray.c13p)
-.tran 5p 49n 0 5p
+.tran 5p 46n 0 5p
 
 .control
 shell rm -f p1db_table.txt
@@ -42,8 +48,8 @@ run
 let load = v(loadp) - v(loadn)
 let inphase = load * cos(2 * pi * 2e9 * time)
 let quadrature = load * sin(2 * pi * 2e9 * time)
-compose levels values (-14) (-10) (-6) (-5) (-4) (-3) (-2) (-1) 0 1 2 3 4 5 6 8
-compose ends values 4 7 10 13 16 19 22 25 28 31 34 37 40 43 46 49
+compose levels values (-14) (-10) (-6) (-5) (-4) (-3) (-2) (-1) 0 1 2 3 4 5 6
+compose ends values 4 7 10 13 16 19 22 25 28 31 34 37 40 43 46
 
 * take terminal-pair voltages of the on cell (14) and an off cell (13), positive side
 let on_protective_gd = v(outp) - v(xdut.vprot)
@@ -55,7 +61,7 @@ let off_cascode_gd = v(xdut.xarray.c13p) - v(xdut.cg13)
 let off_protective_ds = v(outp) - v(xdut.xarray.c13p)
 let protective_db = v(outp)
 let index = 0
-while index < 16
+while index < 15
   let stop = ends[index] * 1e-9
   let start = stop - 1e-9
   meas tran part_i integ inphase from=$&start to=$&stop
