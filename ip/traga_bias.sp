@@ -31,12 +31,12 @@ xnkick vbpc kick vbn vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * vbn onto xrflat (its Vgs matches xn1s at the core's density), so the flat share is about
 * vbn over a resistor: independent of the supply, nearly flat with temperature, and higher
 * at the slow corner, where the cold compression point is lowest.
-xpbuf buffer_mid vbp vdd vdd sg13_hv_pmos w=30.7u l=2u ng=4 as=8.136p ad=5.833p ps=48.17u pd=32.22u $ the constant-gm share
-xpbufc buffer_gate vbpc buffer_mid vdd sg13_hv_pmos w=30.7u l=0.5u ng=4 as=8.136p ad=5.833p ps=48.17u pd=32.22u $ core cascode unit
+xpbuf buffer_mid vbp vdd vdd sg13_hv_pmos w=27.78u l=2u ng=4 as=7.362p ad=5.278p ps=43.79u pd=29.3u $ the constant-gm share, 0.51 of the sum at 27 C
+xpbufc buffer_gate vbpc buffer_mid vdd sg13_hv_pmos w=27.78u l=0.5u ng=4 as=7.362p ad=5.278p ps=43.79u pd=29.3u $ core cascode unit
 xnflat flat_ref vcn flat_src vss sg13_hv_nmos w=3.08u l=0.45u ng=1 as=1.047p ad=1.047p ps=6.84u pd=6.84u $ as xn1s
 xrflat flat_src vss vss rppd w=1u l=117u $ vbn over 30 kohm, 28 uA
 xpflatd flat_ref flat_ref vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ flat share diode
-xpflat buffer_gate flat_ref vdd vdd sg13_hv_pmos w=22.8u l=2u ng=2 as=7.752p ad=4.332p ps=46.96u pd=23.56u $ the flat share into the sum
+xpflat buffer_gate flat_ref vdd vdd sg13_hv_pmos w=26.19u l=2u ng=2 as=8.905p ad=4.976p ps=53.74u pd=26.95u $ the flat share into the sum, 0.49 of it at 27 C
 xnbuf buffer_gate buffer_gate vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ sum diode, long L for matching and low output conductance
 xnbufo vboc buffer_gate vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ the sum into the output diode
 xpout output_ref vbo vdd vdd sg13_hv_pmos w=44.9u l=2u ng=8 as=10.21p ad=8.531p ps=59.765u pd=47.94u $ output diode
@@ -98,10 +98,10 @@ xrcastrack cas_src vss vss rppd w=1u l=401u $ about vbn over 103 kohm
 * density sits on its source, so the cell cascode keeps the reference drop less the small
 * difference in body effect at every corner and temperature.
 xnrprot vdd cas_tap cas_ref vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one cell finger at the protective density, 72 uA
-xnrcas vcas vcas cas_ref vss sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u $ eight cell fingers at the cascode density, 285 uA
-xnsink cas_ref buffer_gate vss vss sg13_hv_nmos w=61.4u l=4u ng=16 as=12.82p ad=11.67p ps=75.755u pd=67.48u $ both replicas
-xpvcas vcas_mid vbo vdd vdd sg13_hv_pmos w=275u l=2u ng=40 as=54.31p ad=52.25p ps=304.55u pd=290.2u $ cascode replica current
-xpvcasc vcas vboc vcas_mid vdd sg13_hv_pmos w=275u l=0.5u ng=40 as=54.31p ad=52.25p ps=304.55u pd=290.2u $ cascode
+xnrcas vcas vcas cas_ref vss sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ four cell fingers at the cascode density, 143 uA
+xnsink cas_ref buffer_gate vss vss sg13_hv_nmos w=36.89u l=4u ng=10 as=8.116p ad=7.009p ps=48.67u pd=40.69u $ both replicas
+xpvcas vcas_mid vbo vdd vdd sg13_hv_pmos w=137.5u l=2u ng=20 as=28.19p ad=26.12p ps=159.5u pd=145.1u $ cascode replica current
+xpvcasc vcas vboc vcas_mid vdd sg13_hv_pmos w=137.5u l=0.5u ng=20 as=28.19p ad=26.12p ps=159.5u pd=145.1u $ cascode
 xcvcas1 vcas vss cap_cmim w=75u l=75u $ 8.4 pF
 xcvcas2 vcas vss cap_cmim w=75u l=75u $ as xcvcas1
 xcvcas3 vcas vss cap_cmim w=75u l=75u $ as xcvcas1

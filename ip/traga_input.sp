@@ -10,9 +10,9 @@ xcn1 rfin_n gn cap_cmim w=60u l=60u  $ as xcp1
 xcn2 rfin_n gn cap_cmim w=60u l=60u  $ as xcp1
 xcn3 rfin_n gn cap_cmim w=60u l=60u  $ as xcp1
 
-* termination, 2 x 25 ohm to vcm
+* termination, 2 x 100 ohm to vcm
 * rppd, not rsil, because rsil's +3100 ppm/K would move the input divider by about 2 dB over temperature.
-xrp gp vcm vss rppd w=10u l=3.55u b=0  $ 25 ohm with both heads, wide to carry the top-code swing
+xrp gp vcm vss rppd w=10u l=3.55u b=0  $ 100 ohm with both heads, wide to carry the top-code swing
 xrn gn vcm vss rppd w=10u l=3.55u b=0  $ as xrp
 
 * vcm decoupling
