@@ -29,8 +29,9 @@ xnkick vbpc kick vbn vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * Tail reference
 * The constant-gm share from xpbuf and the flat share from xpflat add in xnbuf. xnflat copies
 * vbn onto xrflat (its Vgs matches xn1s at the core's density), so the flat share is about
-* vbn over a resistor: independent of the supply, nearly flat with temperature, and higher
-* at the slow corner, where the cold compression point is lowest.
+* vbn over a resistor: independent of the supply and rising only about a tenth from -40 to
+* 105 C. The flat share is 0.49 of the sum, not 0.4, because the slow tail at -40 C sets
+* the compression point. A larger share would push the slow gain drift past 1.5 dB.
 xpbuf buffer_mid vbp vdd vdd sg13_hv_pmos w=27.78u l=2u ng=4 as=7.362p ad=5.278p ps=43.79u pd=29.3u $ the constant-gm share, 0.51 of the sum at 27 C
 xpbufc buffer_gate vbpc buffer_mid vdd sg13_hv_pmos w=27.78u l=0.5u ng=4 as=7.362p ad=5.278p ps=43.79u pd=29.3u $ core cascode unit
 xnflat flat_ref vcn flat_src vss sg13_hv_nmos w=3.08u l=0.45u ng=1 as=1.047p ad=1.047p ps=6.84u pd=6.84u $ as xn1s
