@@ -8,7 +8,7 @@ Traga driver level shifters and cascode-gate switches
 * supplies, flat unless start is 0
 vvdd vdd 0 dc {vdd} pwl(0 {start * vdd} {ramp} {vdd})
 vvdig vdig 0 dc {vdig} pwl(0 {start * vdig} {ramp} {vdig})
-vvcas vcas 0 dc {0.7 * vdd} pwl(0 {0.7 * start * vdd} {ramp} {0.7 * vdd})
+vvcas vcas 0 dc {0.75 * vdd} pwl(0 {0.75 * start * vdd} {ramp} {0.75 * vdd})
 
 * device under test
 xdriver vdd vdig 0 vcas
@@ -45,29 +45,37 @@ rff10 sel10 0 1k
 rff11 sel11 0 1k
 rff12 sel12 0 1k
 
-* cascode gates of cells 14, 13 and 0, two devices of half a 1200 um top input each
-xcasc14 0 cg14 0 0 sg13_hv_nmos w=1200u l=0.45u ng=566 as=203.8p ad=203.8p ps=1595u pd=1595u
-xcasc13 0 cg13 0 0 sg13_hv_nmos w=849.6u l=0.45u ng=400 as=144.4p ad=144.4p ps=1129u pd=1129u
-xcasc0 0 cg0 0 0 sg13_hv_nmos w=9.53u l=0.45u ng=4 as=1.62p ad=1.62p ps=12.8u pd=12.8u
+* switched cascodes of cells 14, 13 and 0, one device a side at 0.8 of the input width
+xcasc14p 0 cg14 0 0 sg13_hv_nmos w=1200u l=0.45u ng=300 as=228p ad=228p ps=1314u pd=1314u
+xcasc14n 0 cg14 0 0 sg13_hv_nmos w=1200u l=0.45u ng=300 as=228p ad=228p ps=1314u pd=1314u
+xcasc13p 0 cg13 0 0 sg13_hv_nmos w=849.6u l=0.45u ng=212 as=161.4p ad=161.4p ps=930.2u pd=930.2u
+xcasc13n 0 cg13 0 0 sg13_hv_nmos w=849.6u l=0.45u ng=212 as=161.4p ad=161.4p ps=930.2u pd=930.2u
+xcasc0p 0 cg0 0 0 sg13_hv_nmos w=9.532u l=0.45u ng=3 as=2.288p ad=2.288p ps=14.149u pd=14.149u
+xcasc0n 0 cg0 0 0 sg13_hv_nmos w=9.532u l=0.45u ng=3 as=2.288p ad=2.288p ps=14.149u pd=14.149u
 
-* steering, pull-down and clamp gates in the cells, and the switches in the bias
+* steering, mirror pull-down and tail clamp gates of the same cells
 xsteer14 0 selh14 0 0 sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xoff14 0 selhb14 0 0 sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xoff14 0 selhb14 0 0 sg13_hv_nmos w=4u l=0.6u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xclamp14 0 selhb14 0 0 sg13_hv_nmos w=2u l=0.6u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xsteer13 0 selh13 0 0 sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xoff13 0 selhb13 0 0 sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xoff13 0 selhb13 0 0 sg13_hv_nmos w=4u l=0.6u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xclamp13 0 selhb13 0 0 sg13_hv_nmos w=2u l=0.6u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xsteer0 0 selh0 0 0 sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xoff0 0 selhb0 0 0 sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmuteh 0 muteh 0 0 sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xmuteb 0 muteb 0 0 sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xrngh 0 rngh 0 0 sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrnghb 0 rnghb 0 0 sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoff0 0 selhb0 0 0 sg13_hv_nmos w=4u l=0.6u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xclamp0 0 selhb0 0 0 sg13_hv_nmos w=2u l=0.6u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+
+* mute and range switches in the bias
+xmute 0 muteh 0 0 sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmuteoff 0 muteb 0 0 sg13_hv_nmos w=4u l=0.6u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xrangeon 0 rnghb 0 0 sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrangeoff 0 rngh 0 0 sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 let supply = @vvdd[dc]
 let logic = @vvdig[dc]
 let mid = supply / 2
 let vin = logic / 2
-let vcasv = 0.7 * supply
+let vcasv = 0.75 * supply
 let vset = 0.98 * vcasv
 let vclear = 0.02 * vcasv
 

@@ -152,47 +152,36 @@ lappend lines "xshiftr vdd vdig vss rng rngh rnghb traga_driver_shifter"
 lappend lines "xshiftm vdd vdig vss mute muteh muteb traga_driver_shifter" ""
 
 # switch and decouple every cascode gate
+lappend lines "* Sizing rule: the switches and decap of cell k are those of cell 14 scaled by 1.4125^(k - 14),"
+lappend lines "* with 0.5 um the least switch width and MIM plates of at most 6.3 pF (65 x 65 um). At cell 14"
+lappend lines "* the PMOS brings cg within 2% of VCAS 3.5 ns after the select edge (4.8 ns at slow), and the"
+lappend lines "* NMOS clears it about 2 ns after selhb rises. The PMOS bulk is on vcas to avoid body effect."
 lappend lines "* Size the decaps for common mode only. The differential signal cancels on cg, which both"
 lappend lines "* cascodes of a cell share, and every turn-on takes the decap's charge from vcas."
-lappend lines "* Sizing rule: switches and decaps of cell k are those of cell 14 scaled by 1.4125^(k - 14),"
-lappend lines "* with 0.5 um the least switch width and one MIM plate of at most 6.3 pF (65 x 65 um)." ""
+lappend lines "* Every select output carries an estimated wire load of 20 fF." ""
 for {set k 14} {$k >= 0} {incr k -1} {
     set scale [expr {pow(1.4125, $k - 14)}]
-    set pmos [expr {max(double([format %.2f [expr {$pmos_width * $scale}]]), 0.5)}]
-    set nmos [expr {max(double([format %.2f [expr {$nmos_width * $scale}]]), 0.5)}]
-    set pmos_fingers [expr {max(1, int(ceil($pmos / 8.0)))}]
-    set nmos_fingers [expr {max(1, int(ceil($nmos / 8.0)))}]
-    set pmos_reason ""
-    set nmos_reason ""
-    if {$k == 14} {
-        set pmos_reason "settles cg14 to 2% of VCAS in about 3 ns (4 ns at slow); bulk on vcas avoids body effect"
-        set nmos_reason "clears cg14 to 2% about 2 ns after selhb rises"
-    }
     lappend lines "* switch the cascode gate of cell $k"
-    lappend lines [mos xmcp$k cg$k selhb$k vcas vcas p $pmos $pmos_length $pmos_fingers $pmos_reason]
-    lappend lines [mos xmcn$k cg$k selhb$k vss vss n $nmos $nmos_length $nmos_fingers $nmos_reason]
+    foreach kind {p n} width [list $pmos_width $nmos_width] length [list $pmos_length $nmos_length] \
+        source {vcas vss} bulk {vcas vss} {
+        set scaled [expr {max(double([format %.2f [expr {$width * $scale}]]), 0.5)}]
+        set fingers [expr {max(1, int(ceil($scaled / 8.0)))}]
+        lappend lines [mos xmc$kind$k cg$k selhb$k $source $bulk $kind $scaled $length $fingers]
+    }
     set decap [expr {$option(-decap) * $scale}]
     set plates [expr {max(1, int(ceil($decap / 6.3)))}]
-    set side [format %.1f [expr {sqrt($decap / $plates / $farad_per_area)}]]
+    set side [format %g [format %.1f [expr {sqrt($decap / $plates / $farad_per_area)}]]]
     for {set i 0} {$i < $plates} {incr i} {
-        set reason ""
-        if {$i == 0 && $k == 14} {
-            set reason "[format %g $option(-decap)] pF, a common-mode ground for the cascodes"
-        }
-        set line "xcd${k}_$i cg$k vss cap_cmim w=[format %g $side]u l=[format %g $side]u"
-        if {$reason ne ""} {
-            append line "  \$ $reason"
-        }
-        lappend lines $line
+        lappend lines "xcd${k}_$i cg$k vss cap_cmim w=${side}u l=${side}u"
     }
-    lappend lines "xcwh$k selh$k vss cparasitic c=20f  \$ estimated wire load"
-    lappend lines "xcwb$k selhb$k vss cparasitic c=20f  \$ estimated wire load" ""
+    lappend lines "xcwh$k selh$k vss cparasitic c=20f"
+    lappend lines "xcwb$k selhb$k vss cparasitic c=20f" ""
 }
 lappend lines "* load the range and mute outputs"
-lappend lines "xcwr rngh vss cparasitic c=20f  \$ estimated wire load"
-lappend lines "xcwrb rnghb vss cparasitic c=20f  \$ estimated wire load"
-lappend lines "xcwm muteh vss cparasitic c=20f  \$ estimated wire load"
-lappend lines "xcwmb muteb vss cparasitic c=20f  \$ estimated wire load" ""
+foreach node {rngh rnghb muteh muteb} {
+    lappend lines "xcw$node $node vss cparasitic c=20f"
+}
+lappend lines ""
 lappend lines ".ends traga_driver"
 
 set handle [open $option(-out) w]
