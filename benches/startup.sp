@@ -23,34 +23,36 @@ xload outp outn vdd loadp loadn traga_load
 rloadp loadp 0 25
 rloadn loadn 0 25
 
-* Start the reference operating point on the core's on-state, so that the
-* figure compares the ramps with a started core.
-.nodeset v(xdut.xbias.vbn)=0.65 v(xdut.xbias.vbp)=2.3 v(xdut.xbias.vbpc)=1.8 v(xdut.xbias.kick)=0
-
 .control
 shell rm -f startup_fast.txt startup_slow.txt
 set appendwrite
 
 * take the started core's branch current
+* The core is read at xn1, its replica of one input finger. An operating point that finds
+* the core off gives no reference, and the tables are then left unwritten.
 op
-let reference = @n.xdut.xbias.xn2.nsg13_hv_nmos[ids]
+let reference = @n.xdut.xbias.xn1.nsg13_hv_nmos[ids]
 let reference_ua = reference * 1e6
 echo "core_reference_ua = $&reference_ua"
+if reference_ua < 1
+  echo "startup: the operating point found the core off"
+  quit 1
+end
 set reference = "$&reference"
 
 * ramp in 1 us from 0 V
-save @n.xdut.xbias.xn2.nsg13_hv_nmos[ids]
+save @n.xdut.xbias.xn1.nsg13_hv_nmos[ids]
 tran 5n 21u 0 20n uic
 echo "# reference $reference ramp_end 1e-6" > startup_fast.txt
-wrdata startup_fast.txt @n.xdut.xbias.xn2.nsg13_hv_nmos[ids]
+wrdata startup_fast.txt @n.xdut.xbias.xn1.nsg13_hv_nmos[ids]
 
 * ramp in 1 ms from 0 V
 alterparam ramp=1m
 reset
-save @n.xdut.xbias.xn2.nsg13_hv_nmos[ids]
+save @n.xdut.xbias.xn1.nsg13_hv_nmos[ids]
 tran 50n 1.02m 0 200n uic
 echo "# reference $reference ramp_end 1e-3" > startup_slow.txt
-wrdata startup_slow.txt @n.xdut.xbias.xn2.nsg13_hv_nmos[ids]
+wrdata startup_slow.txt @n.xdut.xbias.xn1.nsg13_hv_nmos[ids]
 .endc
 
 .end
