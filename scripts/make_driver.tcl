@@ -3,7 +3,7 @@
 
 # Run from the project root: tclsh scripts/make_driver.tcl [-decap pF] [-out file]
 array set option {
-    -decap 2.0
+    -decap 0.5
     -out ip/traga_driver.sp
 }
 foreach {name value} $argv {
@@ -154,10 +154,12 @@ lappend lines "xshiftm vdd vdig vss mute muteh muteb traga_driver_shifter" ""
 # switch and decouple every cascode gate
 lappend lines "* Sizing rule: the switches and decap of cell k are those of cell 14 scaled by 1.4125^(k - 14),"
 lappend lines "* with 0.5 um the least switch width and MIM plates of at most 6.3 pF (65 x 65 um). At cell 14"
-lappend lines "* the PMOS brings cg within 2% of VCAS 3.5 ns after the select edge (4.8 ns at slow), and the"
-lappend lines "* NMOS clears it about 2 ns after selhb rises. The PMOS bulk is on vcas to avoid body effect."
-lappend lines "* Size the decaps for common mode only. The differential signal cancels on cg, which both"
-lappend lines "* cascodes of a cell share, and every turn-on takes the decap's charge from vcas."
+lappend lines "* the PMOS brings cg within 2% of VCAS 3.1 ns after the select edge (4.2 ns at slow), and the"
+lappend lines "* NMOS clears it within 2 ns of selhb rising. The PMOS bulk is on vcas to avoid body effect."
+lappend lines "* Keep the decaps small. The differential signal cancels on cg, which both cascodes of a cell"
+lappend lines "* share, so they only ground the common mode, and every turn-on takes their charge from vcas."
+lappend lines "* With 2 pF at cell 14 the sag of vcas left code 13 1.4 dB low 18 ns after its edge at ss,"
+lappend lines "* rppd bcs, 105 C and 3.0 V, where the input pair has the least headroom."
 lappend lines "* Every select output carries an estimated wire load of 20 fF." ""
 for {set k 14} {$k >= 0} {incr k -1} {
     set scale [expr {pow(1.4125, $k - 14)}]
