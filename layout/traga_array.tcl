@@ -115,7 +115,7 @@ proc device_cell {width length fingers straps bare} {
 # make one line item: a unit with its nets, upside down when flipped, with a
 # bare gate strap when bare
 proc item {width length fingers source drain gate {straps full} {flip 0} {bare 0}} {
-    return [dict create w $width l $length nf $fingers source $source drain $drain gate $gate \
+    return [dict create w $width l [format %.2f $length] nf $fingers source $source drain $drain gate $gate \
         straps $straps flip $flip bare $bare]
 }
 
