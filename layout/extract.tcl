@@ -59,6 +59,45 @@ regsub -line {^\* NGSPICE file created from .*$} $text {* Traga array, extracted
 if {![regsub -line {^\.subckt traga_array_flat\s*$} $text ".subckt traga_array $ports" text]} {
     error "traga_array: no flat subcircuit in the extracted netlist"
 }
+# take the channel area back off each gate's capacitance to vss
+# The kit's Magic rules give poly its field capacitance to the substrate over
+# the channel too (allpoly takes in the fet types), although the model
+# already carries the gate capacitance there. Every MOS would count its
+# W L twice, about 200 fF on each gate line.
+set rules [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+set handle [open $rules r]
+set found [regexp -line {^\s*defaultareacap\s+allpoly\s+active\s+([0-9.]+)} [read $handle] -> poly_area_af]
+close $handle
+if {!$found} {
+    error "traga_array: no poly area capacitance in $rules"
+}
+foreach line [split $text \n] {
+    if {![regexp {^X\S*\s+\S+\s+(\S+)\s+\S+\s+\S+\s+sg13_hv_[np]mos\s} $line -> gate] || $gate eq "vss"} {
+        continue
+    }
+    if {![regexp {\sw=([0-9.]+)u} $line -> width] || ![regexp {\sl=([0-9.]+)u} $line -> length]} {
+        error "traga_array: no w or l in '$line'"
+    }
+    set count 1
+    regexp {\sM=([0-9]+)} $line -> count
+    if {![info exists channel($gate)]} {
+        set channel($gate) 0.0
+    }
+    set channel($gate) [expr {$channel($gate) + $width * $length * $count}]
+}
+set scale {f 1e-3 p 1.0}
+foreach gate [array names channel] {
+    set pattern "^(C\\S*\\s+)($gate\\s+vss|vss\\s+$gate)\\s+(\[0-9.e+-\]+)(\[fp\])(.*)\$"
+    if {![regexp -line $pattern $text whole head pair value unit rest]} {
+        error "traga_array: gate net $gate has no capacitance to vss"
+    }
+    set corrected [expr {$value * [dict get $scale $unit] - $poly_area_af * $channel($gate) * 1e-6}]
+    if {$corrected <= 0.0} {
+        error "traga_array: gate net $gate has less capacitance to vss than its channel area gives"
+    }
+    set text [string map [list $whole "$head$pair [format %.5g $corrected]p$rest"] $text]
+}
+
 set handle [open traga_array.spice w]
 puts -nonewline $handle $text
 close $handle

@@ -21,6 +21,8 @@ set riser_width 0.6
 set tap_height 0.36
 set tap_margin 1.2
 set tie_span 20.0
+set contact_span 1.5
+set compact_pitch 1.2
 
 # Vertical buses on metal5: x of the centre, width. A vss bus sits between
 # each output bus and its gate bus to keep the gate-to-drain feedthrough of
@@ -96,6 +98,15 @@ proc device_cell {width length fingers straps bare} {
         set coverage {diffcov 100 viasrc 45 viadrn +35}
     }
 
+    # Compact straps contact only the middle of each finger, where both
+    # tracks cross it, and leave the vias to draw_line. A contact strip
+    # beside a gate finger couples to it by about 40 aF per um of strip.
+    if {$straps eq "compact"} {
+        global contact_span
+        set cover [expr {min(100, int(ceil(100.0 * $contact_span / ($width - 0.14))))}]
+        set coverage [list diffcov $cover viasrc 0 viadrn 0]
+    }
+
     # A bare gate strap is metal1 alone. Its metal2 would add about a sixth
     # to the gate's own wiring capacitance, and a few stubs reach it instead.
     if {$bare} {
@@ -150,9 +161,11 @@ proc per_half {item} {
 # Device groups
 
 # protective or switched cascode pairs: the p side left, the n side mirrored right
-proc pair_lines {size units source drain gate k {bare 0}} {
+proc pair_lines {size units source drain gate k {bare 0} {straps ""}} {
     set width [finger_width [dict get $size w] [dict get $size ng]]
-    set straps [expr {$width >= 2.0 ? "split" : "full"}]
+    if {$straps eq ""} {
+        set straps [expr {$width >= 2.0 ? "split" : "full"}]
+    }
     set unit_p [item $width [dict get $size l] [dict get $size ng] ${source}p ${drain}p $gate $straps 0 $bare]
     set unit_n [item $width [dict get $size l] [dict get $size ng] ${source}n ${drain}n $gate $straps 0 $bare]
     set lines {}
@@ -171,6 +184,40 @@ proc input_lines {size units k} {
     set width [finger_width [dict get $size w] [dict get $size ng]]
     set fingers [dict get $size ng]
     set length [dict get $size l]
+
+    if {$units >= 2} {
+        # Each side on lines of its own, in the order p n n p, so that a line's
+        # gate strap and bridges belong to one net and no gate track crosses the
+        # other side's fingers. An odd count of lines per side splits the first
+        # p line over both ends instead (p/2 n p n ... n p/2).
+        set units_of [dict create]
+        foreach side {p n} {
+            dict set units_of $side [item $width $length $fingers tail$k d$k$side g$side compact 0 1]
+        }
+        set count [expr {int(ceil(double($units) / (2 * [per_half [dict get $units_of p]])))}]
+        set shares [spread $units $count]
+        set order {}
+        if {$count % 2 == 0} {
+            for {set i 0} {$i < 2 * $count} {incr i} {
+                lappend order [expr {$i % 4 == 0 || $i % 4 == 3 ? "p" : "n"}] [lindex $shares [expr {$i / 2}]]
+            }
+        } else {
+            lassign [spread [lindex $shares 0] 2] first last
+            lappend order p $first
+            for {set i 0} {$i < $count} {incr i} {
+                lappend order n [lindex $shares $i]
+                if {$i + 1 < $count} {
+                    lappend order p [lindex $shares [expr {$i + 1}]]
+                }
+            }
+            lappend order p $last
+        }
+        set lines {}
+        foreach {side share} $order {
+            lappend lines [lrepeat $share [dict get $units_of $side]]
+        }
+        return $lines
+    }
 
     # split a lone unit into two, so that it can be drawn ABBA too
     if {$units == 1 && $fingers >= 4} {
@@ -318,7 +365,7 @@ proc pin_slot {net} {
 # below the line. Flipped items have their gate tracks below the line, and
 # then every strip of the line goes to a track over the fingers.
 proc draw_line {items top} {
-    global unit_gap row_gap sd_pitch gate_pitch over_pitch inner_pitch gate_lift output_clearance tracks
+    global unit_gap row_gap sd_pitch gate_pitch over_pitch inner_pitch gate_lift output_clearance tracks compact_pitch
 
     # gate nets above and below, drain nets and source nets with the strips of each
     set gates_above {}
@@ -367,6 +414,11 @@ proc draw_line {items top} {
         set x [expr {$x + 2 * $half + $unit_gap}]
     }
     set sandwich [expr {[llength $gates_below] > 0}]
+    set compact [expr {[dict get [lindex $items 0] straps] eq "compact"}]
+    if {$compact && ($sandwich || $widest != $narrowest
+            || [lsearch -not -exact [lmap item $items {dict get $item straps}] compact] >= 0)} {
+        error "traga_array: a line with compact straps needs them on every item, one finger width and no flipped items"
+    }
 
     if {$sandwich && ([llength $gates_above] == 0 || $widest != $narrowest
             || [lsearch -exact [lmap item $items {dict get $item bare}] 0] >= 0)} {
@@ -404,6 +456,24 @@ proc draw_line {items top} {
             incr slot
         }
         set bottom [expr {$strap_below - $lift - ([llength $gates_below] - 1) * $gate_pitch - 0.2}]
+    } elseif {$compact} {
+        # Put the drains on a track just above the middle of the fingers and
+        # the sources just below it. Nets on one track must not overlap.
+        set middle [expr {$gate_top - $widest / 2.0}]
+        foreach nets [list $drains_above $sources] y [list [expr {$middle + $compact_pitch / 2.0}] [expr {$middle - $compact_pitch / 2.0}]] {
+            set taken {}
+            foreach net $nets {
+                lassign [track_extent $net [dict get $strips $net]] low high
+                foreach extent $taken {
+                    if {$low < [lindex $extent 1] + 0.8 && $high > [lindex $extent 0] - 0.8} {
+                        error "traga_array: tracks of $nets overlap on one compact line"
+                    }
+                }
+                lappend taken [list $low $high]
+                dict set over $net [list $y]
+            }
+        }
+        set bottom [expr {$gate_top - $widest - 0.4}]
     } else {
         # Drain tracks run over the fingers, so a drain strip never runs beside
         # a source strip outside the device. Each via2 keeps its 0.05 um endcap
@@ -478,6 +548,11 @@ proc draw_line {items top} {
             set net [dict get $item [expr {$i % 2 == 0 ? "source" : "drain"}]]
             if {[dict exists $over $net]} {
                 foreach y [dict get $over $net] {
+                    if {$compact} {
+                        rect m1 [expr {$strip_x - 0.105}] [expr {$y - 0.145}] [expr {$strip_x + 0.105}] [expr {$y + 0.145}]
+                        via via1 $strip_x $y
+                        rect m2 [expr {$strip_x - 0.105}] [expr {$y - 0.35}] [expr {$strip_x + 0.105}] [expr {$y + 0.35}]
+                    }
                     via via2 $strip_x $y
                 }
                 continue
@@ -523,9 +598,10 @@ proc draw_line {items top} {
     }
 
     # record the tracks for the risers and buses
+    set kind [expr {$compact ? "compact" : "over"}]
     dict for {net ys} $over {
         foreach y $ys {
-            lappend tracks [list $net $y over [track_extent $net [dict get $strips $net]]]
+            lappend tracks [list $net $y $kind [track_extent $net [dict get $strips $net]]]
         }
     }
     foreach net $below {
@@ -677,7 +753,7 @@ proc wire_band {reach} {
     foreach track $tracks {
         lassign $track net y kind xs
         lassign $xs low high
-        set half [expr {[dict get [list gate $gate_width over $over_width sd $sd_width] $kind] / 2.0}]
+        set half [expr {[dict get [list gate $gate_width over $over_width compact $gate_width sd $sd_width] $kind] / 2.0}]
         rect m3 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
 
         # stack down from every bus of the net that the track crosses
@@ -775,7 +851,7 @@ foreach cell $cells {
     set k [dict get $cell k]
     set devices [dict get $cell devices]
     set lines {}
-    lappend lines {*}[pair_lines [dict get $devices protective] [dict get $devices protective units] c$k out vprot $k 1]
+    lappend lines {*}[pair_lines [dict get $devices protective] [dict get $devices protective units] c$k out vprot $k 1 compact]
     lappend lines {*}[pair_lines [dict get $devices cascode] [dict get $devices cascode units] d$k c$k cg$k $k]
     lappend lines {*}[input_lines [dict get $devices input] [dict get $devices input units] $k]
     lappend lines {*}[mirror_lines [dict get $devices tail] [dict get $devices diode] $k]
