@@ -98,6 +98,16 @@ foreach gate [array names channel] {
     set text [string map [list $whole "$head$pair [format %.5g $corrected]p$rest"] $text]
 }
 
+# mark every MOS as drawn
+# With pre_layout at its default of 1 the kit's model adds its own estimate
+# of the layout's gate fringe to each instance, and a merged finger is an
+# instance of its own, so that estimate came in once per finger on top of
+# the extracted coupling.
+set count [regsub -all -line {^(X\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_hv_[np]mos\s.*\S)\s*$} $text {\1 pre_layout=0} text]
+if {$count == 0} {
+    error "traga_array: no MOS in the extracted netlist"
+}
+
 set handle [open traga_array.spice w]
 puts -nonewline $handle $text
 close $handle

@@ -24,18 +24,20 @@ set tie_span 20.0
 set contact_span 1.5
 set compact_pitch 1.2
 
-# Vertical buses on metal5: x of the centre, width. A vss bus sits between
-# each output bus and its gate bus to keep the gate-to-drain feedthrough of
-# the layout below that of the devices. Every gap is about 6 um, because a
-# bus loads its neighbours through its side walls at closer spacing. The
-# gate buses carry no current, so they are narrow.
+# Vertical buses on metal5: x of the centre, width. The gate buses sit next
+# to vprot, nearest the middle of the lines, so that the short lines of the
+# small cells reach them with the least track. A vss bus sits between each
+# output bus and its gate bus to keep the gate-to-drain feedthrough of the
+# layout below that of the devices. Every gap is about 6 um, because a bus
+# loads its neighbours through its side walls at closer spacing. The gate
+# buses carry no current, so they are narrow.
 set buses {
     vprot {{0.0 1.0}}
-    outp {{-7.0 2.0}}
-    outn {{7.0 2.0}}
+    gp {{-7.0 1.0}}
+    gn {{7.0 1.0}}
     vss {{-15.5 1.5} {15.5 1.5}}
-    gp {{-23.0 1.0}}
-    gn {{23.0 1.0}}
+    outp {{-23.0 2.0}}
+    outn {{23.0 2.0}}
     iref {{-33.0 0.6}}
     vcm {{33.0 0.6}}
 }
@@ -365,7 +367,7 @@ proc pin_slot {net} {
 # below the line. Flipped items have their gate tracks below the line, and
 # then every strip of the line goes to a track over the fingers.
 proc draw_line {items top} {
-    global unit_gap row_gap sd_pitch gate_pitch over_pitch inner_pitch gate_lift output_clearance tracks compact_pitch
+    global unit_gap row_gap sd_pitch gate_pitch over_pitch inner_pitch gate_lift output_clearance tracks compact_pitch buses
 
     # gate nets above and below, drain nets and source nets with the strips of each
     set gates_above {}
@@ -607,6 +609,26 @@ proc draw_line {items top} {
     foreach net $below {
         lappend tracks [list $net [expr {$first_sd - [lsearch $below $net] * $sd_pitch}] sd [track_extent $net [dict get $strips $net]]]
     }
+    # Join the straps of a compact line in metal1 and reach its bus from the
+    # one gate nearest to it, which leaves no gate track along the line.
+    if {$compact} {
+        dict for {key pairs} $stubs {
+            lassign [split $key :] net y own_strap
+            set edges [lsort -real [concat {*}$pairs]]
+            foreach {left right} [lrange $edges 1 end-1] {
+                rect m1 $left [expr {$own_strap - 0.08}] $right [expr {$own_strap + 0.08}]
+            }
+            set center [lindex [dict get $buses $net] 0 0]
+            set nearest [lindex $edges 0]
+            foreach x $edges {
+                if {abs($x - $center) < abs($nearest - $center)} {
+                    set nearest $x
+                }
+            }
+            dict set stubs $key [list [list $nearest $nearest]]
+        }
+    }
+
     # Stubs from bare gate straps, where a bridge ends. The metal1 strap is
     # only as wide as the via1, so a pad outwards gives the via its
     # enclosure (V1.c, V1.c1). Without lift the stub is a pad of the minimum
