@@ -7,26 +7,27 @@ Traga cell array transconductance steps at 2 GHz
 
 * supply and bias references
 vsupply vdd 0 {vdd}
-vcmsource cmsource 0 {0.44*vdd}
-vcassource cassource 0 {vdd-0.9}
+* VCM and VCAS at the bias block's values (1.45 V, and 0.54 V below VPROT at slow and 105 C)
+vcmsource cmsource 0 1.45
+vcassource cassource 0 {0.9*vdd-0.54}
 vprotsource protsource 0 {0.9*vdd}
 
-* VPROT and VCM through the bias block's divider impedance and 10 pF decaps
+* VPROT and VCM through the bias block's divider impedance and 8.4 pF decaps
 rprot protsource vprot 1k
-xcprot vprot 0 cap_cmim w=82u l=82u
+xcprot vprot 0 cap_cmim w=75u l=75u
 rcm cmsource vcm 1k
-xccm vcm 0 cap_cmim w=82u l=82u
+xccm vcm 0 cap_cmim w=75u l=75u
 
 * reference current, full or half
 ireference vdd iref dc 0.4m
 
-* 50 ohm differential source around VCM, 2 x 50 ohm termination on rppd
+* 50 ohm differential source around VCM, the input block's 2 x 100 ohm termination on rppd
 vsourcep sourcep cmsource dc 0 ac 0.5
 rsourcep sourcep gp 25
 vsourcen sourcen cmsource dc 0 ac 0.5 180
 rsourcen sourcen gn 25
-xtermp gp vcm 0 rppd w=10u l=1.65u b=0
-xtermn gn vcm 0 rppd w=10u l=1.65u b=0
+xtermp gp vcm 0 rppd w=10u l=3.55u b=0
+xtermn gn vcm 0 rppd w=10u l=3.55u b=0
 
 * cascode gates through the driver's 45 ohm switch, VCAS on the selected cell
 vcg0 cgsource0 0 0
@@ -106,7 +107,7 @@ rloadn loadn 0 25
 
 .control
 shell rm -f array_full.txt array_half.txt
-save vdd cassource gp gn vsensep#branch vsensen#branch
+save vdd cassource sourcep sourcen vsensep#branch vsensen#branch
 
 * take the supply once for the select levels
 op
@@ -137,8 +138,11 @@ foreach full 1 0
     end
     ac lin 1 2e9 2e9
 
-    * differential drain current per volt of differential gate voltage
-    let gm = (i(vsensep) - i(vsensen)) / (v(gp) - v(gn))
+    * differential drain current per volt of source EMF
+    * The selected pair's channel loads the gate lines more in the wider cells, and the
+    * tail ladder makes up for that loss, so the source drives the gates through the
+    * termination as the input block does.
+    let gm = (i(vsensep) - i(vsensen)) / (v(sourcep) - v(sourcen))
     let gm_db = db(gm)
     let gm_deg = 180 / pi * cph(gm)
     echo "$code $&gm_db $&gm_deg" >> array_{$range}.txt

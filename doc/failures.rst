@@ -44,8 +44,8 @@ Cascode-gate decap drained VCAS
 
 Each turn-on of cell 14 took about 60 pC from VCAS, because its cascode-gate
 decap was 25 pF. The differential signal cancels on cg_k, which both cascodes
-of a cell share, so the decap only grounds the common mode. It is now 2 pF at
-cell 14, scaled down with the cells, and VCAS carries six 75 x 75 um MIM
+of a cell share, so the decap only grounds the common mode. It is now 0.5 pF at
+cell 14, scaled down with the cells (see the VCAS sag below), and VCAS carries six 75 x 75 um MIM
 devices (about 50 pF).
 
 Bias kicked by the reference output
@@ -183,3 +183,31 @@ whole circuit peaked at 1.79 GHz with 2.60 dB of gain at 2 GHz at tt
 (extracted), against about 7 dB on the schematic. The explicit tank capacitor
 of 0.2 pF could not absorb that, so the tank inductance was set again from the
 extracted output capacitance.
+
+Cascode-gate decaps sagging VCAS at the high-current crossing
+-------------------------------------------------------------
+
+At ss, rppd bcs, 105 C and 3.0 V each turn-on took the charge of the 2 pF
+cell-14 decap and the cascode gates from VCAS, which sagged by about 190 mV
+and recovered slowly. The sag built up over the function bench's code sweep
+and pushed the input pair towards triode, so code 13 read 1.4 dB low and the
+gain 30 ns after leaving mute was 0.31 dB off. The decaps are now 0.5 pF at
+cell 14, which gives 15 codes and 0.14 dB there; the tt gain and P1dB did not
+move.
+
+Compression at the slow cold corner
+-----------------------------------
+
+With a flat share of 0.43 of the tail, op1db at slow and -40 C was 3.31 dBm
+against a design target of 3.5 dBm. The cold slow tail was 0.71 of its
+typical value, and compression in the input pair goes about as the tail
+current to the power 2.2. The flat share is now 0.49, paid for by halving the
+cascode replica, which gives 3.61 dBm.
+
+P1dB bench without an operating point at fast
+---------------------------------------------
+
+The p1db bench found no operating point at fast, -40 and 27 C, because its
+sources read a level node. The level is now a function of time, and the sweep
+ends at 6 dBm in, since higher levels stalled the transient far beyond
+compression.
