@@ -78,13 +78,15 @@ First review
      - serious
      - The fault drives one cell's cascode-gate switch pair from selh_k
        instead of selhb_k.
-     - Planted fault on spec:step_full (not built yet, on the pending list).
+     - Planted fault tests/faults/cascode_gate_select.patch on
+       spec:function_typical (one run at tt), in the CI run.
    * - R7
      - The layout fault "diode and tail finger swapped" gives the same
        netlist and cannot fail LVS.
      - serious
      - The fault leaves out one tail finger's drain contact.
-     - Planted fault on lvs of the drawn array (not built yet).
+     - Planted fault tests/faults/array_tail_contact.patch on lvs of the
+       drawn array, caught in the CI run.
    * - R8
      - One input divider for every code is wrong by 0.4 to 0.6 dB at
        code 14, and a bare load network resonates near 2.36 GHz.
@@ -144,3 +146,111 @@ Second review
        the spread of the 3 dB bandwidth.
      - Project rows bandwidth_full and bandwidth_half (spread at most 10%):
        worst 2.37% and 1.81% (sign-off run), met.
+
+Review after the first cut
+--------------------------
+
+The first cut was simulated again at review, and the plan was revised. Results
+below name their runs: "schematic" figures come from `signoff sim` runs of
+one bench with `--schematic` on the design as merged, "extracted" figures
+from `signoff sim` runs on the drawn array, and "CI run" means the whole
+`.ci/run` on a clean clone of the commit that carries this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Top-code gain fell 2.0 dB from -40 to 105 C at every corner, and to
+       5.02 dB at slow and 105 C, because the T/R-like core raised the tail
+       44% while the input gm/I fell from 8.8 to 5.0 /V.
+     - serious
+     - Tail reference as the sum of a constant-gm share, whose core device
+       is one input finger at the top cell's density, and a flat share of
+       0.49 of the 27 C sum.
+     - gain_drift 1.20, 1.42 and 1.07 dB at tt, slow and fast; max gain
+       7.03 dB at slow and 105 C (schematic). Max gain 9.07 dB at tt, 27 C
+       and 7.57 dB at slow, 105 C (extracted). Rows max_gain and gain_drift
+       in the CI run.
+   * - R11
+     - The depleted pairs load the gate lines, so the gate voltage was 7.6
+       to 8.6 dB below the EMF.
+     - serious
+     - Termination 2 x 100 ohm on rppd; tail steps restore the range.
+     - The gain bench prints the input divider and impedance at codes 0 and
+       14: -5.76 dB and 10.8 - j48.4 ohm at code 0, tt (schematic). Range
+       42.55 dB worst (schematic, slow, -40 C).
+   * - R12
+     - The switched cascode kept 19 mV above Vdsat at slow, 105 C, 3.0 V.
+     - serious
+     - VCAS from a replica of the cell's stack at the tail's density.
+     - Project row cascode_headroom: 0.107 V at slow, 105 C (schematic and
+       extracted).
+   * - R13
+     - 219 devices had 3.6 V across two terminals on unrated lengths at fast.
+     - serious
+     - Rated lengths (0.6 um NMOS, 0.5 um PMOS) on every full-swing device.
+     - Project row overstress_devices: 0 at fast and at ss, -40 C, 3.6 V
+       (schematic); CI run on the extracted array.
+   * - R14
+     - iref rose to VDD in mute and at each code change; the gain was
+       0.56 dB high 16 ns after leaving mute.
+     - serious
+     - Dummy diode in mute, make-before-break steering.
+     - Project row mute_exit: 0.139, 0.137 and 0.141 dB at tt, slow and fast,
+       and at most 0.141 dB at the crossings (schematic).
+   * - R15
+     - MIM devices above the 75 x 75 um of MIM.g.
+     - moderate
+     - Every MIM at most 75 x 75 um; VCAS carries six of them.
+     - The netlists, read for this table.
+   * - R16, R22
+     - CI took 25 to 62 minutes before extraction, with 3.1 GB in one run.
+     - serious
+     - Shorter function windows, cheaper gain operating points, merged
+       extraction, benches saving only what they measure.
+     - CI run, timed; per-bench times in the README.
+   * - R17
+     - The drain-to-substrate row rested on a rule that the process
+       specification does not have.
+     - moderate
+     - Reported, not limited; the row is gone.
+     - p1db prints the protective drains' peak to substrate.
+   * - R18
+     - A pure constant-gm tail leaves about 2 dBm of P1dB at slow, -40 C.
+     - serious
+     - The flat share (0.49 of the sum).
+     - op1db 3.61 dBm at slow, -40 C (schematic); row op1db in the CI run.
+   * - R19
+     - The stack lacked headroom at slow, 105 C, 3.0 V with the hot current.
+     - serious
+     - Switched cascode 0.8 and protective pair 0.4 of the input width;
+       top tail sized for about 40 mA.
+     - Operating point at slow, 105 C: tail, input, cascode and protective
+       Vds 0.450, 0.565, 0.390 and 1.55 V against Vdsat 0.276, 0.256, 0.282
+       and 0.355 V (schematic).
+   * - R20
+     - A whole 40 um replica core would take the typical supply to 24 mA.
+     - serious
+     - Core device of one finger, about 28 uA a branch.
+     - supply_current 22.96 mA at tt (schematic); CI run.
+   * - R21
+     - Nothing in the bias knew that the code was 15.
+     - moderate
+     - Registered decoder mute output, a 17th level shifter, muteh and muteb
+       on the bias.
+     - The function bench's step from mute; the logic bench is not built yet.
+
+The supply, startup, function, stability and stress benches were run at
+the four crossings on the schematic: 15 codes working, mute_exit at most
+0.141 dB, startup at most 1.29 us (ss, rppd bcs, 105 C), mu 1.0002 and no
+overstressed device at ss, -40 C, 3.6 V. The first scan failed at ss, rppd
+bcs, 105 C (14 codes, 0.31 dB after mute), which the smaller cascode-gate
+decaps mended (doc/failures.rst). Gain at each crossing and op1db at ff, res
+wcs, -40 C on the extracted array are still open and listed in
+signoff/pending.

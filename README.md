@@ -11,17 +11,25 @@ A range pin halves every tail current for low-power operation.
 ```
  rfin_p/n -> [traga_input] -> gp/gn -> [traga_array: 15 cells] -> outp/outn -> [load network] -> 50 ohm
                  ^ vcm                   ^ iref ^ vprot ^ vcm ^ cg0..14 ^ selh/selhb0..14
-             [traga_bias] -- vcas -----> [traga_driver: 16 level shifters, cascode-gate switches]
- clk, rst_n, code[3:0], range -> [traga_decoder (SV)] -> sel[14:0], rng (1.2 V) ---^
+             [traga_bias] -- vcas -----> [traga_driver: 17 level shifters, cascode-gate switches]
+                  ^ rngh/rnghb, muteh/muteb <-----'
+ clk, rst_n, code[3:0], range -> [traga_decoder (SV)] -> sel[14:0], rng, mute (1.2 V) ---^
 ```
 
 Each cell is an NMOS input pair, a switched cascode whose gate the driver
 grounds when the cell is off, and a protective common-gate pair at VPROT that
 keeps the gate and drain-source voltages within 3.6 V while the drains swing
 above VDD. Each
-cell has its own tail mirror, fed from a constant-gm bias on rppd. An off cell
-also ties its tail to VCM, so its input pair stays depleted and adds no channel
-capacitance to the input.
+cell has its own tail mirror. The reference current is the sum of a
+constant-gm share, whose core device is one input finger at the top cell's
+current per um, and a temperature-flat share of 0.49 of the sum at 27 C. An
+off cell also ties its tail to VCM, so its input pair stays depleted and adds
+no channel capacitance to the input. In mute no cell takes the reference
+current, so the bias steers it into a dummy diode, and every steering switch
+makes before it breaks.
+
+The input is terminated by 2 x 100 ohm on rppd and stays capacitive and
+unmatched. The gain bench prints its impedance at codes 0 and 14.
 
 ## Results
 
@@ -85,7 +93,9 @@ on the pending list, `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | Builds the decoder and runs the gain bench at the typical corner at -40, 27 and 105 C, printing gain, phase and bandwidth per code |
-| `make test` | Runs the measurement tests, then `signoff run signoff/traga.toml`, then prints `signoff/pending` |
+| `make layout` | Draws the array and writes its merged extraction under build/layout |
+| `make test` | Runs the measurement tests, draws the array, then `signoff run` on signoff/traga_array.toml and on signoff/traga.toml, then prints `signoff/pending`; this is the CI's test command |
+| `make crossings` | Runs the gain, supply, startup and function benches at the four crossings of the corner ranges, and p1db at the least-current one, outside CI |
 
 `signoff sim signoff/traga.toml BENCH --corner tt` runs one bench while you
 work. A sign-off run leaves its logs and `spec/table.md` under
@@ -97,10 +107,10 @@ work. A sign-off run leaves its logs and `spec/table.md` under
 |---|---|---|
 | traga_input | ip/traga_input.sp | rfin_p rfin_n gp gn vcm vss |
 | traga_array | ip/traga_array.sp | gp gn outp outn iref vprot vcm cg0..cg14 selh0..selh14 selhb0..selhb14 vss |
-| traga_bias | ip/traga_bias.sp | vdd vss rngh rnghb iref vcas vprot vcm |
-| traga_driver | ip/traga_driver.sp | vdd vdig vss vcas sel0..sel14 rng cg0..cg14 selh0..selh14 selhb0..selhb14 rngh rnghb |
-| traga | ip/traga.sp | rfin_p rfin_n outp outn sel0..sel14 rng vdd vdig vss |
-| traga_decoder | rtl/traga_decoder.sv | clk rst_n code[3:0] range sel[14:0] rng |
+| traga_bias | ip/traga_bias.sp | vdd vss rngh rnghb muteh muteb iref vcas vprot vcm |
+| traga_driver | ip/traga_driver.sp | vdd vdig vss vcas sel0..sel14 rng mute cg0..cg14 selh0..selh14 selhb0..selhb14 rngh rnghb muteh muteb |
+| traga | ip/traga.sp | rfin_p rfin_n outp outn sel0..sel14 rng mute vdd vdig vss |
+| traga_decoder | rtl/traga_decoder.sv | clk rst_n code[3:0] range sel[14:0] rng mute |
 
 The array's vcm port feeds the switches that tie the tails of the off cells
 to VCM. `ip/traga_array.sp` and
@@ -118,9 +128,13 @@ them from the project root.
 | range | in | 1 is the full tail current, 0 is half |
 | sel[14:0] | out | one-hot cell selects, straight from flip-flops |
 | rng | out | registered range, 1 for the full current |
+| mute | out | registered, high for code 15 and in reset |
 
-The logic runs on vdig (1.08 to 1.32 V), and the driver shifts every select
-to VDD.
+The logic runs on vdig (1.08 to 1.32 V), and the driver shifts every select,
+rng and mute to VDD. Every device whose gate or drain swings across the full
+VDD is at least 0.6 um long (NMOS) or 0.5 um (PMOS), the lengths for which
+the process specification rates 3.3 V. At the 3.6 V corner these devices see
+10% more, which is the specification's supply range.
 
 ### Load network
 
@@ -128,7 +142,11 @@ The tank and L-match are not part of the IP. `benches/load_network.sp` models
 them for the benches: 3.02 nH per side centre-tapped to VDD, 0.2 pF across the
 tank and 0.85 pF in series with each side of the 50 ohm differential load, each
 with Q = 10 at 2 GHz as an ideal element and its series loss resistor. Gain is
-transducer gain from a 50 ohm differential source into that load.
+transducer gain from a 50 ohm differential source into that load. The tank
+was checked once against the extracted array's output capacitance: the
+extracted whole circuit peaks at 2.00 GHz at tt, 27 C and at slow, 105 C
+(`signoff sim` of the gain bench on the drawn array), so the inductance and
+the 0.2 pF capacitor were kept.
 
 ## Benches
 
@@ -138,9 +156,11 @@ transducer gain from a 50 ohm differential source into that load.
 | drift | top-code gain at 2 GHz from -40 to 105 C, with the supply current at each temperature |
 | p1db | 2 GHz source stepped by 1 dB every 3 ns at the top code: output P1dB and the peak terminal-pair voltages of the on and an off cell |
 | supply | supply current at the top code under a -20 dBm tone |
-| function | the whole circuit with the decoder RTL in Icarus (d_cosim), codes 0 to 14 clocked in, then the range pin dropped |
+| function | the whole circuit with the decoder RTL in Icarus (d_cosim): mute to code 14, then codes 0 to 14 clocked in every 20 ns, then the range pin dropped. The ideal 3 dB ladder is placed through the median code |
 | startup | VDD ramps of 1 us and 1 ms from every node at 0 V, timed on the bias core's own branch |
 | stability | open-circuit Z parameters from 0.1 to 10 GHz at the top code, both ranges, turned into the Edwards-Sinsky mu factor |
+| stress | operating points at code 14 and in mute: devices with more than 3.3 V across two terminals on a channel shorter than rated |
+| array | the drawn array alone (signoff/traga_array.toml): transconductance per volt of source EMF through the input's termination, each cell in turn, at both reference currents |
 
 The block testbenches `benches/array_tb.sp`, `benches/bias_tb.sp` and
 `benches/driver_tb.sp` drive one block with ideal stand-ins for its
@@ -156,3 +176,19 @@ writes.
 
 - `doc/design_review.rst`: the review of the plan, with each failing case, its fix and the run that covers it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
+
+## Layout
+
+`layout/traga_array.tcl` draws traga_array in Magic with the kit's device
+generators, from the same sizing table (`scripts/array_table.tcl`) as the
+netlist. The cells are stacked by size along straight metal5 buses of equal
+length on both sides, each input pair is interdigitated in common centroid,
+and each mirror diode sits between the halves of its tail with dummies.
+`make layout` writes build/layout/traga_array.gds and a capacitance-only
+extraction with parallel fingers merged, which every whole-circuit bench
+simulates in place of the schematic. Wire resistance is not extracted.
+The extraction marks its devices as drawn (the kit's pre_layout = 0) and takes
+the channel area back off each gate's extracted capacitance, because the
+model already carries it. `make picture` redraws the picture below.
+
+![traga_array layout](doc/traga_array_layout.png)
