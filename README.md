@@ -33,54 +33,67 @@ unmatched. The gain bench prints its impedance at codes 0 and 14.
 
 ## Results
 
-Every figure below is from one sign-off run (`signoff run signoff/traga.toml`,
-2026-12-22, on the design of commit 3cd1d7f) and from the schematic with
-estimated wire loads, since no block is drawn yet. Each row holds at every
+Every figure below is from the clean-clone CI run of 2026-12-23 (`.ci/run`,
+which runs `signoff run` on signoff/traga_array.toml and signoff/traga.toml).
+The array is simulated from its drawn and extracted layout (capacitance only)
+and the input, bias and driver from their schematics. Each row holds at every
 corner (tt, slow, fast) and, where the specification asks, at -40, 27 and
 105 C. The worst figure is given with where it occurred.
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
-| max_gain | at least 6 dB | 5.02 dB (7.07 dB at tt, 27 C) | slow, 105 C | missed, pending |
-| range_full | at least 42 dB | 42.37 dB | slow, 105 C | met |
-| range_half | at least 42 dB | 42.81 dB | fast, 105 C | met |
-| step_full | at most 0.6 dB | 0.31 dB | slow, -40 C | met |
-| step_half | at most 0.6 dB | 0.37 dB | slow, -40 C | met |
-| step_full_mismatch | at most 0.6 dB | 0.54 dB | tt, 12 samples | met |
-| step_half_mismatch | at most 0.6 dB | 0.76 dB | tt, 12 samples | missed, pending |
-| phase_full, phase_half | at most 10 deg | 3.46 deg, 3.49 deg | fast, 105 C; slow, 105 C | met |
-| phase_full_mismatch, phase_half_mismatch | at most 10 deg | 3.36 deg, 5.06 deg | tt, 12 samples | met |
-| op1db | at least 3 dBm | 4.02 dBm (6.36 dBm at tt) | slow, -40 C | met |
-| gain_drift | at most 2 dB | 2.03, 2.13, 2.03 dB | tt, slow, fast | missed, pending |
-| supply_current | at most 24 mA | 22.91 mA | tt | met |
+| max_gain | at least 6 dB | 7.57 dB (10.20 dB at best) | slow, 105 C | met |
+| range_full | at least 42 dB | 42.32 dB | slow, -40 C | met |
+| range_half | at least 42 dB | 42.64 dB | tt, -40 C | met |
+| step_full | at most 0.6 dB | 0.24 dB | slow, 105 C | met |
+| step_half | at most 0.6 dB | 0.46 dB | slow, 105 C | met |
+| step_full_mismatch | at most 0.6 dB | 0.38 dB | tt, 12 samples | met |
+| step_half_mismatch | at most 0.6 dB | 0.66 dB (0.44 dB on the schematic) | tt, 12 samples | missed, pending |
+| phase_full, phase_half | at most 10 deg | 5.35 deg, 6.81 deg | slow, -40 C | met |
+| phase_full_mismatch, phase_half_mismatch | at most 10 deg | 5.72 deg, 7.01 deg | tt, 12 samples | met |
+| op1db | at least 3 dBm | 4.01 dBm | slow, -40 C | met |
+| gain_drift | at most 2 dB | 1.39 dB | slow | met |
+| supply_current | at most 24 mA | 22.97 mA | tt | met |
 | function_typical, function_corners | 15 codes | 15 codes | every corner | met |
-| startup | at most 10 us | 1.70 us (1.41 us at tt) | slow | met (see below) |
-| stability | mu at least 1 | 1.0002 at 0.1 GHz | every corner | met |
-| bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 2.37%, 1.81% | tt, -40 C | met |
-| range_polarity (own row) | at least 1.7 | 1.98 | fast | met |
+| startup | at most 10 us | 0.56 us | slow | met |
+| stability | mu at least 1 | 1.0002 | every corner | met |
+| array_step (drawn array alone) | at most 0.6 dB | 0.61 dB | slow, 105 C | missed, pending |
+| bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 0.82%, 0.94% | slow, 105 C | met |
+| range_polarity (own row) | at least 1.7 | 2.01 | fast | met |
+| mute_exit (own row) | at most 0.2 dB | 0.15 dB | fast | met |
+| cascode_headroom (own row) | at least 0.1 V | 0.107 V | slow, 105 C | met |
+| overstress_devices (own row) | 0 | 0 | fast | met |
 | model_agreement, model_oip3 | 0.5 dB; 15 dBm (stretch) | no model yet | | pending |
 | logic_bench, logic_reset, flow_* | | no bench or flow yet | | pending |
 
-The startup figures come from `signoff sim signoff/traga.toml startup`, run
-after the level shifters gained their power-up capacitor, because in the
-sign-off run above the transient stopped with a time step too small at tt and
-slow (the change is in `doc/failures.rst`). The function bench was rerun the
-same way at tt and fast (15 codes, range ratios 2.01 and 1.98). Its slow run
-passed the 30-minute limit of one run while other runs loaded the machine, so
-the bench now allows 90 minutes, and its slow figures (15 codes, ratio 2.01)
-are from the sign-off run, before the change. The other rows hold one code
-throughout, and the capacitor only acts when a latch changes state, so they
-were not rerun.
+The drawn array is DRC clean and LVS matched in the same run, and both planted
+faults are caught. The mu factor sits just above 1 at 0.1 GHz because the
+output port looks into the series match capacitor, which is nearly lossless
+there. The p1db bench also prints the peak terminal-pair voltages of the on
+cell and an off cell, and the protective drains' peak to the substrate, which
+is a junction rated by its breakdown and is reported, not limited.
 
-The mu factor sits just above 1 at 0.1 GHz because the output port looks into
-the series match capacitor, which is nearly lossless there. The p1db bench also
-prints peak terminal-pair voltages on the positive side: drain-source of the
-on cell's input, cascode and protective devices, gate-drain of its cascode and
-protective devices, and gate-drain and drain-source of an off cell's cascode
-and protective devices. The largest of these over every corner is 2.96 V (the
-off cascode's gate-drain at 3 dBm out). The protective devices' drains,
-however, reach 4.5 V above the substrate at 3 dBm out and 5.1 V at P1dB (fast,
-105 C), which only an isolated p-well under them would avoid. That is open.
+### CI time
+
+The whole `.ci/run` on a clean clone took 10 min 14 s of wall time and 52 CPU
+minutes on 8 cores. The minutes per run below are wall minutes from the run
+folders' file times, with 8 runs sharing the machine. Every run stayed near
+100 MB.
+
+| Bench | Runs per sign-off | Minutes per run |
+|---|---|---|
+| array (drawn array alone) | 9 | about 1 |
+| gain | 21 | 1.0 to 1.4 |
+| p1db | 9 | 1.3 to 1.4 |
+| function | 3, and 1 for the cascode-gate fault | 1.4 to 1.6 |
+| startup | 3 | 0.7 to 0.8 |
+| drift | 3 | 0.5 |
+| stability | 3 | 0.2 to 0.3 |
+| supply | 1 | 0.25 |
+| stress | 1 | 0.06 |
+
+Drawing and extracting the array takes under a minute, and its DRC, LVS and
+extraction checks take about a minute together.
 
 ## Using the design
 
