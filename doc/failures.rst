@@ -211,3 +211,40 @@ The p1db bench found no operating point at fast, -40 and 27 C, because its
 sources read a level node. The level is now a function of time, and the sweep
 ends at 6 dBm in, since higher levels stalled the transient far beyond
 compression.
+
+Unrounded lengths from the sizing table
+---------------------------------------
+
+The sizing table handed lengths such as 1.2000000000000002 um to the device
+generator, which drew broken long-L mirrors: mixed gate lengths in one device,
+DRC errors and extracted lengths that no cell has. Every drawn length is now
+rounded to 10 nm.
+
+Gate area counted twice in the extraction
+-----------------------------------------
+
+The kit's Magic rules give poly its field capacitance to the substrate over
+the channel as well, although the model already carries the gate capacitance
+there. That added 1.89 pF to the array and about 200 fF to each gate line
+(extracted). The extraction script takes W L times the rule's area
+capacitance back off each gate net's capacitance to vss.
+
+Model layout estimate on extracted devices
+------------------------------------------
+
+The kit's MOS model adds its own estimate of the layout's gate fringe while
+pre_layout is 1, its default, and each merged finger is an instance of its
+own, so the estimate came in once per finger on top of the extracted
+coupling. That cost about 0.7 dB on the input divider and pulled the tank
+about 0.1 GHz low. The extracted devices now carry pre_layout = 0. With both
+extraction fixes and the redrawn gate wiring the whole circuit gives 9.07 dB
+at tt, 27 C (extracted), against 8.57 dB on the schematic, and the drawn
+wiring costs about 0.5 dB of the input divider.
+
+Long contact strips beside the input gates
+------------------------------------------
+
+Contacts along 80 to 100% of each input and protective finger coupled gate to
+source and drain. These devices now have 1.5 um contacts in the middle of
+each finger, and each input side is drawn on lines of its own, so that no
+gate track runs along a line of the other side.
