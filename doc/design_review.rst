@@ -151,10 +151,13 @@ Review after the first cut
 --------------------------
 
 The first cut was simulated again at review, and the plan was revised. Results
-below name their runs: "schematic" figures come from `signoff sim` runs of
-one bench with `--schematic` on the design as merged, "extracted" figures
-from `signoff sim` runs on the drawn array, and "CI run" means the whole
-`.ci/run` on a clean clone of the commit that carries this table.
+below name their runs. "Schematic" figures come from `signoff sim` runs of one
+bench with `--schematic` on the design of that moment: the gain, drift, P1dB,
+supply and headroom figures before the cascode-gate decaps were cut to 0.5 pF,
+and the function, startup, stability, stress and crossing figures before the
+flat share was raised from 0.43 to 0.49. "Extracted" figures come from
+`signoff sim` runs on the drawn array, and "CI run" means the whole `.ci/run`
+on a clean clone of the commit that carries this table.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +186,8 @@ from `signoff sim` runs on the drawn array, and "CI run" means the whole
      - serious
      - Termination 2 x 100 ohm on rppd; tail steps restore the range.
      - The gain bench prints the input divider and impedance at codes 0 and
-       14: -5.76 dB and 10.8 - j48.4 ohm at code 0, tt (schematic). Range
+       14: -5.76 dB and 10.8 - j48.4 ohm at code 0, tt (schematic, flat share
+       0.43); -5.60 dB at code 0 (extracted, tt, 27 C). Range
        42.55 dB worst (schematic, slow, -40 C).
    * - R12
      - The switched cascode kept 19 mV above Vdsat at slow, 105 C, 3.0 V.
@@ -203,7 +207,8 @@ from `signoff sim` runs on the drawn array, and "CI run" means the whole
      - serious
      - Dummy diode in mute, make-before-break steering.
      - Project row mute_exit: 0.139, 0.137 and 0.141 dB at tt, slow and fast,
-       and at most 0.141 dB at the crossings (schematic).
+       and at most 0.141 dB at the crossings (schematic); at most 0.15 dB
+       (fast) in the CI run.
    * - R15
      - MIM devices above the 75 x 75 um of MIM.g.
      - moderate
@@ -233,7 +238,8 @@ from `signoff sim` runs on the drawn array, and "CI run" means the whole
        top tail sized for about 40 mA.
      - Operating point at slow, 105 C: tail, input, cascode and protective
        Vds 0.450, 0.565, 0.390 and 1.55 V against Vdsat 0.276, 0.256, 0.282
-       and 0.355 V (schematic).
+       and 0.355 V (schematic, flat share 0.43); cascode_headroom 0.107 V in
+       the CI run.
    * - R20
      - A whole 40 um replica core would take the typical supply to 24 mA.
      - serious
@@ -252,5 +258,6 @@ the four crossings on the schematic: 15 codes working, mute_exit at most
 overstressed device at ss, -40 C, 3.6 V. The first scan failed at ss, rppd
 bcs, 105 C (14 codes, 0.31 dB after mute), which the smaller cascode-gate
 decaps mended (doc/failures.rst). Gain at each crossing and op1db at ff, res
-wcs, -40 C on the extracted array are still open and listed in
+wcs, -40 C on the extracted array are still open, and these benches must
+run again at the crossings on the present design. Both are listed in
 signoff/pending.

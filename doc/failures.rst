@@ -87,6 +87,10 @@ at fast, and 5.0 dB of gain at slow and 105 C. Both still miss (2 dB and 6 dB).
 A steeper core drops the cold current at slow below 0.7 of typical, which the
 output compression at the cold end needs.
 
+The tail reference was then rebuilt as the sum of a constant-gm share, whose
+core device is one input finger at the top cell's density, and a flat share.
+The CI run on the extracted array gives a spread of at most 1.39 dB (slow).
+
 The three attempts give 3.22, 2.78 and 2.03 dB at tt, all from the schematic
 (the first two with the tank resistor error described below).
 
@@ -108,9 +112,11 @@ Top codes too slow for a clocked code change
 Stepping the code every 20 ns through the decoder gave the right gain up to
 code 10, but code 14 measured 25 dB low and drew 1.9 mA instead of 21.5 mA.
 The top cell's mirror gate was about 20 pF (4520 um at L = 1 um), which iref
-charges in about 50 ns. The mirror L is now 0.5 um, which cuts the gate to
-about 5 pF and the settling to about 15 ns within 2%, and the code step of the
-function bench is 30 ns.
+charges in about 50 ns. The mirror L was cut to 0.5 um, which cut the gate to
+about 5 pF and the settling to about 15 ns within 2%. The mirror L now follows
+the cell (0.45 um at cell 14, up to 2 um at the small cells), so that every
+mirror settles about as fast as cell 14's, and the function bench steps the
+code every 20 ns.
 
 Tank resistor left at the old inductance
 ----------------------------------------
@@ -126,7 +132,10 @@ Half-range steps over mismatch
 With the tail mirrors at L = 0.5 um, the worst half-range step over 12 mismatch
 samples at tt is 0.76 dB against 0.6 dB, while the full range stays at
 0.54 dB. The shorter mirrors settle fast enough for a clocked code change but
-match worse, and at half current their overdrive is lower. This is open.
+match worse, and at half current their overdrive is lower. With the mirror
+length following the cell the schematic gives 0.44 dB (signoff sim, 12
+samples at tt). On the extracted array the CI run gives 0.66 dB, for a reason
+not found yet, so the row is open.
 
 Level shifters without a DC operating point
 -------------------------------------------
@@ -181,8 +190,10 @@ Tank detuned by the drawn array
 The first drawn array added about 0.5 pF to each output, and the extracted
 whole circuit peaked at 1.79 GHz with 2.60 dB of gain at 2 GHz at tt
 (extracted), against about 7 dB on the schematic. The explicit tank capacitor
-of 0.2 pF could not absorb that, so the tank inductance was set again from the
-extracted output capacitance.
+of 0.2 pF could not absorb that. Most of the shift turned out to come from the
+two extraction errors below, not from wiring. Once they were fixed the
+extracted whole circuit peaks at 2.00 GHz with the 3.02 nH tank (signoff sim of
+the gain bench at tt, 27 C, extracted), so the tank was kept.
 
 Cascode-gate decaps sagging VCAS at the high-current crossing
 -------------------------------------------------------------
@@ -248,3 +259,26 @@ Contacts along 80 to 100% of each input and protective finger coupled gate to
 source and drain. These devices now have 1.5 um contacts in the middle of
 each finger, and each input side is drawn on lines of its own, so that no
 gate track runs along a line of the other side.
+
+Start-up figure resting on a nodeset
+------------------------------------
+
+The startup bench set four bias nodes with a nodeset and timed an inner core
+device by name, so a resized bias could start from the nodeset rather than
+from 0 V, and a renamed device broke the bench. It now times the core's
+replica finger with no nodeset, and writes no tables when the operating point
+finds the core below 1 uA, so that an off core fails instead of settling
+against a reference near zero.
+
+Array step read against the gate voltage
+----------------------------------------
+
+The array bench first referred the array's transconductance to the voltage
+between the gate lines, drove them through 2 x 50 ohm and held VCM at 0.44 VDD
+and VCAS at VDD - 0.9 V. It read 0.85 dB at slow and 105 C (extracted). The
+sizing table gives the wide cells extra tail current for the loss at the input
+pole, which a figure taken at the gates counts as step error. The bench now
+refers the current to the source EMF through the input block's 2 x 100 ohm
+termination, with VCM at 1.45 V and VCAS 0.54 V below VPROT as the bias gives
+them, and reads 0.61 dB against 0.6 dB. Its reference current is still 0.4 mA
+where the bias gives about 0.5 mA, and the row is open.

@@ -157,9 +157,9 @@ tank and 0.85 pF in series with each side of the 50 ohm differential load, each
 with Q = 10 at 2 GHz as an ideal element and its series loss resistor. Gain is
 transducer gain from a 50 ohm differential source into that load. The tank
 was checked once against the extracted array's output capacitance: the
-extracted whole circuit peaks at 2.00 GHz at tt, 27 C and at slow, 105 C
-(`signoff sim` of the gain bench on the drawn array), so the inductance and
-the 0.2 pF capacitor were kept.
+extracted whole circuit peaks at 2.00 GHz, on the bench's 50 MHz grid, at tt,
+27 C and at slow, 105 C (`signoff sim signoff/traga.toml gain` at each, on the
+drawn array), so the inductance and the 0.2 pF capacitor were kept.
 
 ## Benches
 
