@@ -47,11 +47,11 @@ xcvbo vbo vdd cap_cmim w=75u l=75u $ holds the mirror gates while iref moves
 xcvboc vboc vdd cap_cmim w=58u l=58u $ holds the cascode gates while iref moves
 
 * Reference output, fixed half
-xpfull full_mid vbo vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ five output diodes, 0.2 mA
+xpfull full_mid vbo vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ five output diodes, about 0.25 mA at tt
 xpfullc iref vboc full_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ holds the ratio with iref near 1 V
 
 * Reference output, switched half
-xphalf half_mid vbo vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ five output diodes, 0.2 mA in the full range only
+xphalf half_mid vbo vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ five output diodes, about 0.25 mA at tt in the full range only
 xphalfc iref half_gate half_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ gate switched by the range
 
 * Switch the range half

@@ -75,8 +75,10 @@ is a junction rated by its breakdown and is reported, not limited.
 
 ### CI time
 
-The whole `.ci/run` on a clean clone took 10 min 14 s of wall time and 52 CPU
-minutes on 8 cores. The minutes per run below are wall minutes from the run
+The whole `.ci/run` on a clean clone (commit 767e718, with `CI=true`) took
+10 min 46 s of wall time and 54 CPU minutes on 8 cores. An earlier clean-clone
+run of 331c49c gave the same figures in 10 min 14 s, and the minutes per run
+below come from its run folders. The minutes per run below are wall minutes from the run
 folders' file times, with 8 runs sharing the machine. Every run stayed near
 100 MB.
 
