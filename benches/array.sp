@@ -19,7 +19,7 @@ rcm cmsource vcm 1k
 xccm vcm 0 cap_cmim w=75u l=75u
 
 * reference current, full or half
-ireference vdd iref dc 0.4m
+ireference vdd iref dc 0.5m
 
 * 50 ohm differential source around VCM, the input block's 2 x 100 ohm termination on rppd
 vsourcep sourcep cmsource dc 0 ac 0.5
@@ -119,10 +119,10 @@ set cascode = "$&cascode"
 * sweep both reference currents and select each cell in turn
 foreach full 1 0
   set range = half
-  alter ireference dc = 0.2m
+  alter ireference dc = 0.25m
   if $full = 1
     set range = full
-    alter ireference dc = 0.4m
+    alter ireference dc = 0.5m
   end
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14

@@ -280,5 +280,9 @@ sizing table gives the wide cells extra tail current for the loss at the input
 pole, which a figure taken at the gates counts as step error. The bench now
 refers the current to the source EMF through the input block's 2 x 100 ohm
 termination, with VCM at 1.45 V and VCAS 0.54 V below VPROT as the bias gives
-them, and reads 0.61 dB against 0.6 dB. Its reference current is still 0.4 mA
-where the bias gives about 0.5 mA, and the row is open.
+them, and reads 0.61 dB against 0.6 dB (attempt 1). Its reference current was
+still 0.4 and 0.2 mA where the bias gives about 0.5 and 0.25 mA at tt, so the
+wide cells ran at 80% of their current and the pole trim overshot. With iref at
+the bias's 0.5 and 0.25 mA (attempt 2) the row is met at all nine corners and
+temperatures, 0.27 to 0.50 dB, worst 0.499 dB at slow and 105 C (extracted, run
+``signoff sim signoff/traga_array.toml array -j 1``).

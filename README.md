@@ -57,7 +57,7 @@ corner (tt, slow, fast) and, where the specification asks, at -40, 27 and
 | function_typical, function_corners | 15 codes | 15 codes | every corner | met |
 | startup | at most 10 us | 0.56 us | slow | met |
 | stability | mu at least 1 | 1.0002 | every corner | met |
-| array_step (drawn array alone) | at most 0.6 dB | 0.61 dB | slow, 105 C | missed, pending |
+| array_step (drawn array alone) | at most 0.6 dB | 0.50 dB (extracted, `signoff sim signoff/traga_array.toml array`) | slow, 105 C | met |
 | bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 0.82%, 0.94% | slow, 105 C | met |
 | range_polarity (own row) | at least 1.7 | 2.01 | fast | met |
 | mute_exit (own row) | at most 0.2 dB | 0.15 dB | fast | met |
