@@ -21,9 +21,14 @@ $(DECODER): rtl/traga_decoder.sv
 	iverilog -g2012 -o $@ $<
 
 # cell array GDS, .mag files and merged extraction under build/layout
+# Magic ends with status 0 after an error in its script, so each output is
+# removed first and must be there afterwards.
 layout:
+	rm -f build/layout/traga_array.gds build/layout/traga_array.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/traga_array.tcl
+	test -s build/layout/traga_array.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
+	test -s build/layout/traga_array.spice
 
 # layout picture for the documents, from the GDS that make layout writes
 picture:

@@ -173,9 +173,10 @@ Whole-circuit runs on one device per finger
 
 Magic's extraction writes one device per finger, about 10,000 for the array,
 which made every whole-circuit run several times slower. Parallel fingers
-are now merged (ext2spice merge conservative), which leaves about 200
-devices with a multiplier, and the runs take about as long as on the
-schematic.
+are now merged into about 200 devices with a multiplier, and the runs take
+about as long as on the schematic. Magic's own merge (ext2spice merge
+conservative) did this at first; layout/extract.tcl now merges the fingers
+itself (see the failure on merged fingers below).
 
 Gate-to-drain feedthrough in the drawn array
 --------------------------------------------
@@ -286,3 +287,30 @@ wide cells ran at 80% of their current and the pole trim overshot. With iref at
 the bias's 0.5 and 0.25 mA (attempt 2) the row is met at all nine corners and
 temperatures, 0.27 to 0.50 dB, worst 0.499 dB at slow and 105 C (extracted, run
 ``signoff sim signoff/traga_array.toml array -j 1``).
+
+Merged fingers carrying one finger's diffusion
+----------------------------------------------
+
+step_half_mismatch read 0.658 dB over the 12 mismatch samples at tt on the
+extracted array against 0.442 dB on the schematic, and the extracted gain of
+cell 11 sat about 0.2 dB below its neighbours, which gave the half range a
+nominal step error of +0.35 dB from code 11 to 12. The cause was the
+extraction script: Magic's own merge of parallel fingers gives the merged
+device the drain and source areas of the first finger it meets, and where
+that finger sat at the end of its row, every finger of the device carried
+the end's full contact strip (1.34 um2 against 0.75 um2 for a shared strip).
+The input and cascode devices of cell 11 had both started at an end on the
+node between them, which came out with 326 um2 of junction instead of
+198 um2, and the cascode node's pole took gain from that cell alone. The
+two output nodes came out unequal (435 and 398 um2) for the same reason.
+layout/extract.tcl now extracts one device per finger and merges them
+itself, summing each net's area and perimeter over the fingers. The nominal
+half-range step from code 11 to 12 is +0.13 dB and step_half_mismatch
+0.537 dB (tt sample 10, step 13 to 14), extracted, run
+``signoff sim signoff/traga.toml gain --corner tt --samples 12``. The first
+attempt on the extracted array was thus the extraction itself; no sizing
+changed.
+
+``make layout`` also finished with status 0 when the extraction script
+stopped on an error, because Magic does so, and left the previous netlist in
+place. It now removes both outputs first and fails when either is missing.

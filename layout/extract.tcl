@@ -27,12 +27,17 @@ extract no resistance
 extract do aliases
 extract all
 
-# write one flat netlist with fingers merged
+# write one flat netlist, one device per finger
+# Magic's own merge gives the merged device the diffusion areas of whichever
+# finger it met first, so a merged device whose first finger sat at the edge of
+# its row carried the edge's full contact strip (1.34 um2 against 0.75 um2 for a
+# shared strip) on every finger. The fingers are merged below instead, with the
+# areas and perimeters of each node summed.
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge conservative
+ext2spice merge none
 ext2spice -o traga_array_merged.spice
 
 # take the port order from the schematic
@@ -59,6 +64,67 @@ regsub -line {^\* NGSPICE file created from .*$} $text {* Traga array, extracted
 if {![regsub -line {^\.subckt traga_array_flat\s*$} $text ".subckt traga_array $ports" text]} {
     error "traga_array: no flat subcircuit in the extracted netlist"
 }
+# read one area (in um2) or perimeter (in um) of a finger, in whatever SI
+# prefix Magic chose for it
+proc number {line name power} {
+    if {![regexp "\\s$name=(\[0-9.eE+-\]+)(\[fpnum\]?)(\\s|\$)" $line -> value prefix]} {
+        error "traga_array: no $name in '$line'"
+    }
+    set scale [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0} $prefix]
+    return [expr {$value * $scale / pow(1e-6, $power)}]
+}
+
+# merge parallel fingers into one device with M
+# Fingers with the same model, gate, bulk, width, length and pair of diffusion
+# nets are one device. Each side's area and perimeter is the sum over the
+# fingers of what each finger has on that net, divided by M, since the kit's
+# model multiplies them by M again. The model is symmetric in drain and source,
+# so the pair is ordered by name.
+set devices {}
+set before {}
+set after {}
+foreach line [split $text \n] {
+    if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s} $line -> drain gate source bulk model]} {
+        if {[llength $devices] == 0} {
+            lappend before $line
+        } else {
+            lappend after $line
+        }
+        continue
+    }
+    if {[regexp {\sM=} $line]} {
+        error "traga_array: a finger came out merged: '$line'"
+    }
+    set ad [number $line ad 2]
+    set as [number $line as 2]
+    set pd [number $line pd 1]
+    set ps [number $line ps 1]
+    if {[string compare $drain $source] > 0} {
+        lassign [list $source $drain $as $ad $ps $pd] drain source ad as pd ps
+    }
+    set key [list $drain $gate $source $bulk $model [number $line w 1] [number $line l 1]]
+    if {![dict exists $devices $key]} {
+        dict set devices $key {0 0.0 0.0 0.0 0.0}
+    }
+    lassign [dict get $devices $key] count sum_ad sum_as sum_pd sum_ps
+    dict set devices $key [list [incr count] [expr {$sum_ad + $ad}] [expr {$sum_as + $as}] \
+        [expr {$sum_pd + $pd}] [expr {$sum_ps + $ps}]]
+}
+if {[llength $devices] == 0} {
+    error "traga_array: no MOS in the extracted netlist"
+}
+set lines $before
+set index 0
+dict for {key sums} $devices {
+    lassign $key drain gate source bulk model width length
+    lassign $sums count sum_ad sum_as sum_pd sum_ps
+    lappend lines [format "X%d %s %s %s %s %s ad=%.5gp pd=%.5gu as=%.5gp ps=%.5gu w=%.6gu l=%.6gu M=%d" \
+        $index $drain $gate $source $bulk $model [expr {$sum_ad / $count}] [expr {$sum_pd / $count}] \
+        [expr {$sum_as / $count}] [expr {$sum_ps / $count}] $width $length $count]
+    incr index
+}
+set text [join [concat $lines $after] \n]
+
 # take the channel area back off each gate's capacitance to vss
 # The kit's Magic rules give poly its field capacitance to the substrate over
 # the channel too (allpoly takes in the fet types), although the model

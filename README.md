@@ -200,7 +200,8 @@ netlist. The cells are stacked by size along straight metal5 buses of equal
 length on both sides, each input pair is interdigitated in common centroid,
 and each mirror diode sits between the halves of its tail with dummies.
 `make layout` writes build/layout/traga_array.gds and a capacitance-only
-extraction with parallel fingers merged, which every whole-circuit bench
+extraction with parallel fingers merged (each net's diffusion area and
+perimeter summed over the fingers), which every whole-circuit bench
 simulates in place of the schematic. Wire resistance is not extracted.
 The extraction marks its devices as drawn (the kit's pre_layout = 0) and takes
 the channel area back off each gate's extracted capacitance, because the
