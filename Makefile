@@ -50,13 +50,18 @@ signoff: build layout
 	exit $$status
 
 # shortest benches at the crossings of the corner ranges, each at its own temperature, outside CI
+# Every crossing runs, and the target fails at the end if any row missed. signoff sim
+# judges every row at each crossing, supply_current too, which the specification
+# limits at tt only, so the two hot crossings miss that row.
 crossings: build layout
+	status=0; \
 	for crossing in ss_cold_high:-40 ff_hot_low:105 ff_wcs_cold_low:-40 ss_bcs_hot:105; do \
 		name=$${crossing%%:*}; temp=$${crossing##*:}; \
-		$(SIGNOFF) sim $(CROSSINGS) gain supply startup function --corner $$name --at temp=$$temp \
-			--samples 0 -j $(CORES) --out build/crossings/$$name || exit 1; \
-	done
-	$(SIGNOFF) sim $(CROSSINGS) p1db --corner ff_wcs_cold_low --at temp=-40 -j $(CORES) --out build/crossings/p1db
+		$(SIGNOFF) sim $(CROSSINGS) gain supply startup function stability stress --corner $$name --at temp=$$temp \
+			--samples 0 -j $(CORES) --out build/crossings/$$name || status=1; \
+	done; \
+	$(SIGNOFF) sim $(CROSSINGS) p1db --corner ff_wcs_cold_low --at temp=-40 -j $(CORES) --out build/crossings/p1db || status=1; \
+	exit $$status
 
 pending:
 	@echo "Rows and parts still pending (signoff/pending):"

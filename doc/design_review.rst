@@ -252,12 +252,80 @@ on a clean clone of the commit that carries this table.
        on the bias.
      - The function bench's step from mute; the logic bench is not built yet.
 
-The supply, startup, function, stability and stress benches were run at
-the four crossings on the schematic: 15 codes working, mute_exit at most
-0.141 dB, startup at most 1.29 us (ss, rppd bcs, 105 C), mu 1.0002 and no
-overstressed device at ss, -40 C, 3.6 V. The first scan failed at ss, rppd
-bcs, 105 C (14 codes, 0.31 dB after mute), which the smaller cascode-gate
-decaps mended (doc/failures.rst). Gain at each crossing and op1db at ff, res
-wcs, -40 C on the extracted array are still open, and these benches must
-run again at the crossings on the present design. Both are listed in
-signoff/pending.
+Crossings
+---------
+
+``make crossings`` ran the gain, supply, startup, function, stability and
+stress benches at the four crossings of the corner ranges, and p1db at the
+least-current one, on the design of this table with the extracted array
+(every crossing at 3.0 V except ss, -40 C, 3.6 V). Worst figures per
+crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss, wcs, -40 C, 3.6 V
+     - ff, bcs, 105 C, 3.0 V
+     - ff, wcs, -40 C, 3.0 V
+     - ss, bcs, 105 C, 3.0 V
+   * - max_gain (dB)
+     - 9.22
+     - 8.74
+     - 8.73
+     - 8.25
+   * - range_full, range_half (dB)
+     - 42.29, 42.56
+     - 42.16, 42.85
+     - 42.27, 42.54
+     - **41.81**, 42.75
+   * - step_full, step_half (dB)
+     - 0.12, 0.23
+     - 0.14, 0.20
+     - 0.16, 0.29
+     - 0.23, 0.21
+   * - phase_full, phase_half (deg)
+     - 4.57, 5.92
+     - 4.19, 4.91
+     - 4.69, 5.95
+     - 4.30, 4.91
+   * - supply current (mA, limited at tt only)
+     - 17.60
+     - 32.37
+     - 15.62
+     - 34.69
+   * - function (codes), mute_exit (dB)
+     - 15, 0.130
+     - 15, 0.081
+     - 15, 0.142
+     - 15, 0.1995
+   * - startup (us)
+     - 0.30
+     - 0.35
+     - 0.04
+     - 1.26
+   * - cascode_headroom (V)
+     - 0.235
+     - 0.120
+     - 0.218
+     - 0.130
+   * - mu, overstressed devices, peak on a short channel (V)
+     - 1.0002, 0, 2.65
+     - 1.0002, 0, 2.46
+     - 1.0002, 0, 2.31
+     - 1.0002, 0, 2.33
+   * - op1db (dBm)
+     -
+     -
+     - 3.19
+     -
+
+Three cases failed on the way and are in doc/failures.rst: the cascode
+headroom at ff, bcs, 105 C, 3.0 V (0.080 V; the cascode reference is lower
+and the row cascode_headroom is judged at fast, 105 C, 3.0 V as well), the
+function bench at ss, bcs, 105 C, 3.0 V after that change (14 codes, 0.243 dB
+after mute; the vcas replica runs at three times its current), and
+range_full at ss, bcs, 105 C, 3.0 V, which is still 41.81 dB against 42 dB:
+the bcs resistors raise the reference current 36% over the slow corner, and
+the top cells lose gain at that current. It stands in signoff/pending.
+mute_exit at that crossing is 0.1995 dB against 0.2 dB, with no margin.

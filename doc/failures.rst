@@ -286,7 +286,9 @@ still 0.4 and 0.2 mA where the bias gives about 0.5 and 0.25 mA at tt, so the
 wide cells ran at 80% of their current and the pole trim overshot. With iref at
 the bias's 0.5 and 0.25 mA (attempt 2) the row is met at all nine corners and
 temperatures, 0.27 to 0.50 dB, worst 0.499 dB at slow and 105 C (extracted, run
-``signoff sim signoff/traga_array.toml array -j 1``).
+``signoff sim signoff/traga_array.toml array -j 1``). With the fingers merged
+as drawn (next failure) it reads 0.18 to 0.29 dB, worst 0.287 dB at
+slow and 105 C (extracted, the same run after that fix).
 
 Merged fingers carrying one finger's diffusion
 ----------------------------------------------
@@ -314,3 +316,44 @@ changed.
 ``make layout`` also finished with status 0 when the extraction script
 stopped on an error, because Magic does so, and left the previous netlist in
 place. It now removes both outputs first and fails when either is missing.
+
+Cascode headroom at the fast crossing
+-------------------------------------
+
+The switched cascode of the top cell kept 0.080 V over its Vdsat at ff,
+105 C, 3.0 V with bcs resistors (extracted array, crossing run of
+``make crossings``), against 0.1 V, where the row had been judged at slow and
+105 C alone (0.107 V). At that crossing the tail carries the most current
+(50 uA in the probe finger against 39 uA at slow, 105 C), and the low
+resistors shrink the drop that the cascode reference takes through the
+divider's Thevenin resistance. The reference divider now sits at 0.815 of
+VDD instead of 0.829, 38 mV lower at 3.0 V: 0.120 V at that crossing and
+0.148 V at slow, 105 C (extracted, run ``signoff sim signoff/traga.toml gain
+--corner fast,slow --at temp=105 --at vdd=3.0``). The row cascode_headroom
+is now judged at both corners at 105 C and 3.0 V.
+
+Cascode-gate charge at the hot crossing with bcs resistors
+----------------------------------------------------------
+
+With the cascode reference 38 mV lower (previous failure), the function bench
+at ss, 105 C, 3.0 V with bcs resistors counted 14 codes, and the gain 30 ns
+after leaving mute was 0.243 dB below its settled value, against 0.2 dB
+(extracted array, ``make crossings``). The same bench on the former
+reference gave 15 codes and 0.146 dB. At that crossing the bcs resistors
+raise the reference current 36% above the slow corner (0.74 mA against
+0.55 mA in the top cell's diode, operating point at 105 C, 3.0 V), so the
+input device keeps only 0.145 V over its Vdsat at the top code. Each
+selected cell charges its cascode gate from vcas, about 6 pC for cell 14,
+and vcas, whose only source is a diode-connected replica of 143 uA on 50 pF,
+drooped and took some 20 ns to recover, squeezing the input device further
+while the function bench read each code 15 to 19 ns after its edge. The
+vcas replica now runs at three times the current (430 uA, with its
+protective replica and sink scaled alike), which keeps its voltage and
+shortens its recovery. The crossing then counts 15 codes with 0.1995 dB
+after mute, and tt keeps 15 codes, 0.130 dB after mute and 23.39 mA of
+supply (extracted, runs ``signoff sim scripts/crossings.toml function
+--corner ss_bcs_hot --at temp=105`` and ``signoff sim signoff/traga.toml
+function supply --corner tt``). range_full at that crossing stays below
+42 dB (41.81 dB; 41.89 dB on the former reference): the top cells lose gain
+at 36% more current, which the stack's headroom does not cover. It stands in
+signoff/pending.

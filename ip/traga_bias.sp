@@ -89,20 +89,23 @@ xcvprot vprot vss cap_cmim w=75u l=75u $ 8.4 pF
 * A second divider at the same ratio gives 0.9 VDD, and xnsink pulls a copy of the tail's
 * sum through its Thevenin resistance, so the reference sits below vprot by a drop that
 * follows the cascode's Vdsat, plus a fixed margin.
-xrcastop vdd cas_tap vss rppd w=1u l=108.5u $ 0.171 of the divider
-xrcaslow cas_tap vss vss rppd w=1u l=521.5u $ 0.829 of the divider
+xrcastop vdd cas_tap vss rppd w=1u l=116.5u $ 0.185 of the divider, so the cascode keeps 0.1 V over Vdsat at ff, 105 C, 3.0 V with bcs resistors
+xrcaslow cas_tap vss vss rppd w=1u l=513.5u $ 0.815 of the divider
 xncastrack cas_tap vcn cas_src vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ at the density of xnflat
 xrcastrack cas_src vss vss rppd w=1u l=401u $ about vbn over 103 kohm
 
 * Cascode gate
 * A replica of the protective device follows the reference and a cascode replica at the cell
 * density sits on its source, so the cell cascode keeps the reference drop less the small
-* difference in body effect at every corner and temperature.
-xnrprot vdd cas_tap cas_ref vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one cell finger at the protective density, 72 uA
-xnrcas vcas vcas cas_ref vss sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ four cell fingers at the cascode density, 143 uA
-xnsink cas_ref buffer_gate vss vss sg13_hv_nmos w=36.89u l=4u ng=10 as=8.116p ad=7.009p ps=48.67u pd=40.69u $ both replicas
-xpvcas vcas_mid vbo vdd vdd sg13_hv_pmos w=137.5u l=2u ng=20 as=28.19p ad=26.12p ps=159.5u pd=145.1u $ cascode replica current
-xpvcasc vcas vboc vcas_mid vdd sg13_hv_pmos w=137.5u l=0.5u ng=20 as=28.19p ad=26.12p ps=159.5u pd=145.1u $ cascode
+* difference in body effect at every corner and temperature. Each selected cell takes the
+* charge of its cascode gate from vcas, about 6 pC for cell 14, so the replica runs at three
+* times the current that its tracking needs: vcas then recovers from that step within the
+* 30 ns of the mute exit at ss, 105 C, 3.0 V with bcs resistors.
+xnrprot vdd cas_tap cas_ref vss sg13_hv_nmos w=12u l=0.45u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ three cell fingers at the protective density, 216 uA
+xnrcas vcas vcas cas_ref vss sg13_hv_nmos w=48u l=0.45u ng=12 as=12.72p ad=9.12p ps=78.36u pd=52.56u $ twelve cell fingers at the cascode density, 430 uA, a vcas time constant near 7 ns with the 50 pF
+xnsink cas_ref buffer_gate vss vss sg13_hv_nmos w=110.7u l=4u ng=30 as=24.35p ad=21.03p ps=146u pd=122.1u $ both replicas
+xpvcas vcas_mid vbo vdd vdd sg13_hv_pmos w=412.5u l=2u ng=60 as=84.57p ad=78.36p ps=478.5u pd=435.3u $ cascode replica current
+xpvcasc vcas vboc vcas_mid vdd sg13_hv_pmos w=412.5u l=0.5u ng=60 as=84.57p ad=78.36p ps=478.5u pd=435.3u $ cascode
 xcvcas1 vcas vss cap_cmim w=75u l=75u $ 8.4 pF
 xcvcas2 vcas vss cap_cmim w=75u l=75u $ as xcvcas1
 xcvcas3 vcas vss cap_cmim w=75u l=75u $ as xcvcas1

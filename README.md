@@ -57,7 +57,7 @@ corner (tt, slow, fast) and, where the specification asks, at -40, 27 and
 | function_typical, function_corners | 15 codes | 15 codes | every corner | met |
 | startup | at most 10 us | 0.56 us | slow | met |
 | stability | mu at least 1 | 1.0002 | every corner | met |
-| array_step (drawn array alone) | at most 0.6 dB | 0.50 dB (extracted, `signoff sim signoff/traga_array.toml array`) | slow, 105 C | met |
+| array_step (drawn array alone) | at most 0.6 dB | 0.29 dB (extracted, `signoff sim signoff/traga_array.toml array`) | slow, 105 C | met |
 | bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 0.82%, 0.94% | slow, 105 C | met |
 | range_polarity (own row) | at least 1.7 | 2.01 | fast | met |
 | mute_exit (own row) | at most 0.2 dB | 0.15 dB | fast | met |
@@ -110,7 +110,7 @@ on the pending list, `signoff/pending`.
 | `make` | Builds the decoder and runs the gain bench at the typical corner at -40, 27 and 105 C, printing gain, phase and bandwidth per code |
 | `make layout` | Draws the array and writes its merged extraction under build/layout |
 | `make test` | Runs the measurement tests, draws the array, then `signoff run` on signoff/traga_array.toml and on signoff/traga.toml, then prints `signoff/pending`; this is the CI's test command |
-| `make crossings` | Runs the gain, supply, startup and function benches at the four crossings of the corner ranges, and p1db at the least-current one, outside CI |
+| `make crossings` | Runs the gain, supply, startup, function, stability and stress benches at the four crossings of the corner ranges, and p1db at the least-current one, outside CI |
 
 `signoff sim signoff/traga.toml BENCH --corner tt` runs one bench while you
 work. A sign-off run leaves its logs and `spec/table.md` under
