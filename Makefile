@@ -42,11 +42,16 @@ test: measure-tests signoff pending
 measure-tests:
 	tclsh tests/measure_test.tcl
 
-# sign off the drawn array, then the whole driver; both run, and either failing fails
+# sign off the drawn array beside the whole driver; both run, and either failing fails
+# The array's run is mostly its serial DRC, LVS and fault rebuild, so it takes two cores
+# beside the driver's benches. Both logs are printed when both are done, the array's
+# first, so that the last verdict printed is the whole driver's.
 signoff: build layout
 	status=0; \
-	$(SIGNOFF) run $(ARRAY_CONFIG) -j $(CORES) || status=1; \
-	$(SIGNOFF) run $(CONFIG) -j $(CORES) || status=1; \
+	$(SIGNOFF) run $(ARRAY_CONFIG) -j 2 > build/array_signoff.log 2>&1 & array=$$!; \
+	$(SIGNOFF) run $(CONFIG) -j $(CORES) > build/traga_signoff.log 2>&1 || status=1; \
+	wait $$array || status=1; \
+	cat build/array_signoff.log build/traga_signoff.log; \
 	exit $$status
 
 # shortest benches at the crossings of the corner ranges, each at its own temperature, outside CI

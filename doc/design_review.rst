@@ -154,10 +154,11 @@ The first cut was simulated again at review, and the plan was revised. Results
 below name their runs. "Schematic" figures come from `signoff sim` runs of one
 bench with `--schematic` on the design of that moment: the gain, drift, P1dB,
 supply and headroom figures before the cascode-gate decaps were cut to 0.5 pF,
-and the function, startup, stability, stress and crossing figures before the
-flat share was raised from 0.43 to 0.49. "Extracted" figures come from
-`signoff sim` runs on the drawn array, and "CI run" means the whole `.ci/run`
-on a clean clone of the commit that carries this table.
+and the function, startup, stability and stress figures before the flat share
+was raised from 0.43 to 0.49. "Extracted" figures come from `signoff sim` runs
+on the drawn array, and "CI run" means the whole `.ci/run` on a clean clone
+of commit caab347, whose worst figures the README gives; the crossings below
+ran on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -193,8 +194,10 @@ on a clean clone of the commit that carries this table.
      - The switched cascode kept 19 mV above Vdsat at slow, 105 C, 3.0 V.
      - serious
      - VCAS from a replica of the cell's stack at the tail's density.
-     - Project row cascode_headroom: 0.107 V at slow, 105 C (schematic and
-       extracted).
+     - Project row cascode_headroom, now judged at slow and at fast, both at
+       105 C and 3.0 V: 0.148 and 0.120 V in the CI run (extracted), after
+       the ff, bcs, 105 C, 3.0 V crossing read 0.080 V with the former
+       reference (doc/failures.rst).
    * - R13
      - 219 devices had 3.6 V across two terminals on unrated lengths at fast.
      - serious
@@ -206,9 +209,10 @@ on a clean clone of the commit that carries this table.
        0.56 dB high 16 ns after leaving mute.
      - serious
      - Dummy diode in mute, make-before-break steering.
-     - Project row mute_exit: 0.139, 0.137 and 0.141 dB at tt, slow and fast,
-       and at most 0.141 dB at the crossings (schematic); at most 0.15 dB
-       (fast) in the CI run.
+     - Project row mute_exit: 0.139, 0.137 and 0.141 dB at tt, slow and fast
+       (schematic); 0.129 to 0.146 dB (fast) in the CI run, and at most
+       0.1995 dB at the crossings (extracted), after the vcas replica was
+       given three times its current.
    * - R15
      - MIM devices above the 75 x 75 um of MIM.g.
      - moderate
@@ -244,7 +248,8 @@ on a clean clone of the commit that carries this table.
      - A whole 40 um replica core would take the typical supply to 24 mA.
      - serious
      - Core device of one finger, about 28 uA a branch.
-     - supply_current 22.96 mA at tt (schematic); CI run.
+     - supply_current 22.96 mA at tt (schematic); 23.39 mA in the CI run,
+       with the vcas replica at three times its current.
    * - R21
      - Nothing in the bias knew that the code was 15.
      - moderate

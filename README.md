@@ -33,7 +33,7 @@ unmatched. The gain bench prints its impedance at codes 0 and 14.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of 2026-12-23 (`.ci/run`,
+Every figure below is from the clean-clone CI run of 2026-12-23 on commit caab347 (`.ci/run`,
 which runs `signoff run` on signoff/traga_array.toml and signoff/traga.toml).
 The array is simulated from its drawn and extracted layout (capacitance only)
 and the input, bias and driver from their schematics. Each row holds at every
@@ -42,29 +42,36 @@ corner (tt, slow, fast) and, where the specification asks, at -40, 27 and
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
-| max_gain | at least 6 dB | 7.57 dB (10.20 dB at best) | slow, 105 C | met |
-| range_full | at least 42 dB | 42.32 dB | slow, -40 C | met |
-| range_half | at least 42 dB | 42.64 dB | tt, -40 C | met |
-| step_full | at most 0.6 dB | 0.24 dB | slow, 105 C | met |
-| step_half | at most 0.6 dB | 0.46 dB | slow, 105 C | met |
-| step_full_mismatch | at most 0.6 dB | 0.38 dB | tt, 12 samples | met |
-| step_half_mismatch | at most 0.6 dB | 0.66 dB (0.44 dB on the schematic) | tt, 12 samples | missed, pending |
-| phase_full, phase_half | at most 10 deg | 5.35 deg, 6.81 deg | slow, -40 C | met |
-| phase_full_mismatch, phase_half_mismatch | at most 10 deg | 5.72 deg, 7.01 deg | tt, 12 samples | met |
-| op1db | at least 3 dBm | 4.01 dBm | slow, -40 C | met |
-| gain_drift | at most 2 dB | 1.39 dB | slow | met |
-| supply_current | at most 24 mA | 22.97 mA | tt | met |
+| max_gain | at least 6 dB | 7.54 dB (10.20 dB at best) | slow, 105 C | met |
+| range_full | at least 42 dB | 42.24 dB | slow, -40 C | met |
+| range_half | at least 42 dB | 42.52 dB | slow, -40 C | met |
+| step_full | at most 0.6 dB | 0.17 dB | slow, 105 C | met |
+| step_half | at most 0.6 dB | 0.26 dB | slow, 105 C | met |
+| step_full_mismatch | at most 0.6 dB | 0.33 dB | tt, 12 samples (sample 9) | met |
+| step_half_mismatch | at most 0.6 dB | 0.54 dB | tt, 12 samples (sample 10) | met |
+| phase_full, phase_half | at most 10 deg | 4.58 deg, 5.91 deg | slow, -40 C | met |
+| phase_full_mismatch, phase_half_mismatch | at most 10 deg | 5.02 deg, 6.23 deg | tt, 12 samples | met |
+| op1db | at least 3 dBm | 4.00 dBm | slow, -40 C | met |
+| gain_drift | at most 2 dB | 1.41 dB | slow | met |
+| supply_current | at most 24 mA | 23.39 mA | tt | met |
 | function_typical, function_corners | 15 codes | 15 codes | every corner | met |
 | startup | at most 10 us | 0.56 us | slow | met |
 | stability | mu at least 1 | 1.0002 | every corner | met |
-| array_step (drawn array alone) | at most 0.6 dB | 0.29 dB (extracted, `signoff sim signoff/traga_array.toml array`) | slow, 105 C | met |
-| bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 0.82%, 0.94% | slow, 105 C | met |
-| range_polarity (own row) | at least 1.7 | 2.01 | fast | met |
+| array_step (drawn array alone) | at most 0.6 dB | 0.29 dB | slow, 105 C | met |
+| bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 0.56%, 0.76% | slow, 105 C; fast, -40 C | met |
+| range_polarity (own row) | at least 1.7 | 1.96 | fast | met |
 | mute_exit (own row) | at most 0.2 dB | 0.15 dB | fast | met |
-| cascode_headroom (own row) | at least 0.1 V | 0.107 V | slow, 105 C | met |
+| cascode_headroom (own row) | at least 0.1 V | 0.120 V (0.148 V at slow) | fast, 105 C, 3.0 V | met |
 | overstress_devices (own row) | 0 | 0 | fast | met |
 | model_agreement, model_oip3 | 0.5 dB; 15 dBm (stretch) | no model yet | | pending |
 | logic_bench, logic_reset, flow_* | | no bench or flow yet | | pending |
+
+Every figure in this table comes from the extracted array with the other
+blocks' schematics (signoff labels its rows "on the schematic" because the
+input, bias and driver are schematics). The crossings of the corner ranges
+run outside CI (`make crossings`); their figures are in
+doc/design_review.rst, and range_full at ss, bcs, 105 C, 3.0 V (41.81 dB)
+is in signoff/pending.
 
 The drawn array is DRC clean and LVS matched in the same run, and both planted
 faults are caught. The mu factor sits just above 1 at 0.1 GHz because the
@@ -109,7 +116,7 @@ on the pending list, `signoff/pending`.
 |---|---|
 | `make` | Builds the decoder and runs the gain bench at the typical corner at -40, 27 and 105 C, printing gain, phase and bandwidth per code |
 | `make layout` | Draws the array and writes its merged extraction under build/layout |
-| `make test` | Runs the measurement tests, draws the array, then `signoff run` on signoff/traga_array.toml and on signoff/traga.toml, then prints `signoff/pending`; this is the CI's test command |
+| `make test` | Runs the measurement tests, draws the array, then `signoff run` on signoff/traga_array.toml (two cores) beside `signoff run` on signoff/traga.toml, prints both logs when both are done (the driver's verdict last), then prints `signoff/pending`; this is the CI's test command |
 | `make crossings` | Runs the gain, supply, startup, function, stability and stress benches at the four crossings of the corner ranges, and p1db at the least-current one, outside CI |
 
 `signoff sim signoff/traga.toml BENCH --corner tt` runs one bench while you
