@@ -82,27 +82,35 @@ is a junction rated by its breakdown and is reported, not limited.
 
 ### CI time
 
-The whole `.ci/run` on a clean clone (commit 767e718, with `CI=true`) took
-10 min 46 s of wall time and 54 CPU minutes on 8 cores. An earlier clean-clone
-run of 331c49c gave the same figures in 10 min 14 s, and the minutes per run
-below come from its run folders. The minutes per run below are wall minutes from the run
-folders' file times, with 8 runs sharing the machine. Every run stayed near
-100 MB.
+The whole `.ci/run` on a clean clone of commit 2e2ce80 (with `CI=true` and an
+empty HOME, on this machine's 8 cores) took 23 min 21 s of wall time and
+142 CPU minutes, and ended with exit 0 (SIGNOFF PASS for traga_array, SIGNOFF
+OPEN for traga). Its figures are those of the table above. The minutes per
+run below are wall minutes from that run's folders (the run deck's and its
+log's file times), with up to ten runs sharing the machine, so each run takes
+about twice as long as alone. Earlier clean-clone runs on another machine of
+the same size took 10 to 11 minutes for about the same work. The memory of
+the CI's runs was not recorded; the whole circuit with the extracted array
+took 133 MB for an operating point and a 51-point AC sweep, timed alone with
+/usr/bin/time.
 
 | Bench | Runs per sign-off | Minutes per run |
 |---|---|---|
-| array (drawn array alone) | 9 | about 1 |
-| gain | 21 | 1.0 to 1.4 |
-| p1db | 9 | 1.3 to 1.4 |
-| function | 3, and 1 for the cascode-gate fault | 1.4 to 1.6 |
-| startup | 3 | 0.7 to 0.8 |
-| drift | 3 | 0.5 |
-| stability | 3 | 0.2 to 0.3 |
-| supply | 1 | 0.25 |
-| stress | 1 | 0.06 |
+| array (drawn array alone) | 9 | 0.25 to 0.97 |
+| gain | 23 | 2.4 to 4.4 |
+| p1db | 9 | 3.4 to 3.7 |
+| function | 3, and 1 for the cascode-gate fault | 4.0 to 4.5; the fault's 3.2 |
+| startup | 3 | 2.3 to 2.6 |
+| drift | 3 | 1.3 to 1.4 |
+| stability | 3 | 0.6 to 0.8 |
+| supply | 1 | 0.85 |
+| stress | 1 | 0.13 |
 
-Drawing and extracting the array takes under a minute, and its DRC, LVS and
-extraction checks take about a minute together.
+The array's sign-off (DRC 107 s, LVS 42 s, extraction 36 s, the array bench
+166 s and the LVS fault 127 s) runs on two cores beside the whole driver's,
+whose benches take 1107 s and its fault 228 s.
+
+`make layout` (drawing and extraction) takes about 75 s.
 
 ## Using the design
 
@@ -133,6 +141,17 @@ work. A sign-off run leaves its logs and `spec/table.md` under
 | traga_driver | ip/traga_driver.sp | vdd vdig vss vcas sel0..sel14 rng mute cg0..cg14 selh0..selh14 selhb0..selhb14 rngh rnghb muteh muteb |
 | traga | ip/traga.sp | rfin_p rfin_n outp outn sel0..sel14 rng mute vdd vdig vss |
 | traga_decoder | rtl/traga_decoder.sv | clk rst_n code[3:0] range sel[14:0] rng mute |
+
+Status of each block in the CI run of commit caab347:
+
+| Block | Schematic | Drawn | DRC | LVS | Simulated as |
+|---|---|---|---|---|---|
+| traga_input | yes | no | not run | not run | schematic |
+| traga_array | yes | yes (layout/traga_array.tcl) | clean | matched | extracted, capacitance only |
+| traga_bias | yes | no | not run | not run | schematic |
+| traga_driver | yes | no | not run | not run | schematic |
+| traga | yes (top netlist) | no | not run | not run | extracted array with the other schematics |
+| traga_decoder | RTL | no (flow not built yet) | not run | not run | Icarus, in the function bench |
 
 The array's vcm port feeds the switches that tie the tails of the off cells
 to VCM. `ip/traga_array.sp` and
