@@ -41,6 +41,7 @@ test: measure-tests signoff pending
 
 measure-tests:
 	tclsh tests/measure_test.tcl
+	tclsh tests/merge_test.tcl
 
 # sign off the drawn array beside the whole driver; both run, and either failing fails
 # The array's run is mostly its serial DRC, LVS and fault rebuild, so it takes two cores

@@ -303,15 +303,18 @@ that finger sat at the end of its row, every finger of the device carried
 the end's full contact strip (1.34 um2 against 0.75 um2 for a shared strip).
 The input and cascode devices of cell 11 had both started at an end on the
 node between them, which came out with 326 um2 of junction instead of
-198 um2, and the cascode node's pole took gain from that cell alone. The
+198 um2 (summed from the two extracted netlists); that node is the input
+device's drain, and its extra capacitance cost that cell gain at 2 GHz. The
 two output nodes came out unequal (435 and 398 um2) for the same reason.
 layout/extract.tcl now extracts one device per finger and merges them
-itself, summing each net's area and perimeter over the fingers. The nominal
-half-range step from code 11 to 12 is +0.13 dB and step_half_mismatch
-0.537 dB (tt sample 10, step 13 to 14), extracted, run
-``signoff sim signoff/traga.toml gain --corner tt --samples 12``. The first
-attempt on the extracted array was thus the extraction itself; no sizing
-changed.
+itself (layout/merge_fingers.tcl, with tests of known answer in
+tests/merge_test.tcl), summing each net's area and perimeter over the
+fingers. The nominal half-range step from code 11 to 12 is then +0.13 dB and
+step_half_mismatch 0.537 dB (tt sample 10, step 13 to 14), extracted, run
+``signoff sim signoff/traga.toml gain --corner tt --samples 12``. No sizing
+changed for this row; the one sizing attempt on it, a mirror density of 150
+in place of 100, gave 0.533 dB with step_full_mismatch rising from 0.335 to
+0.464 dB (same run on that layout), and was not kept.
 
 ``make layout`` also finished with status 0 when the extraction script
 stopped on an error, because Magic does so, and left the previous netlist in
@@ -328,9 +331,10 @@ The switched cascode of the top cell kept 0.080 V over its Vdsat at ff,
 resistors shrink the drop that the cascode reference takes through the
 divider's Thevenin resistance. The reference divider now sits at 0.815 of
 VDD instead of 0.829, 38 mV lower at 3.0 V: 0.120 V at that crossing and
-0.148 V at slow, 105 C (extracted, run ``signoff sim signoff/traga.toml gain
---corner fast,slow --at temp=105 --at vdd=3.0``). The row cascode_headroom
-is now judged at both corners at 105 C and 3.0 V.
+0.148 V at slow, 105 C (extracted, the two nominal runs of ``signoff sim
+signoff/traga.toml gain --corner fast,slow --at temp=105 --at vdd=3.0``,
+stopped before its mismatch samples). The row cascode_headroom is now judged
+at both corners at 105 C and 3.0 V.
 
 Cascode-gate charge at the hot crossing with bcs resistors
 ----------------------------------------------------------
@@ -341,19 +345,32 @@ after leaving mute was 0.243 dB below its settled value, against 0.2 dB
 (extracted array, ``make crossings``). The same bench on the former
 reference gave 15 codes and 0.146 dB. At that crossing the bcs resistors
 raise the reference current 36% above the slow corner (0.74 mA against
-0.55 mA in the top cell's diode, operating point at 105 C, 3.0 V), so the
+0.55 mA in the top cell's diode, from an operating-point deck made from
+that crossing's gain run, extracted array, at 105 C, 3.0 V), so the
 input device keeps only 0.145 V over its Vdsat at the top code. Each
-selected cell charges its cascode gate from vcas, about 6 pC for cell 14,
-and vcas, whose only source is a diode-connected replica of 143 uA on 50 pF,
-drooped and took some 20 ns to recover, squeezing the input device further
-while the function bench read each code 15 to 19 ns after its edge. The
-vcas replica now runs at three times the current (430 uA, with its
-protective replica and sink scaled alike), which keeps its voltage and
-shortens its recovery. The crossing then counts 15 codes with 0.1995 dB
+selected cell charges its cascode gate from vcas, about 6 pC for cell 14 by
+its gate area, and vcas has only a diode-connected replica of 143 uA on
+50 pF to restore it: by estimate it droops about 0.1 V and recovers with a
+time constant near 20 ns, squeezing the input device further while the
+function bench reads each code 15 to 19 ns after its edge. The vcas
+waveform itself was not saved or measured. The vcas replica now runs at
+three times the current (430 uA, with its protective replica and sink
+scaled alike), which keeps its voltage and shortens that time constant by
+estimate to about 7 ns. The crossing then counts 15 codes with 0.1995 dB
 after mute, and tt keeps 15 codes, 0.130 dB after mute and 23.39 mA of
 supply (extracted, runs ``signoff sim scripts/crossings.toml function
 --corner ss_bcs_hot --at temp=105`` and ``signoff sim signoff/traga.toml
 function supply --corner tt``). range_full at that crossing stays below
-42 dB (41.81 dB; 41.89 dB on the former reference): the top cells lose gain
-at 36% more current, which the stack's headroom does not cover. It stands in
-signoff/pending.
+42 dB (41.81 dB; 41.89 dB on the former reference): steps 13 and 14 come
+out 0.09 and 0.23 dB short at 36% more current. The mechanism is not
+established; in that operating point the top cell's tail and input device
+keep 0.16 and 0.145 V over their Vdsat. It stands in signoff/pending.
+
+Crossings stopping at the first miss
+------------------------------------
+
+``make crossings`` left its loop at the first crossing with a missed row, so
+the supply current at ff, 105 C, 3.0 V (32 mA, a row that the specification
+limits at tt only) kept the two later crossings and the P1dB run from
+running. Every crossing now runs, and the target fails at the end if any
+missed.

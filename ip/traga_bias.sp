@@ -98,11 +98,12 @@ xrcastrack cas_src vss vss rppd w=1u l=401u $ about vbn over 103 kohm
 * A replica of the protective device follows the reference and a cascode replica at the cell
 * density sits on its source, so the cell cascode keeps the reference drop less the small
 * difference in body effect at every corner and temperature. Each selected cell takes the
-* charge of its cascode gate from vcas, about 6 pC for cell 14, so the replica runs at three
-* times the current that its tracking needs: vcas then recovers from that step within the
-* 30 ns of the mute exit at ss, 105 C, 3.0 V with bcs resistors.
+* charge of its cascode gate from vcas, about 6 pC for cell 14 by its gate area, so the
+* replica runs at three times the current that its tracking needs, which shortens the
+* recovery of vcas: the gain 30 ns after leaving mute then lies within 0.2 dB of its
+* settled value at ss, 105 C, 3.0 V with bcs resistors (0.1995 dB), where it was 0.24 dB.
 xnrprot vdd cas_tap cas_ref vss sg13_hv_nmos w=12u l=0.45u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u $ three cell fingers at the protective density, 216 uA
-xnrcas vcas vcas cas_ref vss sg13_hv_nmos w=48u l=0.45u ng=12 as=12.72p ad=9.12p ps=78.36u pd=52.56u $ twelve cell fingers at the cascode density, 430 uA, a vcas time constant near 7 ns with the 50 pF
+xnrcas vcas vcas cas_ref vss sg13_hv_nmos w=48u l=0.45u ng=12 as=12.72p ad=9.12p ps=78.36u pd=52.56u $ twelve cell fingers at the cascode density, 430 uA, a vcas time constant near 7 ns with the 50 pF by estimate
 xnsink cas_ref buffer_gate vss vss sg13_hv_nmos w=110.7u l=4u ng=30 as=24.35p ad=21.03p ps=146u pd=122.1u $ both replicas
 xpvcas vcas_mid vbo vdd vdd sg13_hv_pmos w=412.5u l=2u ng=60 as=84.57p ad=78.36p ps=478.5u pd=435.3u $ cascode replica current
 xpvcasc vcas vboc vcas_mid vdd sg13_hv_pmos w=412.5u l=0.5u ng=60 as=84.57p ad=78.36p ps=478.5u pd=435.3u $ cascode

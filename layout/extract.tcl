@@ -28,11 +28,8 @@ extract do aliases
 extract all
 
 # write one flat netlist, one device per finger
-# Magic's own merge gives the merged device the diffusion areas of whichever
-# finger it met first, so a merged device whose first finger sat at the edge of
-# its row carried the edge's full contact strip (1.34 um2 against 0.75 um2 for a
-# shared strip) on every finger. The fingers are merged below instead, with the
-# areas and perimeters of each node summed.
+# layout/merge_fingers.tcl merges them below, since Magic's own merge carried
+# one finger's diffusion areas to every finger of a device.
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
@@ -64,66 +61,9 @@ regsub -line {^\* NGSPICE file created from .*$} $text {* Traga array, extracted
 if {![regsub -line {^\.subckt traga_array_flat\s*$} $text ".subckt traga_array $ports" text]} {
     error "traga_array: no flat subcircuit in the extracted netlist"
 }
-# read one area (in um2) or perimeter (in um) of a finger, in whatever SI
-# prefix Magic chose for it
-proc number {line name power} {
-    if {![regexp "\\s$name=(\[0-9.eE+-\]+)(\[fpnum\]?)(\\s|\$)" $line -> value prefix]} {
-        error "traga_array: no $name in '$line'"
-    }
-    set scale [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0} $prefix]
-    return [expr {$value * $scale / pow(1e-6, $power)}]
-}
-
-# merge parallel fingers into one device with M
-# Fingers with the same model, gate, bulk, width, length and pair of diffusion
-# nets are one device. Each side's area and perimeter is the sum over the
-# fingers of what each finger has on that net, divided by M, since the kit's
-# model multiplies them by M again. The model is symmetric in drain and source,
-# so the pair is ordered by name.
-set devices {}
-set before {}
-set after {}
-foreach line [split $text \n] {
-    if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s} $line -> drain gate source bulk model]} {
-        if {[llength $devices] == 0} {
-            lappend before $line
-        } else {
-            lappend after $line
-        }
-        continue
-    }
-    if {[regexp {\sM=} $line]} {
-        error "traga_array: a finger came out merged: '$line'"
-    }
-    set ad [number $line ad 2]
-    set as [number $line as 2]
-    set pd [number $line pd 1]
-    set ps [number $line ps 1]
-    if {[string compare $drain $source] > 0} {
-        lassign [list $source $drain $as $ad $ps $pd] drain source ad as pd ps
-    }
-    set key [list $drain $gate $source $bulk $model [number $line w 1] [number $line l 1]]
-    if {![dict exists $devices $key]} {
-        dict set devices $key {0 0.0 0.0 0.0 0.0}
-    }
-    lassign [dict get $devices $key] count sum_ad sum_as sum_pd sum_ps
-    dict set devices $key [list [incr count] [expr {$sum_ad + $ad}] [expr {$sum_as + $as}] \
-        [expr {$sum_pd + $pd}] [expr {$sum_ps + $ps}]]
-}
-if {[llength $devices] == 0} {
-    error "traga_array: no MOS in the extracted netlist"
-}
-set lines $before
-set index 0
-dict for {key sums} $devices {
-    lassign $key drain gate source bulk model width length
-    lassign $sums count sum_ad sum_as sum_pd sum_ps
-    lappend lines [format "X%d %s %s %s %s %s ad=%.5gp pd=%.5gu as=%.5gp ps=%.5gu w=%.6gu l=%.6gu M=%d" \
-        $index $drain $gate $source $bulk $model [expr {$sum_ad / $count}] [expr {$sum_pd / $count}] \
-        [expr {$sum_as / $count}] [expr {$sum_ps / $count}] $width $length $count]
-    incr index
-}
-set text [join [concat $lines $after] \n]
+# merge the fingers, with each net's diffusion summed
+source [file join $root layout merge_fingers.tcl]
+lassign [merge_fingers $text] text channels
 
 # take the channel area back off each gate's capacitance to vss
 # The kit's Magic rules give poly its field capacitance to the substrate over
@@ -137,41 +77,17 @@ close $handle
 if {!$found} {
     error "traga_array: no poly area capacitance in $rules"
 }
-foreach line [split $text \n] {
-    if {![regexp {^X\S*\s+\S+\s+(\S+)\s+\S+\s+\S+\s+sg13_hv_[np]mos\s} $line -> gate] || $gate eq "vss"} {
-        continue
-    }
-    if {![regexp {\sw=([0-9.]+)u} $line -> width] || ![regexp {\sl=([0-9.]+)u} $line -> length]} {
-        error "traga_array: no w or l in '$line'"
-    }
-    set count 1
-    regexp {\sM=([0-9]+)} $line -> count
-    if {![info exists channel($gate)]} {
-        set channel($gate) 0.0
-    }
-    set channel($gate) [expr {$channel($gate) + $width * $length * $count}]
-}
 set scale {f 1e-3 p 1.0}
-foreach gate [array names channel] {
+dict for {gate area} $channels {
     set pattern "^(C\\S*\\s+)($gate\\s+vss|vss\\s+$gate)\\s+(\[0-9.e+-\]+)(\[fp\])(.*)\$"
     if {![regexp -line $pattern $text whole head pair value unit rest]} {
         error "traga_array: gate net $gate has no capacitance to vss"
     }
-    set corrected [expr {$value * [dict get $scale $unit] - $poly_area_af * $channel($gate) * 1e-6}]
+    set corrected [expr {$value * [dict get $scale $unit] - $poly_area_af * $area * 1e-6}]
     if {$corrected <= 0.0} {
         error "traga_array: gate net $gate has less capacitance to vss than its channel area gives"
     }
     set text [string map [list $whole "$head$pair [format %.5g $corrected]p$rest"] $text]
-}
-
-# mark every MOS as drawn
-# With pre_layout at its default of 1 the kit's model adds its own estimate
-# of the layout's gate fringe to each instance, and a merged finger is an
-# instance of its own, so that estimate came in once per finger on top of
-# the extracted coupling.
-set count [regsub -all -line {^(X\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_hv_[np]mos\s.*\S)\s*$} $text {\1 pre_layout=0} text]
-if {$count == 0} {
-    error "traga_array: no MOS in the extracted netlist"
 }
 
 set handle [open traga_array.spice w]

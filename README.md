@@ -124,7 +124,7 @@ on the pending list, `signoff/pending`.
 |---|---|
 | `make` | Builds the decoder and runs the gain bench at the typical corner at -40, 27 and 105 C, printing gain, phase and bandwidth per code |
 | `make layout` | Draws the array and writes its merged extraction under build/layout |
-| `make test` | Runs the measurement tests, draws the array, then `signoff run` on signoff/traga_array.toml (two cores) beside `signoff run` on signoff/traga.toml, prints both logs when both are done (the driver's verdict last), then prints `signoff/pending`; this is the CI's test command |
+| `make test` | Runs the measurement tests and the finger-merge tests, draws the array, then `signoff run` on signoff/traga_array.toml (two cores) beside `signoff run` on signoff/traga.toml, prints both logs when both are done (the driver's verdict last), then prints `signoff/pending`; this is the CI's test command |
 | `make crossings` | Runs the gain, supply, startup, function, stability and stress benches at the four crossings of the corner ranges, and p1db at the least-current one, outside CI |
 
 `signoff sim signoff/traga.toml BENCH --corner tt` runs one bench while you
@@ -187,7 +187,10 @@ transducer gain from a 50 ohm differential source into that load. The tank
 was checked once against the extracted array's output capacitance: the
 extracted whole circuit peaks at 2.00 GHz, on the bench's 50 MHz grid, at tt,
 27 C and at slow, 105 C (`signoff sim signoff/traga.toml gain` at each, on the
-drawn array), so the inductance and the 0.2 pF capacitor were kept.
+drawn array), so the inductance and the 0.2 pF capacitor were kept. With the
+fingers merged as drawn (doc/failures.rst), every code of the gain runs at tt
+(all temperatures and mismatch samples) and at slow, 105 C in the CI run of
+commit caab347 still peaks at 2.00 GHz.
 
 ## Benches
 
