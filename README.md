@@ -82,33 +82,36 @@ is a junction rated by its breakdown and is reported, not limited.
 
 ### CI time
 
-The whole `.ci/run` on a clean clone of commit 2e2ce80 (with `CI=true` and an
-empty HOME, on this machine's 8 cores) took 23 min 21 s of wall time and
-142 CPU minutes, and ended with exit 0 (SIGNOFF PASS for traga_array, SIGNOFF
-OPEN for traga). Its figures are those of the table above. The minutes per
-run below are wall minutes from that run's folders (the run deck's and its
-log's file times), with up to ten runs sharing the machine, so each run takes
-about twice as long as alone. Earlier clean-clone runs on another machine of
-the same size took 10 to 11 minutes for about the same work. The memory of
-the CI's runs was not recorded; the whole circuit with the extracted array
-took 133 MB for an operating point and a 51-point AC sweep, timed alone with
-/usr/bin/time.
+The whole `.ci/run` on a clean clone of commit 71c9015 (with `CI=true` and an
+empty HOME, on this machine's 8 cores) took 26 min 33 s of wall time and
+159 CPU minutes, and ended with exit 0 (SIGNOFF PASS for traga_array, SIGNOFF
+OPEN for traga), with the figures of the table above. The same run on commit
+2e2ce80, whose design differs only in comments and in how the extraction
+script is arranged, took 23 min 21 s and 142 CPU minutes, so the time moves
+by about 15% between runs here, and the margin to 30 minutes is small. The
+minutes per run below are wall minutes from the 71c9015 run's folders (the
+run deck's and its log's file times), with up to ten runs sharing the
+machine, so each run takes about twice as long as alone. Earlier clean-clone
+runs on another machine of the same size took 10 to 11 minutes for about the
+same work. The memory of the CI's runs was not recorded; the whole circuit
+with the extracted array took 133 MB for an operating point and a 51-point AC
+sweep, timed alone with /usr/bin/time.
 
 | Bench | Runs per sign-off | Minutes per run |
 |---|---|---|
-| array (drawn array alone) | 9 | 0.25 to 0.97 |
-| gain | 23 | 2.4 to 4.4 |
-| p1db | 9 | 3.4 to 3.7 |
-| function | 3, and 1 for the cascode-gate fault | 4.0 to 4.5; the fault's 3.2 |
-| startup | 3 | 2.3 to 2.6 |
-| drift | 3 | 1.3 to 1.4 |
-| stability | 3 | 0.6 to 0.8 |
-| supply | 1 | 0.85 |
-| stress | 1 | 0.13 |
+| array (drawn array alone) | 9 | 0.28 to 0.83 |
+| gain | 23 | 2.5 to 5.0 |
+| p1db | 9 | 3.7 to 4.3 |
+| function | 3, and 1 for the cascode-gate fault | 4.6 to 4.8; the fault's 3.8 |
+| startup | 3 | 2.2 to 2.5 |
+| drift | 3 | 1.3 to 1.6 |
+| stability | 3 | 0.5 to 0.9 |
+| supply | 1 | 0.95 |
+| stress | 1 | 0.17 |
 
-The array's sign-off (DRC 107 s, LVS 42 s, extraction 36 s, the array bench
-166 s and the LVS fault 127 s) runs on two cores beside the whole driver's,
-whose benches take 1107 s and its fault 228 s.
+The array's sign-off (DRC 95 s, LVS 65 s, extraction 61 s, the array bench
+179 s and the LVS fault 146 s) runs on two cores beside the whole driver's,
+whose benches take 1253 s and its fault 275 s.
 
 `make layout` (drawing and extraction) takes about 75 s.
 
