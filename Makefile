@@ -63,7 +63,7 @@ crossings: build layout
 	status=0; \
 	for crossing in ss_cold_high:-40 ff_hot_low:105 ff_wcs_cold_low:-40 ss_bcs_hot:105; do \
 		name=$${crossing%%:*}; temp=$${crossing##*:}; \
-		$(SIGNOFF) sim $(CROSSINGS) gain supply startup function stability stress --corner $$name --at temp=$$temp \
+		$(SIGNOFF) sim $(CROSSINGS) gain headroom supply startup function stability stress --corner $$name --at temp=$$temp \
 			--samples 0 -j $(CORES) --out build/crossings/$$name || status=1; \
 	done; \
 	$(SIGNOFF) sim $(CROSSINGS) p1db --corner ff_wcs_cold_low --at temp=-40 -j $(CORES) --out build/crossings/p1db || status=1; \

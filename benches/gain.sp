@@ -29,15 +29,9 @@ xload outp outn vdd loadp loadn traga_load
 rloadp loadp 0 25
 rloadn loadn 0 25
 
-* Probe one finger of the top cell's switched cascode. It sits on the cascode's own drain,
-* gate and source, so it carries the same current density, and its Vdsat is the cell's.
-* Its finger follows the array's cascode sizing rule (4 um at L = 0.45 um).
-xprobe xdut.xarray.c14p xdut.cg14 xdut.xarray.d14p 0 sg13_hv_nmos w=4u l=0.45u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
 .control
 set units=degrees
-shell rm -f gain_table.txt
+shell rm -f gain_table.txt input_table.txt gain_sweep_code*.txt
 let level = @vlogic[dc]
 set level = "$&level"
 
@@ -93,32 +87,29 @@ foreach range 1 0
       echo "mute_gain_db_{$rangename} = $&gain_at"
     end
 
-    * take the differential input impedance at the end codes
-    if $range = 1
-      if $code = 0 | $code = 14
-        let impedance = (v(rfin_p) - v(rfin_n)) * 25 / (v(sourcep) - v(rfin_p))
-        let resistance = real(impedance)
-        let reactance = imag(impedance)
-        meas ac input_r find resistance at=2e9
-        meas ac input_x find reactance at=2e9
-        echo "input_resistance_ohm_code$code = $&input_r"
-        echo "input_reactance_ohm_code$code = $&input_x"
+    * take the differential input impedance at every code
+    if $code < 15
+      let impedance = (v(rfin_p) - v(rfin_n)) * 25 / (v(sourcep) - v(rfin_p))
+      let resistance = real(impedance)
+      let reactance = imag(impedance)
+      meas ac input_r find resistance at=2e9
+      meas ac input_x find reactance at=2e9
+      echo "$range $code $&input_r $&input_x" >> input_table.txt
+      if $range = 1
+        if $code = 0 | $code = 14
+          echo "input_resistance_ohm_code$code = $&input_r"
+          echo "input_reactance_ohm_code$code = $&input_x"
+        end
       end
     end
 
-    * take the top cascode's headroom from the operating point of this run
+    * keep the full-range response of a few codes for the datasheet
     if $range = 1
-      if $code = 14
-        let vds = @n.xprobe.nsg13_hv_nmos[vds]
-        let vdsat = @n.xprobe.nsg13_hv_nmos[vdss]
-        let headroom = vds - vdsat
-        let probe = @n.xprobe.nsg13_hv_nmos[ids] * 1e6
-        echo "cascode_probe_ua = $&probe"
-        echo "cascode_vds_v = $&vds"
-        echo "cascode_vdsat_v = $&vdsat"
-        echo "cascode_headroom_v = $&headroom"
+      if $code = 0 | $code = 5 | $code = 10 | $code = 14
+        wrdata gain_sweep_code{$code}.txt gain
       end
     end
+
     destroy all
   end
 end
