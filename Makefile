@@ -9,7 +9,7 @@ CORES ?= $(shell nproc)
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout picture gain test measure-tests signoff crossings pending clean
+.PHONY: all build layout picture gain flow test measure-tests signoff crossings pending clean
 
 # gain and phase per code at the typical corner
 all: gain
@@ -37,11 +37,18 @@ picture:
 gain: build layout
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0 -j $(CORES)
 
+# decoder through the stock OpenROAD flow, run outside the repository
+FLOW_OUT ?= /tmp/traga_flow
+FLOW_CORES ?= 2
+flow:
+	tclsh flow/run.tcl $(FLOW_OUT) $(FLOW_CORES)
+
 test: measure-tests signoff pending
 
 measure-tests:
 	tclsh tests/measure_test.tcl
 	tclsh tests/merge_test.tcl
+	tclsh tests/flow_test.tcl
 
 # sign off the drawn array beside the whole driver; both run, and either failing fails
 # The array's run is mostly its serial DRC, LVS and fault rebuild, so it takes two cores
