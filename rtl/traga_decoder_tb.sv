@@ -140,6 +140,15 @@ module traga_decoder_tb;
     repeat (cycles) @(posedge clk);
   endtask
 
+  // phase difference wrapped into -180 to 180 deg
+  function automatic real phase_step(input real upper, input real lower);
+    real step;
+    step = upper - lower;
+    while (step > 180.0) step -= 360.0;
+    while (step <= -180.0) step += 360.0;
+    return step;
+  endfunction
+
   // compare the model's ladder with the specification's rule
   task automatic check_ladder();
     real offsets[15];
@@ -162,10 +171,10 @@ module traga_decoder_tb;
         if (currents[r][k] <= currents[r][k - 1])
           fail($sformatf("range %0d: current %0.3f mA at code %0d is not above %0.3f mA at code %0d",
                          r, currents[r][k], k, currents[r][k - 1], k - 1));
-        if (phases[r][k] - phases[r][k - 1] > PHASE_STEP_DEG ||
-            phases[r][k] - phases[r][k - 1] < -PHASE_STEP_DEG)
+        if (phase_step(phases[r][k], phases[r][k - 1]) > PHASE_STEP_DEG ||
+            phase_step(phases[r][k], phases[r][k - 1]) < -PHASE_STEP_DEG)
           fail($sformatf("range %0d: phase step from code %0d to %0d is %0.2f deg", r, k - 1, k,
-                         phases[r][k] - phases[r][k - 1]));
+                         phase_step(phases[r][k], phases[r][k - 1])));
       end
 
       // ideal ladder through the median offset
