@@ -8,8 +8,11 @@ DECODER := build/traga_decoder.vvp
 CORES ?= $(shell nproc)
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PLOTS := build/plots
+RUN ?= build/signoff/traga
+RUN_NAME ?= the sign-off run in $(RUN)
 
-.PHONY: all build layout picture gain test measure-tests signoff crossings pending clean
+.PHONY: all build layout picture gain test measure-tests signoff crossings pending plot-tools datasheet clean
 
 # gain and phase per code at the typical corner
 all: gain
@@ -42,6 +45,7 @@ test: measure-tests signoff pending
 measure-tests:
 	tclsh tests/measure_test.tcl
 	tclsh tests/merge_test.tcl
+	python3 tests/datasheet_test.py
 
 # sign off the drawn array beside the whole driver; both run, and either failing fails
 # The array's run is mostly its serial DRC, LVS and fault rebuild, so it takes two cores
@@ -68,6 +72,18 @@ crossings: build layout
 	done; \
 	$(SIGNOFF) sim $(CROSSINGS) p1db --corner ff_wcs_cold_low --at temp=-40 -j $(CORES) --out build/crossings/p1db || status=1; \
 	exit $$status
+
+# matplotlib for the datasheet's plots, in a venv under build
+plot-tools: $(PLOTS)/installed
+
+$(PLOTS)/installed:
+	python3 -m venv $(PLOTS)
+	$(PLOTS)/bin/pip install matplotlib
+	touch $@
+
+# datasheet tables and plots in doc, from a sign-off run (RUN, named by RUN_NAME under each plot)
+datasheet: plot-tools
+	$(PLOTS)/bin/python scripts/datasheet_plots.py --run $(RUN) --run-name "$(RUN_NAME)"
 
 pending:
 	@echo "Rows and parts still pending (signoff/pending):"
