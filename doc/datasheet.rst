@@ -1,0 +1,336 @@
+Traga datasheet
+===============
+
+Traga is a dB-linear programmable-gain driver for the power amplifier of a
+2 GHz transmitter on IHP SG13G2. Fifteen differential cascode cells sit in
+parallel on one LC tank, and exactly one of them conducts. Their input widths
+step by 3 dB and their tail currents by about 3.2 dB, so a 4-bit code sets the
+gain over 42 dB in 3 dB steps while the supply current falls with the gain.
+The tank sees the same drain capacitance at every code, so the bandwidth stays
+constant. Code 15 mutes the driver, and the range pin halves every tail current
+for low-power operation.
+
+Gain in this datasheet is transducer gain at 2 GHz from a 50 ohm differential
+source into a 50 ohm differential load, through the application load network
+described below.
+
+.. code-block:: text
+
+    rfin_p/n -> [traga_input] -> gp/gn -> [traga_array: 15 cells] -> outp/outn -> [load network] -> 50 ohm
+                    ^ vcm                   ^ iref ^ vprot ^ vcm ^ cg0..14 ^ selh/selhb0..14
+                [traga_bias] -- vcas -----> [traga_driver: 17 level shifters, cascode-gate switches]
+                     ^ rngh/rnghb, muteh/muteb <-----'
+    clk, rst_n, code[3:0], range -> [traga_decoder (SV)] -> sel[14:0], rng, mute (1.2 V) ---^
+
+The input block holds the AC-coupling capacitors and a 2 x 100 ohm
+termination to VCM. The bias block makes the reference current, VCAS, VPROT
+and VCM. The driver shifts the decoder's selects to VDD and switches the
+cascode gates. The load network is not part of the IP.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - clk
+     - input
+     - vdig
+     - Clock, 100 MHz. Code and range are registered on its rising edge.
+   * - rst_n
+     - input
+     - vdig
+     - Asynchronous reset, active low. Reset gives mute in the full range.
+   * - code[3:0]
+     - input
+     - vdig
+     - Gain code, synchronous to clk. 0 to 14 select cell 0 (lowest gain) to
+       cell 14, and 15 mutes the driver.
+   * - range
+     - input
+     - vdig
+     - Synchronous to clk. 1 selects the full tail current and 0 half of it.
+   * - rfin_p, rfin_n
+     - input
+     - RF
+     - Differential input from a 50 ohm differential source. The pins are
+       AC-coupled inside the IP (about 16 pF a side), so you must not bias them.
+   * - outp, outn
+     - output
+     - RF
+     - Differential current output into the tank. The tank's centre tap
+       supplies them from VDD, and they swing above VDD.
+   * - vdd
+     - supply
+     - vdd
+     - Analog supply, 3.0 to 3.6 V.
+   * - vdig
+     - supply
+     - vdig
+     - Logic supply of the decoder and the low side of the level shifters,
+       1.08 to 1.32 V.
+   * - vss
+     - ground
+     -
+     - Common ground of both domains and the substrate.
+
+The logic inputs swing between vss and vdig. The driver shifts every select,
+rng and mute to VDD, so no other signal crosses between the domains.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Analog supply vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Logic supply vdig
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Clock frequency
+     -
+     - 100
+     -
+     - MHz
+   * - Carrier frequency
+     -
+     - 2
+     -
+     - GHz
+
+Every figure is verified at three corners. The typical corner (tt) is tt
+devices at 3.3 V, 1.2 V and 27 C. The slow corner is ss devices with the
+worst-case passives at 3.0 V, 1.08 V and -40 C, and the fast corner is ff
+devices with the best-case passives at 3.6 V, 1.32 V and 105 C. Rows that the
+specification asks over temperature also run at -40, 27 and 105 C at each
+corner.
+
+Application load network
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+You must supply the tank and the match. Every figure here was taken with the
+network that the testbenches model: 3.02 nH per side centre-tapped to VDD,
+0.2 pF across the tank, and 0.85 pF in series with each side of the 50 ohm
+differential load. Each element has a Q of 10 at 2 GHz. With the extracted
+array, the whole circuit peaks at 2.00 GHz with this network. Another network
+changes the gain, the bandwidth and the output compression.
+
+Programming model
+-----------------
+
+Code and range are registered on the rising edge of clk, and the selects come
+straight from flip-flops. A new code therefore takes effect at the next rising
+edge and never glitches between edges. Exactly one cell conducts at codes 0 to
+14, and none in mute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code[3:0]
+     - Cell
+     - Nominal gain
+   * - 0 to 14
+     - cell k = code
+     - maximum gain less 3 dB x (14 - code)
+   * - 15
+     - none
+     - mute, below the gain of code 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - range
+     - Tail current
+     - Use
+   * - 1
+     - full
+     - linearity, and every specification row
+   * - 0
+     - half
+     - low-power operation
+
+rst_n is asynchronous and active low. While it is asserted, the driver is
+muted in the full range, and the bias steers its reference current into a
+dummy diode. When the driver leaves mute for the top code, its gain 30 ns
+later is within 0.2 dB of its value at 72 ns (row mute_exit below). The
+whole-circuit testbench steps the codes every 20 ns through the decoder and
+finds every code within 1 dB of the ideal ladder.
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the sign-off configuration, those of the
+specification first and the project's own after them. Each figure comes from
+the CI sign-off run of commit 71c9015 (2026-12-23). In that run the array is
+simulated from its drawn and extracted layout (capacitance only), and the
+input, bias and driver from their schematics. The row array_step is the drawn
+array alone, extracted, in the same CI run. Min and Max span every corner and
+temperature at which the row runs, and Typ is tt at 27 C. The mismatch rows
+span 12 samples at tt and have no typical. The last column says where the
+figure comes nearest its limit. Rows without a figure have no bench or model
+yet.
+
+.. include:: datasheet_rows.inc
+
+Gain and phase per code
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain, the step from the code below, the phase and the 3 dB bandwidth at
+the typical corner and 27 C are given per code below. They come from the gain
+bench in the CI sign-off run of commit 71c9015, with the extracted array and
+the schematic input, bias and driver.
+
+.. include:: datasheet_codes.inc
+
+.. figure:: datasheet_gain_phase.png
+
+   Gain and phase at 2 GHz against code, full range, at the three corners and
+   27 C. CI sign-off run of commit 71c9015, extracted array with the
+   schematic input, bias and driver.
+
+Note that the phase moves most between the lowest codes. The largest change
+between adjacent codes over every corner is in the rows phase_full and
+phase_half.
+
+The gain bench writes the full-range gain from 1 to 3.5 GHz at codes 0, 5, 10
+and 14, and the input impedance at every code, from the next CI sign-off run
+on. The run of commit 71c9015 predates those outputs, so the plot of gain
+against frequency (datasheet_gain_sweep.png) and the table of input impedance
+per code (datasheet_impedance.inc) are written when you run ``make
+datasheet`` on that newer run.
+
+Other characteristics
+~~~~~~~~~~~~~~~~~~~~~
+
+The table below comes from the logs of the same CI run, with the same
+netlists. Mute gain, bandwidth and input impedance span the three corners at
+-40, 27 and 105 C. The drift bench gives the supply current at seven
+temperatures at each corner, and the function bench gives it at each corner's
+own temperature with a 2 GHz tone and the code set through the decoder.
+
+.. include:: datasheet_characteristics.inc
+
+The input is not matched to 50 ohm. Its impedance is set by the gate
+capacitance of the 15 input pairs behind the 2 x 100 ohm termination, and it
+changes little with the code.
+
+Only the supply current at tt is limited by the specification. At the hot end
+the tail current rises by design to hold the gain, so the fast corner draws
+more than 24 mA.
+
+Supply current per code comes from the model's block simulations
+(``idd_model_ma`` of the model bench at each corner). The model bench is not
+part of the run of commit 71c9015, so the table (datasheet_supply.inc) and the
+plot (datasheet_supply.png) are written by ``make datasheet`` on the first
+sign-off run that contains it.
+
+Linearity
+~~~~~~~~~
+
+.. figure:: datasheet_p1db.png
+
+   Output power against available input power at code 14, full range, at the
+   three corners and 27 C, with each output P1dB marked. CI sign-off run of
+   commit 71c9015, extracted array with the schematic input, bias and driver.
+
+The stage is current-limited, so the output P1dB follows the tail current.
+It is lowest at the slow corner and -40 C (row op1db). Output P1dB and OIP3 at
+every code and range come from the model's compression sweep
+(``build/model/compression_table.txt``), which is plotted as
+datasheet_compression.png once that sweep exists.
+
+Temperature
+~~~~~~~~~~~
+
+.. figure:: datasheet_drift.png
+
+   Gain at code 14 against temperature, full range, at each corner's supply.
+   CI sign-off run of commit 71c9015, extracted array with the schematic
+   input, bias and driver.
+
+Device voltages
+~~~~~~~~~~~~~~~
+
+The p1db bench records the peak voltage across each terminal pair of the on
+cell and of an off cell as the drive rises. The table gives the largest
+magnitude over the three corners and -40, 27 and 105 C, at 3 dBm of output
+and at the output P1dB. The on cascode's gate sits below its drain, so its
+gate-drain figure is negative.
+
+.. include:: datasheet_voltages.inc
+
+Every device whose gate or drain swings across the full supply is at least
+0.6 um long (NMOS) or 0.5 um (PMOS), the lengths that the SG13G2 process
+specification rates for 3.3 V. At the 3.6 V corner these devices see 10%
+above that rating, which is the supply range that the specification asks.
+The protective drains' voltage to the substrate is a junction, rated by its
+breakdown (BVNPWhv, 12 V typical, in the HV-NMOS section of the process
+specification). It is reported, not limited.
+
+Area
+----
+
+.. include:: datasheet_area.inc
+
+Only the cell array with its tail mirrors is drawn. Its bounding box is
+283 x 902 um, and its area of 0.255 mm2 is the figure that the array's
+sign-off run of commit 71c9015 reports. The input, the bias and the driver are schematics, and their MIM
+capacitors alone take 0.084 mm2 of plate area, summed from the netlists of the
+same run. The decoder has no layout yet. The area of the whole IP is
+therefore not known, and the sum of the two figures is only a lower bound.
+
+.. figure:: traga_array_layout.png
+
+   The drawn traga_array, cell 0 on the left and cell 14 on the right, with
+   the gate and output buses along its length (``make picture``).
+
+Beyond the corners
+------------------
+
+The shortest benches also run outside CI at the crossings of the corner
+ranges (``make crossings``). Their figures are in the crossings table of
+doc/design_review.rst. One case misses there: range_full is 41.81 dB against
+42 dB at ss devices with best-case passives, 105 C and 3.0 V. It stands in
+signoff/pending.
+
+Regenerating this datasheet
+---------------------------
+
+The tables included here and the plots are written by
+``scripts/datasheet_plots.py``. You run it through make after a sign-off run:
+
+.. code-block:: text
+
+    make datasheet RUN=build/signoff/traga RUN_NAME="the CI sign-off run of commit 71c9015"
+
+``make plot-tools`` creates the Python environment with matplotlib in
+build/plots first. The script reads the run's values.csv, the run logs and
+tables of each bench, the array's run beside it (build/signoff/traga_array),
+and the model's compression sweep. A missing or unreadable input stops it with
+a message that names the file. On a run that lacks some inputs, you can
+write the tables and plots that it does hold with the script's ``--only``
+option (for example ``--only table:rows,plot:drift``). The name given in
+RUN_NAME is printed under every plot and in the header of every table. ``tests/datasheet_test.py`` checks the table code on the cases
+that ``tests/cases/make_datasheet_cases.tcl`` writes, and runs in ``make
+measure-tests``.
