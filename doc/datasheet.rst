@@ -213,12 +213,15 @@ Note that the phase moves most between the lowest codes. The largest change
 between adjacent codes over every corner is in the rows phase_full and
 phase_half.
 
-The gain bench writes the full-range gain from 1 to 3.5 GHz at codes 0, 5, 10
-and 14, and the input impedance at every code, from the next CI sign-off run
-on. The run of commit 71c9015 predates those outputs, so the plot of gain
-against frequency (datasheet_gain_sweep.png) and the table of input impedance
-per code (datasheet_impedance.inc) are written when you run ``make
-datasheet`` on that newer run.
+.. figure:: datasheet_gain_sweep.png
+
+   Gain against frequency at codes 0, 5, 10 and 14, full range, tt, 27 C.
+   ``signoff sim`` run of the gain bench of commit f468d9b at tt and 27 C,
+   extracted array with the schematic input, bias and driver.
+
+The response keeps its shape over the codes because the tank sees the same
+drain capacitance at every code. The bandwidth of every code and corner is in
+the rows bandwidth_full and bandwidth_half and in the table below.
 
 Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~
@@ -232,8 +235,16 @@ own temperature with a 2 GHz tone and the code set through the decoder.
 .. include:: datasheet_characteristics.inc
 
 The input is not matched to 50 ohm. Its impedance is set by the gate
-capacitance of the 15 input pairs behind the 2 x 100 ohm termination, and it
-changes little with the code.
+capacitance of the 15 input pairs behind the 2 x 100 ohm termination. The
+table below gives it per code at 2 GHz as a differential series resistance
+and reactance, at tt and 27 C, from the same ``signoff sim`` run of the gain
+bench of commit f468d9b as the plot of gain against frequency. The codes 0 and
+14 over every corner are in the table above.
+
+.. include:: datasheet_impedance.inc
+
+Only the selected pair has an inverted channel, so the input capacitance
+grows towards the top code, where the selected pair is widest.
 
 Only the supply current at tt is limited by the specification. At the hot end
 the tail current rises by design to hold the gain, so the fast corner draws

@@ -354,7 +354,8 @@ def tables_known():
         expect_equal(row_of(codes, "14")[1:5], ["9.10", "3.00", "-194.00", "515"])
 
         impedance = read(os.path.join(out, "datasheet_impedance.inc"))
-        expect_equal(row_of(impedance, "0")[1:], ["11.0 - j50.0", "14.0 - j50.0", "17.0 - j50.0"])
+        expect_equal(row_of(impedance, "0")[1:], ["11.0", "-50.0", "11.5", "-50.0"])
+        expect_equal(row_of(impedance, "14")[1:3], ["12.4", "-36.0"])
 
         supply = read(os.path.join(out, "datasheet_supply.inc"))
         expect_equal(row_of(supply, "14")[1:], ["15.00", "7.50", "11.25", "5.62", "22.50", "11.25"])
@@ -367,12 +368,12 @@ def missing_file_fails():
     with tempfile.TemporaryDirectory() as scratch:
         copy = os.path.join(scratch, "traga")
         shutil.copytree(run, copy)
-        os.remove(os.path.join(copy, "spec", "gain", "slow_temp_27", "input_table.txt"))
+        os.remove(os.path.join(copy, "spec", "gain", "tt_temp_27", "input_table.txt"))
         with open(os.path.join(scratch, "datasheet_impedance.inc"), "w") as handle:
             handle.write("table of an older run\n")
         status, output, errors = run_main(table_arguments(scratch, copy, "table:impedance"))
         expect_equal(status, 1)
-        assert "missing input file" in errors and "slow_temp_27" in errors, f"message was '{errors}'"
+        assert "missing input file" in errors and "tt_temp_27" in errors, f"message was '{errors}'"
         assert not os.path.exists(os.path.join(scratch, "datasheet_impedance.inc")), "an older table was left in place"
 
 

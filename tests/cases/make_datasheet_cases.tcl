@@ -106,13 +106,13 @@ foreach corner $corners {
                 set gain [expr {-33.0 + 3.0 * $code - 4.0 * (1 - $range) + 0.1 * $step}]
                 lappend table [format "%d %d %g %g %g" $range $code $gain [expr {-200.0 + 0.5 * $code - $step}] \
                     [expr {500 + $code + $step}]]
-                lappend impedance [format "%d %d %g %g" $range $code [expr {10.0 + 0.1 * $code + $step}] \
+                lappend impedance [format "%d %d %g %g" $range $code [expr {10.0 + 0.1 * $code + $step + 0.5 * (1 - $range)}] \
                     [expr {-50.0 + $code}]]
             }
         }
         write_file [file join $folder gain_table.txt] $table
-        write_file [file join $folder input_table.txt] $impedance
         if {$corner eq "tt"} {
+            write_file [file join $folder input_table.txt] $impedance
             foreach code {0 5 10 14} {
                 set sweep {}
                 for {set point 0} {$point <= 50} {incr point} {
