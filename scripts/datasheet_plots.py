@@ -398,12 +398,21 @@ def rows_table(specs, values):
                          "not measured in this run"])
             continue
         summary = summarise([(entry["where"], entry["value"]) for entry in entries])
-        single = summary["count"] == 1
-        body.append([label, spec.get("about", ""),
-                     "" if single else format_value(summary["least"], unit),
-                     format_value(summary["typical"], unit),
-                     "" if single else format_value(summary["greatest"], unit),
-                     unit, format_limit(spec), describe_where(worst_where(summary, spec))])
+        least, typical, greatest = (format_value(summary[key], unit) for key in ("least", "typical", "greatest"))
+
+        # show a lone figure once, as typical at tt and on the side of its limit elsewhere
+        if summary["count"] == 1:
+            if summary["typical"] is not None:
+                least = greatest = ""
+            elif "min" in spec:
+                greatest = ""
+            else:
+                least = ""
+        if summary["count"] > 1 and summary["least"] == summary["greatest"]:
+            nearest = f"equal at all {summary['count']}"
+        else:
+            nearest = describe_where(worst_where(summary, spec))
+        body.append([label, spec.get("about", ""), least, typical, greatest, unit, format_limit(spec), nearest])
     return list_table(["Row", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Nearest the limit at"],
                       body, widths=[12, 34, 7, 7, 7, 6, 12, 15])
 

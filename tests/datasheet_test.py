@@ -136,7 +136,7 @@ check("figure_absent", lambda: expect_error(lambda: sheet.figure({}, "op1db_dbm"
 
 def values_known():
     values = sheet.read_values(os.path.join(run, "spec", "values.csv"))
-    expect_equal(len(values), 17)
+    expect_equal(len(values), 21)
     expect_equal(values[5]["where"], "slow temp=105")
     expect_equal(values[5]["value"], 7.5)
 
@@ -289,8 +289,9 @@ check("formats_known", formats_known)
 def specs_in_order():
     specs, corners = sheet.read_specs(config)
     expect_equal([spec["name"] for spec in specs],
-                 ["max_gain", "step_full", "step_full_mismatch", "supply_current", "model_oip3", "cascode_headroom"])
-    expect_equal([spec["source"] for spec in specs], ["specification"] * 5 + ["project"])
+                 ["max_gain", "step_full", "step_full_mismatch", "supply_current", "model_oip3", "cascode_headroom",
+                  "overstress_devices", "function_corners"])
+    expect_equal([spec["source"] for spec in specs], ["specification"] * 5 + ["project"] * 3)
     expect_equal(corners["slow"]["vdd"], 3.0)
 
 
@@ -333,6 +334,9 @@ def tables_known():
         expect_equal(row_of(rows, "cascode_headroom (own row)")[2:], ["0.120", " ", "0.150", "V", "at least 0.1 V",
                                                                       "fast, 105 C, 3.0 V"])
         expect_equal(row_of(rows, "array_step (array alone)")[2:5], ["0.20", "0.20", "0.29"])
+        expect_equal(row_of(rows, "overstress_devices (own row)")[2:5], [" ", " ", "0"])
+        expect_equal(row_of(rows, "function_corners (own row)")[2:], ["15", "15", "15", "codes",
+                                                                      "at least 15 codes", "equal at all 3"])
 
         other = read(os.path.join(out, "datasheet_characteristics.inc"))
         expect_equal(row_of(other, "Mute gain")[2:5], ["-50.80", "-50.10", "-50.00"])

@@ -45,6 +45,10 @@ lappend values "step_full_mismatch,tt sample 2,0.4,dB,schematic"
 lappend values "supply_current,tt,23.0,mA,schematic"
 lappend values "cascode_headroom,slow temp=105 vdd=3.0,0.15,V,schematic"
 lappend values "cascode_headroom,fast temp=105 vdd=3.0,0.12,V,schematic"
+lappend values "overstress_devices,fast,0.0,devices,schematic"
+foreach corner $corners {
+    lappend values "function_corners,$corner,15.0,codes,schematic"
+}
 write_file [file join $run spec values.csv] $values ""
 write_file [file join $array_run spec values.csv] {
     row,where,value,unit,netlist
@@ -256,6 +260,18 @@ write_file [file join $here datasheet_config.toml] {
     {min = 0.1}
     {unit = "V"}
     {about = "cascode Vds less Vdsat"}
+    {[[spec]]}
+    {name = "overstress_devices"}
+    {figure = "stress.overstress_devices"}
+    {max = 0}
+    {unit = "devices"}
+    {about = "overstressed devices"}
+    {[[spec]]}
+    {name = "function_corners"}
+    {figure = "function.codes_working"}
+    {min = 15}
+    {unit = "codes"}
+    {about = "working codes"}
 }
 write_file [file join $here datasheet_array_config.toml] {
     {include = "tests/cases/datasheet_array_limits.toml"}
