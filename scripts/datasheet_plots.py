@@ -281,7 +281,7 @@ def read_sweep(path):
     return [(frequency / 1e9, gain) for frequency, gain in rows]
 
 
-def read_compression_sweep(path):
+def read_power_sweep(path):
     """Input and output power of a p1db table, whose '# columns' line names pin_dbm and pout_dbm first."""
     names = None
     with open(need_file(path)) as handle:
@@ -463,24 +463,21 @@ def characteristics_table(run):
     stress_post = os.path.join(stress_folder, "post.log")
     short_peak = figure(read_figures(stress_post), "short_channel_peak_v", stress_post)
 
-    def line(name, condition, entries, unit, typical_note=""):
+    def line(name, condition, entries, unit):
         summary = summarise(entries)
-        typical = summary["typical"]
-        return [name, condition, format_value(summary["least"], unit),
-                format_value(typical, unit) + typical_note, format_value(summary["greatest"], unit), unit]
+        return [name, condition, format_value(summary["least"], unit), format_value(summary["typical"], unit),
+                format_value(summary["greatest"], unit), unit]
 
-    bandwidth_typical = {range_name: [(where, value) for where, value in collected[f"bandwidth_{range_name}"]
-                                      if where == f"tt temp=27 code {TOP_CODE}"]
-                         for range_name in ("full", "half")}
     rows = [
         line("Mute gain", "code 15, full range, at 2 GHz", collected["mute"], "dB"),
         line("Mute gain relative to code 0", "mute gain less the code 0 gain, full range", collected["feedthrough"], "dB"),
     ]
     for range_name in ("full", "half"):
-        summary = summarise(collected[f"bandwidth_{range_name}"])
-        rows.append([f"3 dB bandwidth, {range_name} range", "every code; typical at code 14",
-                     format_value(summary["least"], "MHz"),
-                     format_value(bandwidth_typical[range_name][0][1], "MHz"),
+        entries = collected[f"bandwidth_{range_name}"]
+        summary = summarise(entries)
+        typical = dict(entries)[f"tt temp=27 code {TOP_CODE}"]
+        rows.append([f"3 dB bandwidth, {range_name} range", "every code, typical at code 14",
+                     format_value(summary["least"], "MHz"), format_value(typical, "MHz"),
                      format_value(summary["greatest"], "MHz"), "MHz"])
     rows += [
         line("Input resistance, code 0", "differential, series form, at 2 GHz", collected["r0"], "ohm"),
@@ -491,7 +488,7 @@ def characteristics_table(run):
         line("Supply current, code 14", "full range, function bench, 2 GHz tone", range_currents[1], "mA"),
         line("Supply current, code 14", "half range, function bench, 2 GHz tone", range_currents[0], "mA"),
         ["Supply current in mute", "fast corner only", "", "", format_value(mute_current, "mA"), "mA"],
-        ["Largest terminal-pair voltage on a channel shorter than rated",
+        ["Largest terminal-pair voltage of a device shorter than its rated length",
          "operating points at code 14 and in mute, fast corner only", "", "", format_value(short_peak, "V"), "V"],
     ]
     return list_table(["Characteristic", "Condition", "Min", "Typ", "Max", "Unit"], rows,
@@ -618,7 +615,10 @@ def corner_label(corner, corners):
 
 
 def draw(name, out_dir, source, build):
-    import matplotlib
+    try:
+        import matplotlib
+    except ImportError:
+        raise DataError("matplotlib is not installed here (make plot-tools installs it in build/plots)") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
@@ -679,7 +679,7 @@ def plot_p1db(run, corners, out_dir, source):
     points = {}
     for corner in CORNERS:
         folder = run_folder(os.path.join(run, "spec", "p1db"), corner, 27)
-        sweeps[corner] = read_compression_sweep(os.path.join(folder, "p1db_table.txt"))
+        sweeps[corner] = read_power_sweep(os.path.join(folder, "p1db_table.txt"))
         log = os.path.join(folder, "post.log")
         figures = read_figures(log)
         points[corner] = (figure(figures, "ip1db_dbm", log), figure(figures, "op1db_dbm", log))
@@ -769,12 +769,15 @@ def make(product, kind, options, specs, corners):
         if product == "rows":
             values = read_values(os.path.join(run, "spec", "values.csv"))
             values += read_values(os.path.join(options.array_run, "spec", "values.csv"))
-            return write_table(options.out, product, options.run_name, rows_table(specs, values))
-        builders = {"characteristics": characteristics_table, "voltages": voltages_table,
-                    "codes": codes_table, "impedance": impedance_table, "supply": supply_table}
-        if product == "area":
-            return write_table(options.out, product, options.run_name, area_table(run, options.array_run))
-        return write_table(options.out, product, options.run_name, builders[product](run))
+            text = rows_table(specs, values)
+        elif product == "area":
+            text = area_table(run, options.array_run)
+        else:
+            builders = {"characteristics": characteristics_table, "voltages": voltages_table,
+                        "codes": codes_table, "impedance": impedance_table, "supply": supply_table}
+            text = builders[product](run)
+        return write_table(options.out, product, options.run_name, text)
+
     if product == "compression":
         return plot_compression(options.compression, options.out, options.compression_name)
     if product == "supply":

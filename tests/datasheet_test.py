@@ -161,14 +161,14 @@ check("sweep_falling", lambda: expect_error(lambda: sheet.read_sweep(case("datas
                                             "do not rise"))
 
 
-def compression_sweep_known():
-    sweep = sheet.read_compression_sweep(os.path.join(run, "spec", "p1db", "tt_temp_27", "p1db_table.txt"))
+def power_sweep_known():
+    sweep = sheet.read_power_sweep(os.path.join(run, "spec", "p1db", "tt_temp_27", "p1db_table.txt"))
     expect_equal(sweep[0], (-14.0, -5.2))
 
 
-check("compression_sweep_known", compression_sweep_known)
-check("compression_sweep_no_columns", lambda: expect_error(
-    lambda: sheet.read_compression_sweep(os.path.join(run, "spec", "gain", "tt_temp_27", "gain_table.txt")),
+check("power_sweep_known", power_sweep_known)
+check("power_sweep_no_columns", lambda: expect_error(
+    lambda: sheet.read_power_sweep(os.path.join(run, "spec", "gain", "tt_temp_27", "gain_table.txt")),
     "no '# columns"))
 
 
