@@ -226,13 +226,23 @@ the rows bandwidth_full and bandwidth_half and in the table below.
 Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~
 
-The table below comes from the logs of the same CI run, with the same
-netlists. Mute gain, bandwidth and input impedance span the three corners at
+The table below comes from the logs of the CI sign-off run of commit 71c9015,
+with the extracted array and the schematic input, bias and driver. Mute gain, bandwidth and input impedance span the three corners at
 -40, 27 and 105 C. The drift bench gives the supply current at seven
 temperatures at each corner, and the function bench gives it at each corner's
 own temperature with a 2 GHz tone and the code set through the decoder.
 
 .. include:: datasheet_characteristics.inc
+
+Only the supply current at tt is limited by the specification. At the hot end
+the tail current rises by design to hold the gain, so the fast corner draws
+more than 24 mA.
+
+Supply current per code comes from the model's block simulations
+(``idd_model_ma`` of the model bench at each corner). The model bench is not
+part of the run of commit 71c9015, so the table (datasheet_supply.inc) and the
+plot (datasheet_supply.png) are written by ``make datasheet`` on the first
+sign-off run that contains it.
 
 The input is not matched to 50 ohm. Its impedance is set by the gate
 capacitance of the 15 input pairs behind the 2 x 100 ohm termination. The
@@ -245,16 +255,6 @@ bench of commit f468d9b as the plot of gain against frequency. The codes 0 and
 
 Only the selected pair has an inverted channel, so the input capacitance
 grows towards the top code, where the selected pair is widest.
-
-Only the supply current at tt is limited by the specification. At the hot end
-the tail current rises by design to hold the gain, so the fast corner draws
-more than 24 mA.
-
-Supply current per code comes from the model's block simulations
-(``idd_model_ma`` of the model bench at each corner). The model bench is not
-part of the run of commit 71c9015, so the table (datasheet_supply.inc) and the
-plot (datasheet_supply.png) are written by ``make datasheet`` on the first
-sign-off run that contains it.
 
 Linearity
 ~~~~~~~~~
@@ -312,6 +312,7 @@ same run. The decoder has no layout yet. The area of the whole IP is
 therefore not known, and the sum of the two figures is only a lower bound.
 
 .. figure:: traga_array_layout.png
+   :width: 100%
 
    The drawn traga_array, cell 0 on the left and cell 14 on the right, with
    the gate and output buses along its length (``make picture``).
