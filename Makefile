@@ -9,7 +9,7 @@ CORES ?= $(shell nproc)
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout picture gain test measure-tests signoff crossings pending clean
+.PHONY: all build layout picture gain test measure-tests signoff crossings pending model-params compression clean
 
 # gain and phase per code at the typical corner
 all: gain
@@ -42,6 +42,19 @@ test: measure-tests signoff pending
 measure-tests:
 	tclsh tests/measure_test.tcl
 	tclsh tests/merge_test.tcl
+	tclsh tests/model_test.tcl
+
+# model parameters at tt on the extracted array, from the model bench's own run
+# The bench writes them beside its figures, and the copy is kept as model/traga_tt.txt.
+model-params: build layout
+	rm -rf build/model/params
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/model/params
+	test -s build/model/params/spec/model/tt/traga_params.txt
+	cp build/model/params/spec/model/tt/traga_params.txt model/traga_tt.txt
+
+# single-tone P1dB and two-tone OIP3 per code from the model alone, in Icarus
+compression:
+	tclsh model/compression.tcl table model/traga_tt.txt build/model/compression_table.txt
 
 # sign off the drawn array beside the whole driver; both run, and either failing fails
 # The array's run is mostly its serial DRC, LVS and fault rebuild, so it takes two cores
