@@ -20,6 +20,9 @@ module traga_model #(parameter string PARAMS = "model/traga_tt.txt") (
 
     // per range and code: H_in, gm (S) and Z_21 (ohm) as real and imaginary parts,
     // tail and bias currents (mA) and the third-order coefficient a3 (A/V^3)
+    // The fit sets a3 = kappa (gm/I_k)^2 gm. Every cell runs at about the same current
+    // per um, so gm/I_k, and with it a3/a1 on the gate voltage, is nearly the same at
+    // every code. The half range runs at half the density and gets its own gm/I_k.
     real h_re [2][15], h_im [2][15];
     real gm_re [2][15], gm_im [2][15];
     real z_re [2][15], z_im [2][15];
