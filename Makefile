@@ -12,7 +12,7 @@ PLOTS := build/plots
 RUN ?= build/signoff/traga
 RUN_NAME ?= the sign-off run in $(RUN)
 
-.PHONY: all build layout picture gain flow test measure-tests signoff crossings pending plot-tools datasheet clean
+.PHONY: all build layout picture gain flow test measure-tests signoff crossings pending plot-tools datasheet model-params compression clean
 
 # gain and phase per code at the typical corner
 all: gain
@@ -53,6 +53,19 @@ measure-tests:
 	tclsh tests/merge_test.tcl
 	tclsh tests/flow_test.tcl
 	python3 tests/datasheet_test.py
+	tclsh tests/model_test.tcl
+
+# model parameters at tt on the extracted array, from the model bench's own run
+# The bench writes them beside its figures, and the copy is kept as model/traga_tt.txt.
+model-params: build layout
+	rm -rf build/model/params
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/model/params
+	test -s build/model/params/spec/model/tt/traga_params.txt
+	cp build/model/params/spec/model/tt/traga_params.txt model/traga_tt.txt
+
+# single-tone P1dB and two-tone OIP3 per code from the model alone, in Icarus
+compression:
+	tclsh model/compression.tcl table model/traga_tt.txt build/model/compression_table.txt
 
 # sign off the drawn array beside the whole driver; both run, and either failing fails
 # The array's run is mostly its serial DRC, LVS and fault rebuild, so it takes two cores
