@@ -475,11 +475,14 @@ proc bench {} {
     compare model_gain.txt model_circuit.txt model_table.txt
 
     # take the model's intercept and compression at the top code of the full range
-    run_model traga_params.txt top model_sweep.txt
-    source [file join $root model compression.tcl]
-    set results [measure_sweeps model_sweep.txt]
-    figure oip3_dbm [lindex [dict get $results 1,14] 1]
-    figure op1db_model_dbm [lindex [dict get $results 1,14] 0]
+    # The intercept is judged at the typical corner, whose two-tone run gives kappa.
+    if {$corner eq "tt"} {
+        run_model traga_params.txt top model_sweep.txt
+        source [file join $root model compression.tcl]
+        set results [measure_sweeps model_sweep.txt]
+        figure oip3_dbm [lindex [dict get $results 1,14] 1]
+        figure op1db_model_dbm [lindex [dict get $results 1,14] 0]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
