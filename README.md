@@ -127,8 +127,12 @@ on the pending list, `signoff/pending`.
 |---|---|
 | `make` | Builds the decoder and runs the gain bench at the typical corner at -40, 27 and 105 C, printing gain, phase and bandwidth per code |
 | `make layout` | Draws the array and writes its merged extraction under build/layout |
-| `make test` | Runs the measurement tests and the finger-merge tests, draws the array, then `signoff run` on signoff/traga_array.toml (two cores) beside `signoff run` on signoff/traga.toml, prints both logs when both are done (the driver's verdict last), then prints `signoff/pending`; this is the CI's test command |
-| `make crossings` | Runs the gain, supply, startup, function, stability and stress benches at the four crossings of the corner ranges, and p1db at the least-current one, outside CI |
+| `make test` | Runs the measurement, finger-merge, flow-report, datasheet-table and model tests, draws the array, then `signoff run` on signoff/traga_array.toml (two cores) beside `signoff run` on signoff/traga.toml, prints both logs when both are done (the driver's verdict last), then prints `signoff/pending`; this is the CI's test command |
+| `make crossings` | Runs the gain, headroom, supply, startup, function, stability and stress benches at the four crossings of the corner ranges, and p1db at the least-current one, outside CI |
+| `make flow` | Takes the decoder through the stock OpenROAD flow for ihp-sg13g2 into /tmp/traga_flow (`FLOW_OUT=...`) and prints its slacks and routing violations |
+| `make model-params` | Runs the model bench at tt and keeps its parameters as model/traga_tt.txt |
+| `make compression` | Sweeps single-tone P1dB and two-tone OIP3 at every code and range from the model in Icarus, into build/model/compression_table.txt |
+| `make datasheet` | Installs matplotlib in build/plots (`make plot-tools`) and writes the datasheet's tables and plots from a sign-off run (`RUN=build/signoff/traga`) |
 
 `signoff sim signoff/traga.toml BENCH --corner tt` runs one bench while you
 work. A sign-off run leaves its logs and `spec/table.md` under
@@ -207,6 +211,10 @@ commit caab347 still peaks at 2.00 GHz.
 | startup | VDD ramps of 1 us and 1 ms from every node at 0 V, timed on the bias core's own branch |
 | stability | open-circuit Z parameters from 0.1 to 10 GHz at the top code, both ranges, turned into the Edwards-Sinsky mu factor |
 | stress | operating points at code 14 and in mute: devices with more than 3.3 V across two terminals on a channel shorter than rated |
+| headroom | operating point at code 14: Vds less Vdsat of the top cell's switched cascode, read from a probe finger on its nodes |
+| model | fits the real-number model to block simulations at the run's corner, runs it in Icarus and compares it with its own whole-circuit AC at every code and range; at tt a two-tone transient gives the third-order term and the model's OIP3 |
+| logic | the decoder RTL driving the model in Icarus through every code and range with resets and code changes between edges, and a reset test counting unknown outputs |
+| flow | the decoder through the stock OpenROAD flow at the slow and fast Liberty corners with a 5% derate: worst setup and hold slack and routing violations |
 | array | the drawn array alone (signoff/traga_array.toml): transconductance per volt of source EMF through the input's termination, each cell in turn, at both reference currents |
 
 The block testbenches `benches/array_tb.sp`, `benches/bias_tb.sp` and
@@ -219,10 +227,51 @@ The benches write their raw tables in their run folders, and
 that script on the cases in `tests/cases/`, which `tests/cases/make_cases.tcl`
 writes.
 
+## Model
+
+`model/traga_model.sv` is a real-number model of the driver for system
+simulation. For code k and range r it gives the transducer gain
+G_T = 4 |H_in,k gm_k Z_21,k|^2 and its phase, the supply current
+I_bias + I_k, and the output power at a given input power from
+v_out = a1 v_in - a3 v_in^3 on the gate voltage, limited to the tail current
+into Z_21. In mute it gives the measured feedthrough.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| sel[14:0], rng, mute | in | the decoder's outputs |
+| pin_dbm | in (real) | available input power from the 50 ohm differential source |
+| gain_db, phase_deg | out (real) | small-signal transducer gain and phase at 2 GHz |
+| pout_dbm | out (real) | output power into the 50 ohm differential load at pin_dbm |
+| idd_ma | out (real) | supply current |
+| valid | out | 1 for exactly one select with mute low, or none with mute high |
+
+The model reads its parameters from a text file (parameter PARAMS, default
+model/traga_tt.txt) and stops on a missing or garbled one. The model bench
+writes that file at each corner from block simulations. H_in,k is the input
+block loaded by the array at code k, gm_k and I_k come from the array with the
+bias and driver with the outputs held at VDD, and Z_21 from the load network
+loaded by the array's output admittance. The third-order term is
+a3/a1 = kappa (gm/I_k)^2, with kappa fitted at tt from a two-tone transient of
+the whole circuit at the top code, because every cell runs at about the same
+current per um. model/traga_tt.txt is the typical fit on the extracted array,
+generated by `make model-params`, and the logic bench reads it.
+
+## Decoder flow
+
+`flow/run.tcl` takes rtl/traga_decoder.sv through the stock OpenROAD flow
+for ihp-sg13g2 in a folder outside the repository, with the settings in
+`flow/config.mk` and the constraints in `flow/traga_decoder.sdc`: a 100 MHz
+clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a
+5% derate, port delays from the registers' mean clock arrival, timing
+repaired after the clock tree, and fill cells without decaps. It reports the
+worst setup and hold slack of both corners and the detailed-routing
+violations. `flow/report.tcl` reads them, and `tests/flow_test.tcl` checks it.
+
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with each failing case, its fix and the run that covers it.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
+- `doc/datasheet.rst`: the user's datasheet, with the electrical table and plots that `make datasheet` writes from a sign-off run.
 
 ## Layout
 
