@@ -374,3 +374,49 @@ the supply current at ff, 105 C, 3.0 V (32 mA, a row that the specification
 limits at tt only) kept the two later crossings and the P1dB run from
 running. Every crossing now runs, and the target fails at the end if any
 missed.
+
+Model fit reading empty currents
+--------------------------------
+
+The first fit of the model read an empty bias column, because the block deck
+saved only the nodes it measured and left out the supply current, and it
+read wrong tail currents after the AC analysis, because a device's current
+read from the AC plot is not its operating-point current. The block deck now
+saves the supply current and keeps the operating point (``.option
+keepopinfo``), and the fit reads the currents from the operating-point plot.
+The table reader refused both inputs rather than fitting them.
+
+Output admittance of the selected cell
+--------------------------------------
+
+A single output admittance for the array left the model about 0.1 dB from
+the whole circuit at one end of the range. The array's differential output
+conductance rises from 13 uS in mute to 48 uS at the top code of the full
+range at tt (capacitance 464 to 466 fF), from the selected cell's own output
+conductance. The fit now measures it in mute and at each range's top code,
+and gives each code the mute value plus the top code's share scaled by its
+own tail current. The model then agrees with the whole circuit within
+0.011 dB at tt, slow and fast (``signoff sim signoff/traga.toml model
+--corner tt,slow,fast``, extracted array).
+
+Model testbench and Icarus
+--------------------------
+
+Icarus 13 does not pass a string parameter on to an instance ("Unable to
+bind variable"), so the model's testbench takes the parameter file as a
+macro while the model keeps its PARAMS parameter. vvp also prints a
+``$finish`` line on its standard output, which the sweep reader refused; the
+reader now keeps only the model's own rows and fails when there are none.
+
+Operating points restarting from zero
+-------------------------------------
+
+Every whole-circuit operating point takes 450 to 1000 Newton iterations,
+because ngspice starts gmin stepping from zero at each code even after the
+previous code's solution. Direct Newton from the previous solution stops on
+a singular matrix at its first iteration, fixed-step gmin stepping fails,
+and changes of gmin, the tolerances or a shunt conductance moved the count
+by less than 5%. Dynamic gmin stepping by a factor of 3 instead of 10 took
+about a tenth fewer iterations and gave the same gain table at tt, so the
+gain and model decks use it. The cascode headroom, which needs one operating
+point, moved from two extra gain runs at 3.0 V to its own bench.
