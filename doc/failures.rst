@@ -417,6 +417,7 @@ previous code's solution. Direct Newton from the previous solution stops on
 a singular matrix at its first iteration, fixed-step gmin stepping fails,
 and changes of gmin, the tolerances or a shunt conductance moved the count
 by less than 5%. Dynamic gmin stepping by a factor of 3 instead of 10 took
-about a tenth fewer iterations and gave the same gain table at tt, so the
-gain and model decks use it. The cascode headroom, which needs one operating
+8% fewer iterations over the gain bench's 31 operating points at tt (24646
+against 26657, one ngspice run of each outside CI) and gave the same gain
+table, so the gain and model decks use it. The cascode headroom, which needs one operating
 point, moved from two extra gain runs at 3.0 V to its own bench.
