@@ -44,8 +44,15 @@ voutp outp 0 dc {vdd} ac 0
 voutn outn 0 dc {vdd} ac 0 180
 
 .control
+* part of the fit taken by this run
+* model/fit.tcl sets these four lines in each part's copy of this deck.
+set part_output = 1
+set part_ranges = ( 1 0 )
+set part_codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 )
+set part_out = model_blocks.txt
+
 set units=degrees
-shell rm -f model_blocks.txt
+shell rm -f $part_out
 let level = @vlogic[dc]
 set level = "$&level"
 
@@ -56,30 +63,32 @@ alter vsourcep acmag = 0
 alter vsourcen acmag = 0
 alter voutp acmag = 0.5
 alter voutn acmag = 0.5
-foreach state 2 1 0
-  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    alter vsel$cell dc = 0
-  end
-  alter vrng dc = $level
-  alter vmute dc = $level
-  if $state = 1
-    alter vsel14 dc = $level
-    alter vmute dc = 0
-  end
-  if $state = 0
-    alter vsel14 dc = $level
-    alter vmute dc = 0
-    alter vrng dc = 0
-  end
+if $part_output = 1
+  foreach state 2 1 0
+    foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+      alter vsel$cell dc = 0
+    end
+    alter vrng dc = $level
+    alter vmute dc = $level
+    if $state = 1
+      alter vsel14 dc = $level
+      alter vmute dc = 0
+    end
+    if $state = 0
+      alter vsel14 dc = $level
+      alter vmute dc = 0
+      alter vrng dc = 0
+    end
 
-  save i(voutp) i(voutn)
-  ac lin 1 2e9 2e9
-  let admittance = (i(voutn) - i(voutp)) / 2
-  let conductance = real(admittance)
-  let capacitance = imag(admittance) / (2 * pi * 2e9)
-  let tail = -1000 * (op1.i(voutp) + op1.i(voutn))
-  echo "output $state $&conductance $&capacitance $&tail" >> model_blocks.txt
-  destroy all
+    save i(voutp) i(voutn)
+    ac lin 1 2e9 2e9
+    let admittance = (i(voutn) - i(voutp)) / 2
+    let conductance = real(admittance)
+    let capacitance = imag(admittance) / (2 * pi * 2e9)
+    let tail = -1000 * (op1.i(voutp) + op1.i(voutn))
+    echo "output $state $&conductance $&capacitance $&tail" >> $part_out
+    destroy all
+  end
 end
 
 * restore the input drive
@@ -88,14 +97,14 @@ alter vsourcen acmag = 0.5
 alter voutp acmag = 0
 alter voutn acmag = 0
 
-foreach range 1 0
+foreach range $part_ranges
   alter vrng dc = 0
   if $range = 1
     alter vrng dc = $level
   end
   alter vmute dc = 0
 
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  foreach code $part_codes
     foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
       if $cell = $code
         alter vsel$cell dc = $level
@@ -115,7 +124,7 @@ foreach range 1 0
     let drain_im = imag(drain)
     let tail = -1000 * (op1.i(voutp) + op1.i(voutn))
     let bias = -1000 * op1.i(vsupply)
-    echo "block $range $code $&gate_re $&gate_im $&drain_re $&drain_im $&tail $&bias" >> model_blocks.txt
+    echo "block $range $code $&gate_re $&gate_im $&drain_re $&drain_im $&tail $&bias" >> $part_out
     destroy all
   end
 end

@@ -30,17 +30,23 @@ rloadp loadp 0 25
 rloadn loadn 0 25
 
 .control
+* part of the comparison taken by this run
+* model/fit.tcl sets these three lines in each part's copy of this deck.
+set part_ranges = ( 1 0 )
+set part_codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set part_out = model_circuit.txt
+
 set units=degrees
-shell rm -f model_circuit.txt
+shell rm -f $part_out
 let level = @vlogic[dc]
 set level = "$&level"
 
-foreach range 1 0
+foreach range $part_ranges
   alter vrng dc = 0
   if $range = 1
     alter vrng dc = $level
   end
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach code $part_codes
     if $code = 15
       if $range = 0
         break
@@ -65,7 +71,7 @@ foreach range 1 0
     let gain = db(load)
     let turn = cph(load)
     let supply = -1000 * op1.i(vsupply)
-    echo "circuit $range $code $&gain $&turn $&supply" >> model_circuit.txt
+    echo "circuit $range $code $&gain $&turn $&supply" >> $part_out
     destroy all
   end
 end

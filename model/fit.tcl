@@ -3,7 +3,19 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
+set started {}
+
+# stop the tools this script started, then fail
 proc fail {message} {
+    global started
+    foreach name $started {
+        if {[file exists $name.pid] && ![file exists $name.status]} {
+            set handle [open $name.pid r]
+            set pid [string trim [read $handle]]
+            close $handle
+            catch {exec kill $pid}
+        }
+    }
     puts stderr "model: $message"
     exit 1
 }
@@ -345,6 +357,34 @@ proc run_tool {name arguments output} {
     if {[catch {exec {*}$arguments > $log 2>@1} message]} {
         fail "$name failed ($message), see [file join [pwd] $log]"
     }
+    check_tool $name $output
+}
+
+# start a tool beside this script; finish_tool waits for it and checks it
+proc start_tool {name arguments output} {
+    global started
+    puts "model: starting $name"
+    flush stdout
+    file delete -force $output $name.status $name.pid
+    exec sh -c {"$@" > "$0.log" 2>&1 & echo $! > "$0.pid"; wait $!; echo $? > "$0.status"} $name {*}$arguments &
+    lappend started $name
+}
+
+proc finish_tool {name output} {
+    while {![file exists $name.status] || [file size $name.status] == 0} {
+        after 500
+    }
+    set handle [open $name.status r]
+    set status [string trim [read $handle]]
+    close $handle
+    if {$status ne "0"} {
+        fail "$name failed with status $status, see [file join [pwd] $name.log]"
+    }
+    check_tool $name $output
+}
+
+proc check_tool {name output} {
+    set log $name.log
     set handle [open $log r]
     set text [read $handle]
     close $handle
@@ -356,6 +396,32 @@ proc run_tool {name arguments output} {
     if {![file exists $output] || [file size $output] == 0} {
         fail "$name wrote no $output"
     }
+}
+
+# copy a deck with its part lines set
+proc write_part {from to settings} {
+    set handle [open $from r]
+    set text [read $handle]
+    close $handle
+    foreach {name value} $settings {
+        if {[regsub -line "^set $name = .*\$" $text "set $name = $value" text] != 1} {
+            fail "$from holds no single line 'set $name = ...'"
+        }
+    }
+    set handle [open $to w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# join the parts' tables in order
+proc join_parts {parts to} {
+    set handle [open $to w]
+    foreach part $parts {
+        set input [open $part r]
+        puts -nonewline $handle [read $input]
+        close $input
+    }
+    close $handle
 }
 
 proc copy_text {from to {transform {}}} {
@@ -434,20 +500,58 @@ proc bench {} {
         copy_text [file join $root benches $deck] $deck
     }
 
+    # block fit and whole circuit in four parts each, and at tt the two-tone run, side by side
+    # Each ngspice run keeps one thread. Split by range and by the lower and upper codes,
+    # no run takes more than 11 operating points, which sets the time of this bench.
+    set low {( 0 1 2 3 4 5 6 7 )}
+    set high {( 8 9 10 11 12 13 14 )}
+    set parts {}
+    foreach {range name} {1 full 0 half} {
+        foreach {codes half} [list $low low $high high] {
+            set output [expr {$range == 1 && $half eq "low"}]
+            set circuit_codes $codes
+            if {$range == 1 && $half eq "high"} {
+                set circuit_codes {( 8 9 10 11 12 13 14 15 )}
+            }
+            write_part model_blocks.sp blocks_${name}_$half.sp [list part_output $output \
+                part_ranges "( $range )" part_codes $codes part_out blocks_${name}_$half.txt]
+            write_part model_circuit.sp circuit_${name}_$half.sp [list \
+                part_ranges "( $range )" part_codes $circuit_codes part_out circuit_${name}_$half.txt]
+            lappend parts ${name}_$half
+        }
+    }
+    foreach part $parts {
+        start_tool blocks_$part [list ngspice -b blocks_$part.sp] blocks_$part.txt
+        start_tool circuit_$part [list ngspice -b circuit_$part.sp] circuit_$part.txt
+    }
+    if {$corner eq "tt"} {
+        start_tool twotone {ngspice -b model_twotone.sp} model_twotone.txt
+    }
+
     # fit the blocks
-    run_tool blocks {ngspice -b model_blocks.sp} model_blocks.txt
+    set tables {}
+    foreach part $parts {
+        finish_tool blocks_$part blocks_$part.txt
+        lappend tables blocks_$part.txt
+    }
+    join_parts $tables model_blocks.txt
     set blocks [read_blocks model_blocks.txt]
     write_load_networks $blocks model_output.sp
     run_tool load {ngspice -b model_load.sp} model_load.txt
     set load [read_load model_load.txt]
 
     # whole circuit through the top level
-    run_tool circuit {ngspice -b model_circuit.sp} model_circuit.txt
+    set tables {}
+    foreach part $parts {
+        finish_tool circuit_$part circuit_$part.txt
+        lappend tables circuit_$part.txt
+    }
+    join_parts $tables model_circuit.txt
     set circuit [read_circuit model_circuit.txt]
 
     # third-order term from the typical corner
     if {$corner eq "tt"} {
-        run_tool twotone {ngspice -b model_twotone.sp} model_twotone.txt
+        finish_tool twotone model_twotone.txt
         set ratios [third_order model_twotone.txt $load 1 14]
         set a1 [cabs [dict get $blocks gm,1,14]]
         set density [expr {$a1 / ([dict get $blocks tail,1,14] * 1e-3)}]
