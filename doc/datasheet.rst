@@ -182,14 +182,16 @@ Electrical characteristics
 
 The table gives every row of the sign-off configuration, those of the
 specification first and the project's own after them. Each figure comes from
-the CI sign-off run of commit 71c9015 (2026-12-23). In that run the array is
+the CI sign-off run of commit 087f354 (2026-12-23). In that run the array is
 simulated from its drawn and extracted layout (capacitance only), and the
 input, bias and driver from their schematics. The row array_step is the drawn
 array alone, extracted, in the same CI run. Min and Max span every corner and
 temperature at which the row runs, and Typ is tt at 27 C. The mismatch rows
 span 12 samples at tt and have no typical. The last column says where the
-figure comes nearest its limit. Rows without a figure have no bench or model
-yet.
+figure comes nearest its limit. The model rows compare the model fitted at
+each corner with that corner's whole circuit, the logic rows come from the
+decoder RTL and the model in Icarus, and the flow rows from the decoder routed
+by the stock OpenROAD flow.
 
 .. include:: datasheet_rows.inc
 
@@ -198,7 +200,7 @@ Gain and phase per code
 
 The gain, the step from the code below, the phase and the 3 dB bandwidth at
 the typical corner and 27 C are given per code below. They come from the gain
-bench in the CI sign-off run of commit 71c9015, with the extracted array and
+bench in the CI sign-off run of commit 087f354, with the extracted array and
 the schematic input, bias and driver.
 
 .. include:: datasheet_codes.inc
@@ -206,7 +208,7 @@ the schematic input, bias and driver.
 .. figure:: datasheet_gain_phase.png
 
    Gain and phase at 2 GHz against code, full range, at the three corners and
-   27 C. CI sign-off run of commit 71c9015, extracted array with the
+   27 C. CI sign-off run of commit 087f354, extracted array with the
    schematic input, bias and driver.
 
 Note that the phase moves most between the lowest codes. The largest change
@@ -216,8 +218,8 @@ phase_half.
 .. figure:: datasheet_gain_sweep.png
 
    Gain against frequency at codes 0, 5, 10 and 14, full range, tt, 27 C.
-   ``signoff sim`` run of the gain bench of commit f468d9b at tt and 27 C,
-   extracted array with the schematic input, bias and driver.
+   CI sign-off run of commit 087f354, extracted array with the schematic
+   input, bias and driver.
 
 The response keeps its shape over the codes because the tank sees the same
 drain capacitance at every code. The bandwidth of every code and corner is in
@@ -226,7 +228,7 @@ the rows bandwidth_full and bandwidth_half and in the table below.
 Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~
 
-The table below comes from the logs of the CI sign-off run of commit 71c9015,
+The table below comes from the logs of the CI sign-off run of commit 087f354,
 with the extracted array and the schematic input, bias and driver. Mute gain, bandwidth and input impedance span the three corners at
 -40, 27 and 105 C. The drift bench gives the supply current at seven
 temperatures at each corner, and the function bench gives it at each corner's
@@ -238,18 +240,24 @@ Only the supply current at tt is limited by the specification. At the hot end
 the tail current rises by design to hold the gain, so the fast corner draws
 more than 24 mA.
 
-Supply current per code comes from the model's block simulations
-(``idd_model_ma`` of the model bench at each corner). The model bench is not
-part of the run of commit 71c9015, so the table (datasheet_supply.inc) and the
-plot (datasheet_supply.png) are written by ``make datasheet`` on the first
-sign-off run that contains it.
+Supply current per code comes from the model bench's block simulations at
+each corner (I_bias + I_k, extracted array with the schematic input, bias and
+driver, in the CI sign-off run of commit 087f354). The model agrees with the
+whole circuit's supply current within 0.0001 mA at every code in that run.
+
+.. include:: datasheet_supply.inc
+
+.. figure:: datasheet_supply.png
+
+   Supply current against code in both ranges at the three corners (27 C at
+   tt, -40 C at slow, 105 C at fast). Model bench of the CI sign-off run of
+   commit 087f354.
 
 The input is not matched to 50 ohm. Its impedance is set by the gate
 capacitance of the 15 input pairs behind the 2 x 100 ohm termination. The
 table below gives it per code at 2 GHz as a differential series resistance
-and reactance, at tt and 27 C, from the same ``signoff sim`` run of the gain
-bench of commit f468d9b as the plot of gain against frequency. The codes 0 and
-14 over every corner are in the table above.
+and reactance, at tt and 27 C, from the gain bench of the CI sign-off run of
+commit 087f354. The codes 0 and 14 over every corner are in the table above.
 
 .. include:: datasheet_impedance.inc
 
@@ -263,13 +271,26 @@ Linearity
 
    Output power against available input power at code 14, full range, at the
    three corners and 27 C, with each output P1dB marked. CI sign-off run of
-   commit 71c9015, extracted array with the schematic input, bias and driver.
+   commit 087f354, extracted array with the schematic input, bias and driver.
 
 The stage is current-limited, so the output P1dB follows the tail current.
-It is lowest at the slow corner and -40 C (row op1db). Output P1dB and OIP3 at
-every code and range come from the model's compression sweep
-(``build/model/compression_table.txt``), which is plotted as
-datasheet_compression.png once that sweep exists.
+It is lowest at the slow corner and -40 C (row op1db).
+
+Output P1dB and OIP3 at every code and range come from the model
+(``make compression``: single-tone and two-tone sweeps of the model in
+Icarus with the typical parameters, model/traga_tt.txt). Each cell runs at
+about the same current per um, so the input-referred compression is nearly the
+same at every code and the output figures fall with the gain. At the top code
+of the full range the model gives 5.8 dBm of output P1dB, against 6.1 dBm
+from the transistors at tt and 27 C (p1db bench), and 16.5 dBm of OIP3 (row
+model_oip3). OIP3 lies 10.6 dB above the output P1dB at every code, the
+relation of a pure cubic, so the cubic term and not the tail-current limit
+sets the model's compression.
+
+.. figure:: datasheet_compression.png
+
+   Output P1dB and OIP3 against code in both ranges, from the model with the
+   typical parameters (``make compression``).
 
 Temperature
 ~~~~~~~~~~~
@@ -277,7 +298,7 @@ Temperature
 .. figure:: datasheet_drift.png
 
    Gain at code 14 against temperature, full range, at each corner's supply.
-   CI sign-off run of commit 71c9015, extracted array with the schematic
+   CI sign-off run of commit 087f354, extracted array with the schematic
    input, bias and driver.
 
 Device voltages
@@ -306,7 +327,7 @@ Area
 
 Only the cell array with its tail mirrors is drawn. Its bounding box is
 283 x 902 um, and its area of 0.255 mm2 is the figure that the array's
-sign-off run of commit 71c9015 reports. The input, the bias and the driver are schematics, and their MIM
+sign-off run of commit 087f354 reports. The input, the bias and the driver are schematics, and their MIM
 capacitors alone take 0.084 mm2 of plate area, summed from the netlists of the
 same run. The decoder has no layout yet. The area of the whole IP is
 therefore not known, and the sum of the two figures is only a lower bound.
@@ -334,7 +355,7 @@ The tables included here and the plots are written by
 
 .. code-block:: text
 
-    make datasheet RUN=build/signoff/traga RUN_NAME="the CI sign-off run of commit 71c9015"
+    make datasheet RUN=build/signoff/traga RUN_NAME="the CI sign-off run of commit 087f354"
 
 ``make plot-tools`` creates the Python environment with matplotlib in
 build/plots first. The script reads the run's values.csv, the run logs and
