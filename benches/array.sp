@@ -9,8 +9,8 @@ Traga cell array transconductance steps at 2 GHz
 vsupply vdd 0 {vdd}
 * VCM and VCAS at the bias block's values (1.45 V, and 0.54 V below VPROT at slow and 105 C)
 vcmsource cmsource 0 1.45
-vcassource cassource 0 {0.9*vdd-0.54}
-vprotsource protsource 0 {0.9*vdd}
+vcassource cassource 0 {0.95*vdd-0.54}
+vprotsource protsource 0 {0.95*vdd}
 
 * VPROT and VCM through the bias block's divider impedance and 8.4 pF decaps
 rprot protsource vprot 1k

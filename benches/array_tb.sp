@@ -2,7 +2,7 @@ Traga cell array testbench
 .include ../ip/traga_array.sp
 
 .param vdd=3.3
-.param vcm=1.31 vcas=2.46 vprot={0.9*vdd}
+.param vcm=1.31 vcas=2.63 vprot={0.95*vdd}
 .param code=14 iref=0.5m ain=0.5 aout=0
 
 * Supplies and bias

@@ -81,16 +81,18 @@ xrvcm vcm_src vss vss rppd w=1u l=13.6u $ 3.5 kohm, tail headroom about 0.38 V a
 xcvcm vcm vss cap_cmim w=75u l=75u $ 8.4 pF
 
 * Protective gate
-xrdivtop vdd vprot vss rppd w=1u l=63u $ 0.1 of the divider, 16.4 kohm
-xrdivlow vprot vss vss rppd w=1u l=567u $ 0.9 of the divider, 20 uA from 3.3 V in total
+* VPROT sits at 0.95 VDD rather than 0.9 VDD. At ss, 105 C, 3.0 V with bcs resistors the top
+* cells' input pairs kept only 0.43 V of Vds at 32 mA, and the top two steps came out short.
+xrdivtop vdd vprot vss rppd w=1u l=31.5u $ 0.05 of the divider, 0.15 V more for the stack at 3.0 V
+xrdivlow vprot vss vss rppd w=1u l=598.5u $ 0.95 of the divider, 20 uA from 3.3 V in total
 xcvprot vprot vss cap_cmim w=75u l=75u $ 8.4 pF
 
 * Cascode reference
-* A second divider at the same ratio gives 0.9 VDD, and xnsink pulls a copy of the tail's
-* sum through its Thevenin resistance, so the reference sits below vprot by a drop that
-* follows the cascode's Vdsat, plus a fixed margin.
-xrcastop vdd cas_tap vss rppd w=1u l=116.5u $ 0.185 of the divider, so the cascode keeps 0.1 V over Vdsat at ff, 105 C, 3.0 V with bcs resistors
-xrcaslow cas_tap vss vss rppd w=1u l=513.5u $ 0.815 of the divider
+* A second divider sits 0.085 VDD below vprot, and xnsink pulls a copy of the tail's sum
+* through its Thevenin resistance, so the reference sits below vprot by a drop that follows
+* the cascode's Vdsat, plus a fixed margin.
+xrcastop vdd cas_tap vss rppd w=1u l=109.8u $ 0.135 of the divider, moved up with vprot; 95 squares of Thevenin resistance as before, so the cascode keeps 0.1 V over Vdsat at ff, 105 C, 3.0 V with bcs resistors
+xrcaslow cas_tap vss vss rppd w=1u l=703.5u $ 0.865 of the divider
 xncastrack cas_tap vcn cas_src vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ at the density of xnflat
 xrcastrack cas_src vss vss rppd w=1u l=401u $ about vbn over 103 kohm
 
