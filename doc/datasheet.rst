@@ -182,7 +182,7 @@ Electrical characteristics
 
 The table gives every row of the sign-off configuration, those of the
 specification first and the project's own after them. Each figure comes from
-the CI sign-off run of commit 087f354 (2026-12-23). In that run the array is
+the CI sign-off run of commit 3b87e79 (2026-12-23). In that run the array is
 simulated from its drawn and extracted layout (capacitance only), and the
 input, bias and driver from their schematics. The row array_step is the drawn
 array alone, extracted, in the same CI run. Min and Max span every corner and
@@ -200,7 +200,7 @@ Gain and phase per code
 
 The gain, the step from the code below, the phase and the 3 dB bandwidth at
 the typical corner and 27 C are given per code below. They come from the gain
-bench in the CI sign-off run of commit 087f354, with the extracted array and
+bench in the CI sign-off run of commit 3b87e79, with the extracted array and
 the schematic input, bias and driver.
 
 .. include:: datasheet_codes.inc
@@ -208,7 +208,7 @@ the schematic input, bias and driver.
 .. figure:: datasheet_gain_phase.png
 
    Gain and phase at 2 GHz against code, full range, at the three corners and
-   27 C. CI sign-off run of commit 087f354, extracted array with the
+   27 C. CI sign-off run of commit 3b87e79, extracted array with the
    schematic input, bias and driver.
 
 Note that the phase moves most between the lowest codes. The largest change
@@ -218,7 +218,7 @@ phase_half.
 .. figure:: datasheet_gain_sweep.png
 
    Gain against frequency at codes 0, 5, 10 and 14, full range, tt, 27 C.
-   CI sign-off run of commit 087f354, extracted array with the schematic
+   CI sign-off run of commit 3b87e79, extracted array with the schematic
    input, bias and driver.
 
 The response keeps its shape over the codes because the tank sees the same
@@ -228,7 +228,7 @@ the rows bandwidth_full and bandwidth_half and in the table below.
 Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~
 
-The table below comes from the logs of the CI sign-off run of commit 087f354,
+The table below comes from the logs of the CI sign-off run of commit 3b87e79,
 with the extracted array and the schematic input, bias and driver. Mute gain, bandwidth and input impedance span the three corners at
 -40, 27 and 105 C. The drift bench gives the supply current at seven
 temperatures at each corner, and the function bench gives it at each corner's
@@ -242,7 +242,7 @@ more than 24 mA.
 
 Supply current per code comes from the model bench's block simulations at
 each corner (I_bias + I_k, extracted array with the schematic input, bias and
-driver, in the CI sign-off run of commit 087f354). The model agrees with the
+driver, in the CI sign-off run of commit 3b87e79). The model agrees with the
 whole circuit's supply current within 0.0001 mA at every code in that run.
 
 .. include:: datasheet_supply.inc
@@ -251,13 +251,13 @@ whole circuit's supply current within 0.0001 mA at every code in that run.
 
    Supply current against code in both ranges at the three corners (27 C at
    tt, -40 C at slow, 105 C at fast). Model bench of the CI sign-off run of
-   commit 087f354.
+   commit 3b87e79.
 
 The input is not matched to 50 ohm. Its impedance is set by the gate
 capacitance of the 15 input pairs behind the 2 x 100 ohm termination. The
 table below gives it per code at 2 GHz as a differential series resistance
 and reactance, at tt and 27 C, from the gain bench of the CI sign-off run of
-commit 087f354. The codes 0 and 14 over every corner are in the table above.
+commit 3b87e79. The codes 0 and 14 over every corner are in the table above.
 
 .. include:: datasheet_impedance.inc
 
@@ -271,7 +271,7 @@ Linearity
 
    Output power against available input power at code 14, full range, at the
    three corners and 27 C, with each output P1dB marked. CI sign-off run of
-   commit 087f354, extracted array with the schematic input, bias and driver.
+   commit 3b87e79, extracted array with the schematic input, bias and driver.
 
 The stage is current-limited, so the output P1dB follows the tail current.
 It is lowest at the slow corner and -40 C (row op1db).
@@ -281,11 +281,12 @@ Output P1dB and OIP3 at every code and range come from the model
 Icarus with the typical parameters, model/traga_tt.txt). Each cell runs at
 about the same current per um, so the input-referred compression is nearly the
 same at every code and the output figures fall with the gain. At the top code
-of the full range the model gives 5.8 dBm of output P1dB, against 6.1 dBm
+of the full range the model gives 5.9 dBm of output P1dB, against 5.4 dBm
 from the transistors at tt and 27 C (p1db bench), and 16.5 dBm of OIP3 (row
-model_oip3). OIP3 lies 10.6 dB above the output P1dB at every code, the
-relation of a pure cubic, so the cubic term and not the tail-current limit
-sets the model's compression.
+model_oip3). The model's cubic is fitted to small two-tone levels, so it
+places the 1 dB point about 0.4 dB high. OIP3 lies 10.6 dB above the output
+P1dB at every code, the relation of a pure cubic, so the cubic term and not
+the tail-current limit sets the model's compression.
 
 .. figure:: datasheet_compression.png
 
@@ -298,7 +299,7 @@ Temperature
 .. figure:: datasheet_drift.png
 
    Gain at code 14 against temperature, full range, at each corner's supply.
-   CI sign-off run of commit 087f354, extracted array with the schematic
+   CI sign-off run of commit 3b87e79, extracted array with the schematic
    input, bias and driver.
 
 Device voltages
@@ -311,6 +312,11 @@ and at the output P1dB. The on cascode's gate sits below its drain, so its
 gate-drain figure is negative.
 
 .. include:: datasheet_voltages.inc
+
+The protective gates sit at VPROT, 0.95 VDD. An off cell's switched cascode
+(0.45 um long) therefore holds its drain up to 3.11 V above its grounded gate
+at fast, 105 C, below the 3.3 V rating, and the stress bench finds no device
+above 3.3 V on a short channel at 3.6 V.
 
 Every device whose gate or drain swings across the full supply is at least
 0.6 um long (NMOS) or 0.5 um (PMOS), the lengths that the SG13G2 process
@@ -327,7 +333,7 @@ Area
 
 Only the cell array with its tail mirrors is drawn. Its bounding box is
 283 x 902 um, and its area of 0.255 mm2 is the figure that the array's
-sign-off run of commit 087f354 reports. The input, the bias and the driver are schematics, and their MIM
+sign-off run of commit 3b87e79 reports. The input, the bias and the driver are schematics, and their MIM
 capacitors alone take 0.084 mm2 of plate area, summed from the netlists of the
 same run. The decoder has no layout yet. The area of the whole IP is
 therefore not known, and the sum of the two figures is only a lower bound.
@@ -342,10 +348,13 @@ Beyond the corners
 ------------------
 
 The shortest benches also run outside CI at the crossings of the corner
-ranges (``make crossings``). Their figures are in the crossings table of
-doc/design_review.rst. One case misses there: range_full is 41.81 dB against
-42 dB at ss devices with best-case passives, 105 C and 3.0 V. It stands in
-signoff/pending.
+ranges (``make crossings``). Every row holds there, and their figures are in
+the crossings table of doc/design_review.rst. The least margin is range_full
+at ss devices with best-case passives, 105 C and 3.0 V (42.07 dB against
+42 dB), and output P1dB at ff devices with worst-case passives, -40 C and
+3.0 V (3.16 dBm against 3 dBm). The supply current at the two hot crossings
+(32.4 and 34.7 mA) is above 24 mA, which the specification limits at the
+typical corner only.
 
 Regenerating this datasheet
 ---------------------------
@@ -355,7 +364,7 @@ The tables included here and the plots are written by
 
 .. code-block:: text
 
-    make datasheet RUN=build/signoff/traga RUN_NAME="the CI sign-off run of commit 087f354"
+    make datasheet RUN=build/signoff/traga RUN_NAME="the CI sign-off run of commit 3b87e79"
 
 ``make plot-tools`` creates the Python environment with matplotlib in
 build/plots first. The script reads the run's values.csv, the run logs and

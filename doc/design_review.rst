@@ -58,10 +58,11 @@ First review
      - A protective common-gate pair per cell above the switched cascodes,
        gated at VPROT.
      - The p1db bench prints the peak gate-drain and drain-source voltages
-       of the on and an off cell at 3 dBm out and at P1dB: at most 2.96 V
-       over every corner (sign-off run). The protective drains reach 5.1 V
-       above the substrate at fast and P1dB, which the fix does not cover.
-       That is open.
+       of the on and an off cell at 3 dBm out and at P1dB: at most 3.11 V
+       over every corner, the off cascode's gate to drain at fast, 105 C,
+       with VPROT at 0.95 VDD (CI run of commit 3b87e79; 2.96 V with VPROT
+       at 0.9 VDD). The protective drains reach 4.8 V above the substrate at
+       fast and P1dB, a junction that the fix does not cover. That is open.
    * - R5
      - A start-up figure taken at the iref output reads 0 in mute whatever
        the core does, and a core stuck at zero is within 2% of a final 0.
@@ -93,7 +94,10 @@ First review
      - serious
      - The model takes the divider per code and the load network loaded by
        the array's output capacitance.
-     - Row model_agreement (model not built yet).
+     - Row model_agreement: the model's H_in per code and Z_21 loaded by the
+       array's output admittance agree with the whole circuit within
+       0.011 dB at every corner (CI run of commit 3b87e79), and the planted
+       swap of two select wires gives 3.1 dB.
    * - R9
      - With Q = 10 and the input pole, gain is about 8.3 dB at tt and 7 dB
        at slow. Cascodes as wide as the input put about 1 pF on each drain.
@@ -255,16 +259,19 @@ ran on the same design.
      - moderate
      - Registered decoder mute output, a 17th level shifter, muteh and muteb
        on the bias.
-     - The function bench's step from mute; the logic bench is not built yet.
+     - The function bench's step from mute, and the logic bench, which
+       checks mute for code 15 and in reset (0 failures in the CI run of
+       commit 3b87e79; the planted decoding of code 15 as code 14 gives 58).
 
 Crossings
 ---------
 
-``make crossings`` ran the gain, supply, startup, function, stability and
-stress benches at the four crossings of the corner ranges, and p1db at the
-least-current one, on the design of this table with the extracted array
-(every crossing at 3.0 V except ss, -40 C, 3.6 V). Worst figures per
-crossing:
+``make crossings`` ran the gain, headroom, supply, startup, function,
+stability and stress benches at the four crossings of the corner ranges, and
+p1db at the least-current one, on the design with VPROT at 0.95 VDD (commit
+69f8541) and the extracted array (every crossing at 3.0 V except ss, -40 C,
+3.6 V). At ss, bcs, 105 C the gain and function benches ran on their own with
+the same command. Worst figures per crossing:
 
 .. list-table::
    :header-rows: 1
@@ -275,62 +282,62 @@ crossing:
      - ff, wcs, -40 C, 3.0 V
      - ss, bcs, 105 C, 3.0 V
    * - max_gain (dB)
-     - 9.22
-     - 8.74
-     - 8.73
-     - 8.25
+     - 9.25
+     - 8.86
+     - 8.76
+     - 8.67
    * - range_full, range_half (dB)
-     - 42.29, 42.56
-     - 42.16, 42.85
-     - 42.27, 42.54
-     - **41.81**, 42.75
+     - 42.30, 42.56
+     - 42.22, 42.88
+     - 42.28, 42.55
+     - 42.07, 42.86
    * - step_full, step_half (dB)
-     - 0.12, 0.23
+     - 0.12, 0.24
      - 0.14, 0.20
      - 0.16, 0.29
-     - 0.23, 0.21
+     - 0.17, 0.21
    * - phase_full, phase_half (deg)
-     - 4.57, 5.92
-     - 4.19, 4.91
-     - 4.69, 5.95
-     - 4.30, 4.91
+     - 4.57, 5.93
+     - 4.19, 4.92
+     - 4.70, 5.97
+     - 4.31, 4.93
    * - supply current (mA, limited at tt only)
-     - 17.60
-     - 32.37
-     - 15.62
-     - 34.69
+     - 17.62
+     - 32.40
+     - 15.64
+     - 34.75
    * - function (codes), mute_exit (dB)
-     - 15, 0.130
-     - 15, 0.081
-     - 15, 0.142
-     - 15, 0.1995
+     - 15, 0.120
+     - 15, 0.125
+     - 15, 0.146
+     - 15, 0.009
    * - startup (us)
      - 0.30
      - 0.35
      - 0.04
      - 1.26
    * - cascode_headroom (V)
-     - 0.235
-     - 0.120
-     - 0.218
-     - 0.130
+     - 0.238
+     - 0.123
+     - 0.220
+     - 0.135
    * - mu, overstressed devices, peak on a short channel (V)
-     - 1.0002, 0, 2.65
+     - 1.0002, 0, 2.81
+     - 1.0002, 0, 2.59
+     - 1.0002, 0, 2.44
      - 1.0002, 0, 2.46
-     - 1.0002, 0, 2.31
-     - 1.0002, 0, 2.33
    * - op1db (dBm)
      -
      -
-     - 3.19
+     - 3.16
      -
 
-Three cases failed on the way and are in doc/failures.rst: the cascode
+Four cases failed on the way and are in doc/failures.rst: the cascode
 headroom at ff, bcs, 105 C, 3.0 V (0.080 V; the cascode reference is lower
 and the row cascode_headroom is judged at fast, 105 C, 3.0 V as well), the
 function bench at ss, bcs, 105 C, 3.0 V after that change (14 codes, 0.243 dB
-after mute; the vcas replica runs at three times its current), and
-range_full at ss, bcs, 105 C, 3.0 V, which is still 41.81 dB against 42 dB:
-the bcs resistors raise the reference current 36% over the slow corner, and
-the top cells lose gain at that current. It stands in signoff/pending.
-mute_exit at that crossing is 0.1995 dB against 0.2 dB, with no margin.
+after mute; the vcas replica runs at three times its current), range_full at
+ss, bcs, 105 C, 3.0 V (41.81 dB; the top input pairs had too little Vds, and
+VPROT is now 0.95 VDD), and ``make crossings`` stopping at its first miss.
+The supply current at the two hot crossings is above 24 mA, which the
+specification limits at tt only.

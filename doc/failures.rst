@@ -71,8 +71,8 @@ At tt the top-code gain fell from 8.4 dB at -40 C to 5.2 dB at 105 C, and to
 core's T/R current, so it rose by 0.66 V over temperature, while VPROT, VDD
 less a drop of the same current, fell. The switched cascode's Vds shrank from
 0.76 V to 0.27 V.
-The bias lines were then reworked. VPROT is now 0.9 VDD from a resistor
-divider, and VCAS copies the cell's stack from a tap of that divider, so the
+The bias lines were then reworked. VPROT became 0.9 VDD from a resistor
+divider (0.95 VDD since the hot crossing's entry below), and VCAS copies the cell's stack from a tap of that divider, so the
 switched cascode keeps about 0.125 VDD of Vds at every temperature. This
 brought the spread at tt to 2.8 dB, which still misses the 2 dB limit. The
 rest comes from the input devices, whose gm/I falls from 8.8 to 5.0 between
@@ -421,3 +421,25 @@ by less than 5%. Dynamic gmin stepping by a factor of 3 instead of 10 took
 against 26657, one ngspice run of each outside CI) and gave the same gain
 table, so the gain and model decks use it. The cascode headroom, which needs one operating
 point, moved from two extra gain runs at 3.0 V to its own bench.
+
+Short top steps at the hot crossing with bcs resistors
+------------------------------------------------------
+
+At ss, 105 C, 3.0 V with bcs resistors, range_full was 41.81 dB, with steps
+12 to 13 and 13 to 14 at 2.91 and 2.77 dB (extracted, ``make crossings``).
+The model bench's split of the gain into H_in, gm and Z_21 at that crossing
+put the loss in gm, not in the tail current: the top step gained 3.38 dB of
+gm at 2 GHz against 3.51 dB at tt for the same 3.8 dB current step, and H_in
+lost 0.045 dB more than at tt. With VPROT at 0.9 VDD the input pair of cell 14
+kept 0.43 V of Vds, 0.145 V over its Vdsat (0.91 V at tt), so its gm/I fell
+from 5.99 to 5.69 /V between cells 13 and 14 and its gds/gm rose to 0.066
+(schematic operating point at the crossing). Raising VCAS alone moved room
+from the cascode to the input and gained only 0.02 dB a step. VPROT is now
+0.95 VDD, and the cascode reference's tap moves up with it at the same
+Thevenin resistance, so the stack gains 0.15 V at 3.0 V. The input device
+then keeps 0.55 V, and range_full at the crossing is 42.07 dB (extracted,
+``signoff sim scripts/crossings.toml gain --corner ss_bcs_hot --at
+temp=105``). The change costs up to 1 dB of output P1dB away from the slow,
+-40 C corner (tt, 27 C 6.15 to 5.44 dBm), which stays at 3.99 dBm, and raises
+the off cascode's gate-drain voltage at the 3 dBm point at fast, 105 C from
+2.96 to 3.11 V.

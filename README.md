@@ -33,7 +33,7 @@ unmatched. The gain bench prints its impedance at codes 0 and 14.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of 2026-12-23 on commit caab347 (`.ci/run`,
+Every figure below is from the clean-clone CI run of 2026-12-23 on commit 3b87e79 (`.ci/run`,
 which runs `signoff run` on signoff/traga_array.toml and signoff/traga.toml).
 The array is simulated from its drawn and extracted layout (capacitance only)
 and the input, bias and driver from their schematics. Each row holds at every
@@ -42,76 +42,77 @@ corner (tt, slow, fast) and, where the specification asks, at -40, 27 and
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
-| max_gain | at least 6 dB | 7.54 dB (10.20 dB at best) | slow, 105 C | met |
-| range_full | at least 42 dB | 42.24 dB | slow, -40 C | met |
-| range_half | at least 42 dB | 42.52 dB | slow, -40 C | met |
+| max_gain | at least 6 dB | 7.70 dB | slow, 105 C | met |
+| range_full | at least 42 dB | 42.25 dB | slow, -40 C | met |
+| range_half | at least 42 dB | 42.53 dB | slow, -40 C | met |
 | step_full | at most 0.6 dB | 0.17 dB | slow, 105 C | met |
-| step_half | at most 0.6 dB | 0.26 dB | slow, 105 C | met |
+| step_half | at most 0.6 dB | 0.27 dB | slow, 105 C | met |
 | step_full_mismatch | at most 0.6 dB | 0.33 dB | tt, 12 samples (sample 9) | met |
 | step_half_mismatch | at most 0.6 dB | 0.54 dB | tt, 12 samples (sample 10) | met |
-| phase_full, phase_half | at most 10 deg | 4.58 deg, 5.91 deg | slow, -40 C | met |
-| phase_full_mismatch, phase_half_mismatch | at most 10 deg | 5.02 deg, 6.23 deg | tt, 12 samples | met |
-| op1db | at least 3 dBm | 4.00 dBm | slow, -40 C | met |
-| gain_drift | at most 2 dB | 1.41 dB | slow | met |
-| supply_current | at most 24 mA | 23.39 mA | tt | met |
+| phase_full, phase_half | at most 10 deg | 4.59 deg, 5.92 deg | slow, -40 C | met |
+| phase_full_mismatch, phase_half_mismatch | at most 10 deg | 5.01 deg, 6.24 deg | tt, 12 samples | met |
+| op1db | at least 3 dBm | 3.99 dBm | slow, -40 C | met |
+| gain_drift | at most 2 dB | 1.29 dB | slow | met |
+| supply_current | at most 24 mA | 23.41 mA | tt | met |
 | function_typical, function_corners | 15 codes | 15 codes | every corner | met |
 | startup | at most 10 us | 0.56 us | slow | met |
 | stability | mu at least 1 | 1.0002 | every corner | met |
+| model_agreement (model against the whole circuit) | at most 0.5 dB | 0.011 dB | slow | met |
+| model_oip3 (stretch, model) | at least 15 dBm | 16.52 dBm | tt | met |
+| logic_bench, logic_reset (RTL and model in Icarus) | 0 failures, 0 unknown bits | 0, 0 | | met |
+| flow_setup, flow_hold (routed decoder, slow and fast Liberty, 5% derate) | at least 0 ns | 3.81 ns, 0.17 ns | slow; fast | met |
+| flow_route | 0 violations | 0 | | met |
 | array_step (drawn array alone) | at most 0.6 dB | 0.29 dB | slow, 105 C | met |
-| bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 0.56%, 0.76% | slow, 105 C; fast, -40 C | met |
-| range_polarity (own row) | at least 1.7 | 1.96 | fast | met |
+| bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 0.67%, 0.81% | slow, 105 C | met |
+| range_polarity (own row) | at least 1.7 | 1.97 | fast | met |
 | mute_exit (own row) | at most 0.2 dB | 0.15 dB | fast | met |
-| cascode_headroom (own row) | at least 0.1 V | 0.120 V (0.148 V at slow) | fast, 105 C, 3.0 V | met |
+| cascode_headroom (own row) | at least 0.1 V | 0.123 V (0.151 V at slow) | fast, 105 C, 3.0 V | met |
 | overstress_devices (own row) | 0 | 0 | fast | met |
-| model_agreement, model_oip3 | 0.5 dB; 15 dBm (stretch) | no model yet | | pending |
-| logic_bench, logic_reset, flow_* | | no bench or flow yet | | pending |
 
-Every figure in this table comes from the extracted array with the other
-blocks' schematics (signoff labels its rows "on the schematic" because the
-input, bias and driver are schematics). The crossings of the corner ranges
-run outside CI (`make crossings`); their figures are in
-doc/design_review.rst, and range_full at ss, bcs, 105 C, 3.0 V (41.81 dB)
-is in signoff/pending.
+Every analog figure in this table comes from the extracted array with the
+other blocks' schematics (signoff labels its rows "on the schematic" because
+the input, bias and driver are schematics). The model rows compare the model,
+fitted at each corner, with that corner's whole circuit. The crossings of the
+corner ranges run outside CI (`make crossings`); every row holds there, and
+their figures are in doc/design_review.rst. signoff/pending holds no row.
 
-The drawn array is DRC clean and LVS matched in the same run, and both planted
-faults are caught. The mu factor sits just above 1 at 0.1 GHz because the
-output port looks into the series match capacitor, which is nearly lossless
-there. The p1db bench also prints the peak terminal-pair voltages of the on
-cell and an off cell, and the protective drains' peak to the substrate, which
-is a junction rated by its breakdown and is reported, not limited.
+The drawn array is DRC clean and LVS matched in the same run, and the four
+planted faults are caught: the array's missing tail contact (lvs), a cascode
+gate switched by the wrong select (function_typical), two select wires
+swapped at the top level (model_agreement, 3.1 dB of error) and code 15
+decoded as code 14 (logic_bench). The mu factor sits just above 1 at 0.1 GHz
+because the output port looks into the series match capacitor, which is
+nearly lossless there. The p1db bench also prints the peak terminal-pair
+voltages of the on cell and an off cell, and the protective drains' peak to
+the substrate, which is a junction rated by its breakdown and is reported,
+not limited.
 
 ### CI time
 
-The whole `.ci/run` on a clean clone of commit 71c9015 (with `CI=true` and an
-empty HOME, on this machine's 8 cores) took 26 min 33 s of wall time and
-159 CPU minutes, and ended with exit 0 (SIGNOFF PASS for traga_array, SIGNOFF
-OPEN for traga), with the figures of the table above. The same run on commit
-2e2ce80, whose design differs only in comments and in how the extraction
-script is arranged, took 23 min 21 s and 142 CPU minutes, so the time moves
-by about 15% between runs here, and the margin to 30 minutes is small. The
-minutes per run below are wall minutes from the 71c9015 run's folders (the
-run deck's and its log's file times), with up to ten runs sharing the
-machine, so each run takes about twice as long as alone. Earlier clean-clone
-runs on another machine of the same size took 10 to 11 minutes for about the
-same work. The memory of the CI's runs was not recorded; the whole circuit
-with the extracted array took 133 MB for an operating point and a 51-point AC
-sweep, timed alone with /usr/bin/time.
+The whole `.ci/run` on a clean clone of commit 3b87e79 (with `CI=true` and an
+empty HOME, on this machine's 8 cores) took 24 min 50 s of wall time and
+165 CPU minutes, and ended with exit 0 and SIGNOFF PASS for both
+configurations. The driver's benches took 1113 s and its three faults 303 s;
+the array's sign-off (DRC 75 s, LVS 50 s, extraction 46 s, the array bench
+150 s and its fault 135 s) ran on two cores beside them and was done after
+6 minutes. An earlier clean-clone run of this issue's work, before the model
+bench ran its decks side by side, took 36 min. The minutes per run below are
+wall minutes from the 3b87e79 run's folders, with up to ten runs sharing the
+machine, so each run takes about twice as long as alone.
 
 | Bench | Runs per sign-off | Minutes per run |
 |---|---|---|
-| array (drawn array alone) | 9 | 0.28 to 0.83 |
-| gain | 23 | 2.5 to 5.0 |
-| p1db | 9 | 3.7 to 4.3 |
-| function | 3, and 1 for the cascode-gate fault | 4.6 to 4.8; the fault's 3.8 |
-| startup | 3 | 2.2 to 2.5 |
-| drift | 3 | 1.3 to 1.6 |
-| stability | 3 | 0.5 to 0.9 |
-| supply | 1 | 0.95 |
-| stress | 1 | 0.17 |
-
-The array's sign-off (DRC 95 s, LVS 65 s, extraction 61 s, the array bench
-179 s and the LVS fault 146 s) runs on two cores beside the whole driver's,
-whose benches take 1253 s and its fault 275 s.
+| gain | 21 | 2.2 to 3.8 |
+| p1db | 9 | 3.3 to 3.9 |
+| function | 3, and 1 for the cascode-gate fault | 5.4 to 5.8 |
+| startup | 3 | 2.6 to 3.6 |
+| model | 3, and 3 for the select-swap fault | 2.3 to 2.7 (eight ngspice runs side by side) |
+| flow | 1 | 2.5 (two cores) |
+| drift | 3 | 1.0 to 1.2 |
+| stability | 3 | 0.6 to 0.8 |
+| supply | 1 | 0.7 |
+| stress, headroom | 1, 2 | 0.3, 0.2 |
+| logic | 1, and 1 for the decoder fault | under 0.1 |
 
 `make layout` (drawing and extraction) takes about 75 s.
 
@@ -149,7 +150,7 @@ work. A sign-off run leaves its logs and `spec/table.md` under
 | traga | ip/traga.sp | rfin_p rfin_n outp outn sel0..sel14 rng mute vdd vdig vss |
 | traga_decoder | rtl/traga_decoder.sv | clk rst_n code[3:0] range sel[14:0] rng mute |
 
-Status of each block in the CI run of commit caab347:
+Status of each block in the CI run of commit 3b87e79:
 
 | Block | Schematic | Drawn | DRC | LVS | Simulated as |
 |---|---|---|---|---|---|
@@ -158,7 +159,7 @@ Status of each block in the CI run of commit caab347:
 | traga_bias | yes | no | not run | not run | schematic |
 | traga_driver | yes | no | not run | not run | schematic |
 | traga | yes (top netlist) | no | not run | not run | extracted array with the other schematics |
-| traga_decoder | RTL | no (flow not built yet) | not run | not run | Icarus, in the function bench |
+| traga_decoder | RTL | routed by the stock OpenROAD flow in CI (not kept) | not run (0 routing violations) | not run | Icarus, in the function and logic benches |
 
 The array's vcm port feeds the switches that tie the tails of the off cells
 to VCM. `ip/traga_array.sp` and
