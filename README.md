@@ -95,7 +95,7 @@ empty HOME, on this machine's 8 cores) took 24 min 50 s of wall time and
 configurations. The driver's benches took 1113 s and its three faults 303 s;
 the array's sign-off (DRC 75 s, LVS 50 s, extraction 46 s, the array bench
 150 s and its fault 135 s) ran on two cores beside them and was done after
-6 minutes. An earlier clean-clone run of this issue's work, before the model
+6 minutes. An earlier clean-clone run on commit 087f354, before the model
 bench ran its decks side by side, took 36 min. The minutes per run below are
 wall minutes from the 3b87e79 run's folders, with up to ten runs sharing the
 machine, so each run takes about twice as long as alone.
