@@ -119,8 +119,9 @@ machine, so each run takes about twice as long as alone.
 ## Using the design
 
 You need ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Tcl 8.6,
-GNU make, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's
-sign-off tool. The last line of `signoff run` is its verdict, and only
+Python 3, GNU make, Magic, Netgen, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME` (CI takes /opt/orfs/flow), the IHP
+SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on the pending list, `signoff/pending`.
 
