@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Traga bench measurements
 
+source [file join [file dirname [file normalize [info script]]] complex.tcl]
+
 proc fail {message} {
     puts stderr "measure: $message"
     exit 1
@@ -47,16 +49,6 @@ proc read_table {path columns} {
 
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
-}
-
-proc wrap_degrees {angle} {
-    while {$angle > 180.0} {
-        set angle [expr {$angle - 360.0}]
-    }
-    while {$angle <= -180.0} {
-        set angle [expr {$angle + 360.0}]
-    }
-    return $angle
 }
 
 # gain ladder: range code gain_db phase_deg bandwidth_mhz
@@ -231,27 +223,6 @@ proc measure_settle {paths} {
     }
     figure settle_us [expr {$worst * 1e6}]
 }
-
-# complex helpers on {re im}
-proc cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
-proc csub {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
-proc cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-proc cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0} {
-        fail "singular two-port"
-    }
-    list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]
-}
-proc cabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
-proc cconj {a} { list [lindex $a 0] [expr {-[lindex $a 1]}] }
-proc cscale {a factor} { list [expr {[lindex $a 0] * $factor}] [expr {[lindex $a 1] * $factor}] }
 
 # Edwards-Sinsky mu: freq z11 z12 z21 z22 as re im pairs, reference ohms
 proc measure_mu {reference paths} {

@@ -227,7 +227,10 @@ ran on the same design.
      - serious
      - Shorter function windows, cheaper gain operating points, merged
        extraction, benches saving only what they measure.
-     - CI run, timed; per-bench times in the README.
+     - CI run, timed; per-bench times in the README. With the model, logic
+       and flow benches, 24 min 50 s on a clean clone of commit 3b87e79
+       (36 min on 087f354, before the model bench ran its decks side by
+       side).
    * - R17
      - The drain-to-substrate row rested on a rule that the process
        specification does not have.
@@ -262,6 +265,35 @@ ran on the same design.
      - The function bench's step from mute, and the logic bench, which
        checks mute for code 15 and in reset (0 failures in the CI run of
        commit 3b87e79; the planted decoding of code 15 as code 14 gives 58).
+
+Change after the crossings
+--------------------------
+
+VPROT was raised from the plan's 0.9 VDD after the crossing runs. The change
+was checked by rerunning the benches in the last column, not reviewed apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - At ss, bcs, 105 C, 3.0 V range_full was 41.81 dB. The top input pair
+       kept 0.43 V of Vds, 0.145 V over Vdsat, and the top step gained only
+       3.38 dB of gm at 2 GHz (extracted; split by the model bench).
+     - serious
+     - VPROT at 0.95 VDD, with the cascode reference's tap moved up at the
+       same Thevenin resistance, so the stack gains 0.15 V at 3.0 V. The
+       protective pair then sits closer to VDD than the plan's VDD - 0.8 V,
+       so the off cascode holds more of the drain voltage.
+     - range_full 42.07 dB at that crossing (make crossings benches); every
+       CI row met in the CI run of commit 3b87e79; the off cascode's peak
+       gate to drain 3.11 V at fast, 105 C (p1db), and no device over 3.3 V
+       on a short channel (stress).
 
 Crossings
 ---------

@@ -443,3 +443,30 @@ temp=105``). The change costs up to 1 dB of output P1dB away from the slow,
 -40 C corner (tt, 27 C 6.15 to 5.44 dBm), which stays at 3.99 dBm, and raises
 the off cascode's gate-drain voltage at the 3 dBm point at fast, 105 C from
 2.96 to 3.11 V.
+
+CI past 30 minutes with the model bench
+---------------------------------------
+
+The first clean-clone CI run with the model, logic and flow benches (commit
+087f354) took 36 min 3 s. The model bench ran its block fit and its
+whole-circuit comparison one after the other, 64 operating points in all, and
+took 5.5 to 6.5 minutes a corner. Its planted fault reran it at three corners
+in two rounds after every other run had ended. The bench now runs its decks
+as eight ngspice runs side by side, one thread each (2.3 to 2.7 minutes a
+corner in CI), and the clean-clone CI of commit 3b87e79 took 24 min 50 s.
+
+Gain sweeps written under one name
+----------------------------------
+
+The gain bench's first ``wrdata gain_sweep_code$code.txt`` wrote a single file
+named ``gain_sweep_code``, because ngspice read ``$code.txt`` as the name of a
+variable. The name is now written ``gain_sweep_code{$code}.txt``, which gives
+one file per code.
+
+Phase steps across 180 degrees in the decoder testbench
+-------------------------------------------------------
+
+The decoder testbench first took the plain difference between the model's
+phases at adjacent codes. The model gives phase within -180 to 180 degrees,
+so a step across that boundary would have read as about 360 degrees and
+failed falsely. The step is now wrapped before it is checked.

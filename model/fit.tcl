@@ -2,6 +2,7 @@
 # Traga model fit and comparison
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches complex.tcl]
 
 set started {}
 
@@ -70,36 +71,6 @@ proc range_code {path range code} {
         fail "$path: no range $range and code $code"
     }
     return [expr {int($range)}],[expr {int($code)}]
-}
-
-# complex helpers on {re im}
-proc cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-proc cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0} {
-        fail "division by a zero gate voltage"
-    }
-    list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]
-}
-proc cabs {a} {
-    lassign $a re im
-    expr {hypot($re, $im)}
-}
-
-proc wrap_degrees {angle} {
-    while {$angle > 180.0} {
-        set angle [expr {$angle - 360.0}]
-    }
-    while {$angle <= -180.0} {
-        set angle [expr {$angle + 360.0}]
-    }
-    return $angle
 }
 
 # block table: output STATE G C TAIL_MA, block RANGE CODE GATE_RE GATE_IM DRAIN_RE DRAIN_IM TAIL_MA BIAS_MA

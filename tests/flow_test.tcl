@@ -3,23 +3,11 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] flow report.tcl]
-set passed 0
-set failed 0
+source [file join $here harness.tcl]
 
 proc case {name} {
     global here
     return [file join $here cases $name]
-}
-
-proc record {name good detail} {
-    global passed failed
-    if {$good} {
-        incr passed
-        puts "ok      $name"
-    } else {
-        incr failed
-        puts "FAILED  $name: $detail"
-    }
 }
 
 # expect exactly these figures
@@ -68,5 +56,4 @@ expect_failure disagreeing {flow_corners.rpt flow_final_negative.json flow_route
 expect_failure garbled_route {flow_corners.rpt flow_final.json flow_route_garbled.json} "*not a number*"
 expect_failure other_corners {flow_corners.rpt flow_final.json flow_route.json} "*unreadable line*" {slow typical}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -4,69 +4,17 @@
 set here [file dirname [file normalize [info script]]]
 set measure [file join [file dirname $here] benches measure.tcl]
 set cases [file join $here cases]
-set passed 0
-set failed 0
-set missed 0
+source [file join $here harness.tcl]
 
-# Cases named in tests/known_misses fail without failing the run, and stay listed.
-set known {}
-set listing [file join $here known_misses]
-if {[file exists $listing]} {
-    set handle [open $listing r]
-    foreach line [split [read $handle] "\n"] {
-        set line [string trim $line]
-        if {$line ne "" && [string index $line 0] ne "#"} {
-            lappend known [lindex $line 0]
-        }
-    }
-    close $handle
-}
-
-proc run_measure {arguments} {
-    global measure cases
-    set command [list tclsh $measure {*}$arguments]
-    set status [catch {exec -ignorestderr {*}$command 2>@1} output]
-    return [list [expr {$status == 0}] $output]
-}
-
-proc record {name good detail} {
-    global passed failed missed known
-    if {$good} {
-        incr passed
-        puts "ok      $name"
-    } elseif {$name in $known} {
-        incr missed
-        puts "missed  $name (listed in tests/known_misses): $detail"
-    } else {
-        incr failed
-        puts "FAILED  $name: $detail"
-    }
-}
-
-# expect figures within a tolerance
+# run benches/measure.tcl on case files
 proc expect_figures {name arguments expected {tolerance 1e-3}} {
-    lassign [run_measure $arguments] ran output
-    if {!$ran} {
-        record $name 0 "measurement failed: $output"
-        return
-    }
-    foreach {figure value} $expected {
-        if {![regexp -line "^$figure = (\\S+)$" $output -> got]} {
-            record $name 0 "no figure $figure in: $output"
-            return
-        }
-        if {abs($got - $value) > $tolerance * max(1.0, abs($value))} {
-            record $name 0 "$figure is $got, expected $value"
-            return
-        }
-    }
-    record $name 1 ""
+    global measure
+    expect_command_figures $name [list tclsh $measure {*}$arguments] $expected $tolerance
 }
 
-# expect a refusal
 proc expect_failure {name arguments} {
-    lassign [run_measure $arguments] ran output
-    record $name [expr {!$ran}] "accepted a bad input: $output"
+    global measure
+    expect_command_failure $name [list tclsh $measure {*}$arguments]
 }
 
 cd $cases
@@ -141,8 +89,4 @@ expect_failure array_garbled {array_step array_garbled.txt array_even.txt}
 expect_failure array_no_file {array_step array_even.txt no_such_file.txt}
 expect_failure array_one_table {array_step array_even.txt}
 
-puts "$passed passed, $failed failed"
-if {$missed > 0} {
-    puts "$missed listed misses"
-}
-exit [expr {$failed > 0}]
+finish

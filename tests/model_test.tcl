@@ -7,54 +7,12 @@ set fit [file join $root model fit.tcl]
 set compression [file join $root model compression.tcl]
 set cases [file join $here cases]
 set work [file join $root build model_test]
-set passed 0
-set failed 0
+source [file join $here harness.tcl]
 
 file delete -force $work
 file mkdir $work
 cd $cases
 puts "model tests in $cases"
-
-proc run {command} {
-    set status [catch {exec -ignorestderr {*}$command 2>@1} output]
-    return [list [expr {$status == 0}] $output]
-}
-
-proc record {name good detail} {
-    global passed failed
-    if {$good} {
-        incr passed
-        puts "ok      $name"
-    } else {
-        incr failed
-        puts "FAILED  $name: $detail"
-    }
-}
-
-# expect 'name = value' figures within a tolerance
-proc expect_figures {name command expected {tolerance 1e-3}} {
-    lassign [run $command] ran output
-    if {!$ran} {
-        record $name 0 "failed: $output"
-        return
-    }
-    foreach {figure value} $expected {
-        if {![regexp -line "^$figure = (\\S+)$" $output -> got]} {
-            record $name 0 "no figure $figure in: $output"
-            return
-        }
-        if {abs($got - $value) > $tolerance * max(1.0, abs($value))} {
-            record $name 0 "$figure is $got, expected $value"
-            return
-        }
-    }
-    record $name 1 ""
-}
-
-proc expect_failure {name command} {
-    lassign [run $command] ran output
-    record $name [expr {!$ran}] "accepted a bad input: $output"
-}
 
 # compile the model with a parameter file and return its rows per range,code
 proc model_table {params} {
@@ -107,32 +65,32 @@ if {!$ran} {
     lassign [dict get $rows 1,3] gain phase
     record fit_reversed_drain [expr {abs($gain - 6.0206) < 0.001 && abs(abs($phase) - 180.0) < 0.01}] "gain $gain dB, phase $phase deg, expected 6.0206 and 180"
 }
-expect_figures fit_compare_known [list tclsh $fit compare model_gain_known.txt model_circuit_known.txt [file join $work known.txt]] {gain_error_db 0 idd_error_ma 0}
-expect_figures fit_compare_double [list tclsh $fit compare model_gain_known.txt model_circuit_double.txt [file join $work double.txt]] {gain_error_db 6.0206}
-expect_failure fit_missing_load [list tclsh $fit params model_blocks_known.txt model_load_no_2ghz.txt model_circuit_known.txt 0.15 [file join $work bad.txt]]
-expect_failure fit_no_blocks [list tclsh $fit params no_such_blocks.txt model_load_known.txt model_circuit_known.txt 0.15 [file join $work bad.txt]]
+expect_command_figures fit_compare_known [list tclsh $fit compare model_gain_known.txt model_circuit_known.txt [file join $work known.txt]] {gain_error_db 0 idd_error_ma 0}
+expect_command_figures fit_compare_double [list tclsh $fit compare model_gain_known.txt model_circuit_double.txt [file join $work double.txt]] {gain_error_db 6.0206}
+expect_command_failure fit_missing_load [list tclsh $fit params model_blocks_known.txt model_load_no_2ghz.txt model_circuit_known.txt 0.15 [file join $work bad.txt]]
+expect_command_failure fit_no_blocks [list tclsh $fit params no_such_blocks.txt model_load_known.txt model_circuit_known.txt 0.15 [file join $work bad.txt]]
 
 # the comparison picks the worst of unequal errors in either range
-expect_figures compare_full_worse [list tclsh $fit compare model_gain_known.txt model_circuit_full_worse.txt [file join $work full.txt]] {gain_error_db 0.4}
-expect_figures compare_half_worse [list tclsh $fit compare model_gain_known.txt model_circuit_half_worse.txt [file join $work half.txt]] {gain_error_db 0.4}
-expect_failure compare_missing_code [list tclsh $fit compare model_gain_missing_code.txt model_circuit_known.txt [file join $work bad.txt]]
-expect_failure compare_no_mute [list tclsh $fit compare model_gain_known.txt model_circuit_no_mute.txt [file join $work bad.txt]]
-expect_failure compare_garbled [list tclsh $fit compare model_gain_known.txt model_circuit_garbled.txt [file join $work bad.txt]]
+expect_command_figures compare_full_worse [list tclsh $fit compare model_gain_known.txt model_circuit_full_worse.txt [file join $work full.txt]] {gain_error_db 0.4}
+expect_command_figures compare_half_worse [list tclsh $fit compare model_gain_known.txt model_circuit_half_worse.txt [file join $work half.txt]] {gain_error_db 0.4}
+expect_command_failure compare_missing_code [list tclsh $fit compare model_gain_missing_code.txt model_circuit_known.txt [file join $work bad.txt]]
+expect_command_failure compare_no_mute [list tclsh $fit compare model_gain_known.txt model_circuit_no_mute.txt [file join $work bad.txt]]
+expect_command_failure compare_garbled [list tclsh $fit compare model_gain_known.txt model_circuit_garbled.txt [file join $work bad.txt]]
 
 # the third-order term of a known cubic, a3/a1 = 0.5 /V^2, with the levels in either order
 set cubic {a3_ratio_low_per_v2 0.5 a3_ratio_high_per_v2 0.5}
-expect_figures third_order_cubic [list tclsh $fit third_order model_twotone_cubic.txt model_load_known.txt] $cubic
-expect_figures third_order_reversed [list tclsh $fit third_order model_twotone_reversed.txt model_load_known.txt] $cubic
-expect_failure third_order_one_level [list tclsh $fit third_order model_twotone_one_level.txt model_load_known.txt]
-expect_failure third_order_no_product [list tclsh $fit third_order model_twotone_no_product.txt model_load_known.txt]
+expect_command_figures third_order_cubic [list tclsh $fit third_order model_twotone_cubic.txt model_load_known.txt] $cubic
+expect_command_figures third_order_reversed [list tclsh $fit third_order model_twotone_reversed.txt model_load_known.txt] $cubic
+expect_command_failure third_order_one_level [list tclsh $fit third_order model_twotone_one_level.txt model_load_known.txt]
+expect_command_failure third_order_no_product [list tclsh $fit third_order model_twotone_no_product.txt model_load_known.txt]
 
 # compression of an ideal cubic: OIP3 20 dBm, OP1dB 10.64 dB below it
-expect_figures sweep_cubic [list tclsh $compression measure model_sweep_cubic.txt] \
+expect_command_figures sweep_cubic [list tclsh $compression measure model_sweep_cubic.txt] \
     {oip3_dbm_1_14 20 op1db_dbm_1_14 9.36 oip3_dbm_0_2 20 op1db_dbm_0_2 9.36} 2e-3
-expect_failure sweep_unsorted [list tclsh $compression measure model_sweep_unsorted.txt]
-expect_failure sweep_garbled [list tclsh $compression measure model_sweep_garbled.txt]
-expect_failure sweep_linear [list tclsh $compression measure model_sweep_linear.txt]
-expect_failure sweep_no_file [list tclsh $compression measure no_such_sweep.txt]
+expect_command_failure sweep_unsorted [list tclsh $compression measure model_sweep_unsorted.txt]
+expect_command_failure sweep_garbled [list tclsh $compression measure model_sweep_garbled.txt]
+expect_command_failure sweep_linear [list tclsh $compression measure model_sweep_linear.txt]
+expect_command_failure sweep_no_file [list tclsh $compression measure no_such_sweep.txt]
 
 # the model's own intercept: a3/a1 of 1 /V^2 puts IIP3 at 4/3 V^2 on the gate,
 # 17.27 dBm into 50 ohm through 80 mS and 25 ohm
@@ -153,5 +111,4 @@ if {!$ran} {
     record model_intercept [expr {$found ne "" && abs($found - $expected) < 0.02}] "OIP3 '$found' dBm, expected $expected"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
