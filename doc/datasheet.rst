@@ -133,7 +133,9 @@ You must supply the tank and the match. Every figure here was taken with the
 network that the testbenches model: 3.02 nH per side centre-tapped to VDD,
 0.2 pF across the tank, and 0.85 pF in series with each side of the 50 ohm
 differential load. Each element has a Q of 10 at 2 GHz. With the extracted
-array, the whole circuit peaks at 2.00 GHz with this network. Another network
+array, the whole circuit peaks at 2.00 GHz with this network, on the gain
+bench's 50 MHz grid, at code 14 in every gain run of the CI sign-off run of
+commit 3b87e79 (extracted array, schematic input, bias and driver). Another network
 changes the gain, the bandwidth and the output compression.
 
 Programming model
@@ -282,7 +284,8 @@ Icarus with the typical parameters, model/traga_tt.txt). Each cell runs at
 about the same current per um, so the input-referred compression is nearly the
 same at every code and the output figures fall with the gain. At the top code
 of the full range the model gives 5.9 dBm of output P1dB, against 5.4 dBm
-from the transistors at tt and 27 C (p1db bench), and 16.5 dBm of OIP3 (row
+from the transistors at tt and 27 C (p1db bench in the CI sign-off run of
+commit 3b87e79, extracted array), and 16.5 dBm of OIP3 (row
 model_oip3). The model's cubic is fitted to small two-tone levels, so it
 places the 1 dB point about 0.4 dB high. OIP3 lies 10.6 dB above the output
 P1dB at every code, the relation of a pure cubic, so the cubic term and not
@@ -316,7 +319,8 @@ gate-drain figure is negative.
 The protective gates sit at VPROT, 0.95 VDD. An off cell's switched cascode
 (0.45 um long) therefore holds its drain up to 3.11 V above its grounded gate
 at fast, 105 C, below the 3.3 V rating, and the stress bench finds no device
-above 3.3 V on a short channel at 3.6 V.
+above 3.3 V on a short channel at 3.6 V (both from the CI sign-off run of
+commit 3b87e79, extracted array).
 
 Every device whose gate or drain swings across the full supply is at least
 0.6 um long (NMOS) or 0.5 um (PMOS), the lengths that the SG13G2 process
