@@ -414,9 +414,12 @@ Operating points restarting from zero
 Every whole-circuit operating point takes 450 to 1000 Newton iterations,
 because ngspice starts gmin stepping from zero at each code even after the
 previous code's solution. Direct Newton from the previous solution stops on
-a singular matrix at its first iteration, fixed-step gmin stepping fails,
-and changes of gmin, the tolerances or a shunt conductance moved the count
-by less than 5%. Dynamic gmin stepping by a factor of 3 instead of 10 took
+a singular matrix at its first iteration, fixed-step gmin stepping failed or
+did not end within a minute, and changes of gmin and the tolerances moved the
+count by less than 5%. A 1e12 ohm shunt from every node (``rshunt``) cut one
+operating point at code 14 from 959 to 572 iterations, and a shunt
+conductance moved the gain by up to 0.005 dB, but both add elements that the
+circuit does not have, so neither was taken. Dynamic gmin stepping by a factor of 3 instead of 10 took
 8% fewer iterations over the gain bench's 31 operating points at tt (24646
 against 26657, one ngspice run of each outside CI) and gave the same gain
 table, so the gain and model decks use it. The cascode headroom, which needs one operating
