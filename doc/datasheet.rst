@@ -119,7 +119,8 @@ Operating conditions
      -
      - GHz
 
-Every figure is verified at three corners. The typical corner (tt) is tt
+Most rows are simulated at three corners, and the electrical table says where a
+row runs at fewer. The typical corner (tt) is tt
 devices at 3.3 V, 1.2 V and 27 C. The slow corner is ss devices with the
 worst-case passives at 3.0 V, 1.08 V and -40 C, and the fast corner is ff
 devices with the best-case passives at 3.6 V, 1.32 V and 105 C. Rows that the
