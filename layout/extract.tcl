@@ -1,11 +1,14 @@
-# Traga array extraction
+# Traga block extraction
 
-# Extract the drawn array flat, capacitance only, with parallel fingers
-# merged into one device with m. The kit's model multiplies every current,
-# charge and gate conductance by m, so the merged netlist simulates as the
-# fingers do, with about 1/50 of the devices.
+# Extract one drawn block flat, capacitance only, with its fingers merged back
+# into the schematic's devices, so the netlist has about as many devices as
+# the schematic and Magic adds only the wiring.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [file join $root build layout]
+set cell traga_array
+if {[info exists ::env(EXTRACT_CELL)]} {
+    set cell $::env(EXTRACT_CELL)
+}
 cd $folder
 crashbackups stop
 drc off
@@ -13,12 +16,12 @@ drc off
 # read the GDS and flatten it
 # The GDS is read rather than the .mag files, because extraction from the
 # generated .mag cells gave coupling capacitances about a hundred times too large.
-gds read traga_array.gds
-load traga_array
+gds read $cell.gds
+load $cell
 select top cell
 expand
-flatten traga_array_flat
-load traga_array_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # extract capacitance
@@ -35,35 +38,37 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge none
-ext2spice -o traga_array_merged.spice
+ext2spice -o ${cell}_merged.spice
 
 # take the port order from the schematic
 # A GDS carries labels but no port order, so the flat subcircuit comes out
 # without ports.
-set handle [open [file join $root ip traga_array.sp] r]
+set handle [open [file join $root ip $cell.sp] r]
 set schematic [read $handle]
 close $handle
-regsub -all {\n\+} $schematic " " schematic
-if {![regexp -line {^\.subckt traga_array (.*)$} $schematic -> ports]} {
-    error "traga_array: no .subckt line in ip/traga_array.sp"
+regsub -all {\n\+} $schematic " " joined
+if {![regexp -line "^\\.subckt $cell (\[^\$\]*)" $joined -> ports]} {
+    error "$cell: no .subckt line in ip/$cell.sp"
 }
+set ports [string trim $ports]
 
 # name the subcircuit and its ports as the schematic does
-set handle [open traga_array_merged.spice r]
+set handle [open ${cell}_merged.spice r]
 set text [read $handle]
 close $handle
 foreach port $ports {
     if {![regexp "\\m$port\\M" $text]} {
-        error "traga_array: port $port has no net in the extracted netlist"
+        error "$cell: port $port has no net in the extracted netlist"
     }
 }
-regsub -line {^\* NGSPICE file created from .*$} $text {* Traga array, extracted from build/layout/traga_array.gds by layout/extract.tcl} text
-if {![regsub -line {^\.subckt traga_array_flat\s*$} $text ".subckt traga_array $ports" text]} {
-    error "traga_array: no flat subcircuit in the extracted netlist"
+regsub -line {^\* NGSPICE file created from .*$} $text "* $cell, extracted from build/layout/$cell.gds by layout/extract.tcl" text
+if {![regsub -line "^\\.subckt ${cell}_flat\\s*\$" $text ".subckt $cell $ports" text]} {
+    error "$cell: no flat subcircuit in the extracted netlist"
 }
-# merge the fingers, with each net's diffusion summed
+
+# merge the fingers into the schematic's devices, with each net's diffusion summed
 source [file join $root layout merge_fingers.tcl]
-lassign [merge_fingers $text] text channels
+lassign [merge_fingers $text [schematic_mos $schematic $cell]] text channels
 
 # take the channel area back off each gate's capacitance to vss
 # The kit's Magic rules give poly its field capacitance to the substrate over
@@ -75,24 +80,24 @@ set handle [open $rules r]
 set found [regexp -line {^\s*defaultareacap\s+allpoly\s+active\s+([0-9.]+)} [read $handle] -> poly_area_af]
 close $handle
 if {!$found} {
-    error "traga_array: no poly area capacitance in $rules"
+    error "$cell: no poly area capacitance in $rules"
 }
 set scale {f 1e-3 p 1.0}
 dict for {gate area} $channels {
     set pattern "^(C\\S*\\s+)($gate\\s+vss|vss\\s+$gate)\\s+(\[0-9.e+-\]+)(\[fp\])(.*)\$"
     if {![regexp -line $pattern $text whole head pair value unit rest]} {
-        error "traga_array: gate net $gate has no capacitance to vss"
+        error "$cell: gate net $gate has no capacitance to vss"
     }
     set corrected [expr {$value * [dict get $scale $unit] - $poly_area_af * $area * 1e-6}]
     if {$corrected <= 0.0} {
-        error "traga_array: gate net $gate has less capacitance to vss than its channel area gives"
+        error "$cell: gate net $gate has less capacitance to vss than its channel area gives"
     }
     set text [string map [list $whole "$head$pair [format %.5g $corrected]p$rest"] $text]
 }
 
-set handle [open traga_array.spice w]
+set handle [open $cell.spice w]
 puts -nonewline $handle $text
 close $handle
-file delete traga_array_merged.spice {*}[glob -nocomplain *.ext]
-puts "traga_array: wrote [file join $folder traga_array.spice]"
+file delete ${cell}_merged.spice {*}[glob -nocomplain *.ext]
+puts "$cell: wrote [file join $folder $cell.spice]"
 quit -noprompt

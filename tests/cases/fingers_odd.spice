@@ -1,0 +1,7 @@
+* four fingers of the inner PMOS, which the schematic draws with three
+.subckt flat
+X0 n1 g n2 vss sg13_hv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u
+X1 n2 g n1 vss sg13_hv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u
+X2 n1 g n2 vss sg13_hv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u
+X3 n1 g n2 vss sg13_hv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u
+.ends
