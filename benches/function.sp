@@ -16,7 +16,7 @@ vlogic vdig 0 {vdig}
 
 * -20 dBm available at 2 GHz from 50 ohm differential, in bursts
 * The tone is on only around the measuring windows, so the stretches between take long steps.
-venvelope envelope 0 pwl(0 0 41.5n 0 42n 1 46.2n 1 46.5n 0 83.5n 0 84n 1 88.2n 1 88.5n 0 139.5n 0 140n 1 144.2n 1 144.5n 0 159.5n 0 160n 1 164.2n 1 164.5n 0 179.5n 0 180n 1 184.2n 1 184.5n 0 199.5n 0 200n 1 204.2n 1 204.5n 0 219.5n 0 220n 1 224.2n 1 224.5n 0 239.5n 0 240n 1 244.2n 1 244.5n 0 259.5n 0 260n 1 264.2n 1 264.5n 0 279.5n 0 280n 1 284.2n 1 284.5n 0 299.5n 0 300n 1 304.2n 1 304.5n 0 319.5n 0 320n 1 324.2n 1 324.5n 0 339.5n 0 340n 1 344.2n 1 344.5n 0 359.5n 0 360n 1 364.2n 1 364.5n 0 379.5n 0 380n 1 384.2n 1 384.5n 0 399.5n 0 400n 1 404.2n 1 404.5n 0)
+venvelope envelope 0 pwl(0 0 41.5n 0 42n 1 46.2n 1 46.5n 0 83.5n 0 84n 1 88.2n 1 88.5n 0 121.5n 0 122n 1 126.2n 1 126.5n 0 163.5n 0 164n 1 168.2n 1 168.5n 0 201.5n 0 202n 1 206.2n 1 206.5n 0 229.5n 0 230n 1 234.2n 1 234.5n 0 249.5n 0 250n 1 254.2n 1 254.5n 0 269.5n 0 270n 1 274.2n 1 274.5n 0 289.5n 0 290n 1 294.2n 1 294.5n 0 309.5n 0 310n 1 314.2n 1 314.5n 0 329.5n 0 330n 1 334.2n 1 334.5n 0 349.5n 0 350n 1 354.2n 1 354.5n 0 369.5n 0 370n 1 374.2n 1 374.5n 0 389.5n 0 390n 1 394.2n 1 394.5n 0 409.5n 0 410n 1 414.2n 1 414.5n 0 429.5n 0 430n 1 434.2n 1 434.5n 0 449.5n 0 450n 1 454.2n 1 454.5n 0 469.5n 0 470n 1 474.2n 1 474.5n 0 489.5n 0 490n 1 494.2n 1 494.5n 0)
 bsourcep sourcep 0 v = 0.0316 * sin(2 * pi * 2e9 * time) * v(envelope)
 rsourcep sourcep rfin_p 25
 bsourcen sourcen 0 v = -0.0316 * sin(2 * pi * 2e9 * time) * v(envelope)
@@ -36,13 +36,14 @@ vreset reset_source 0 pwl(0 {vdig} 2n {vdig} 2.1n 0 8n 0 8.1n {vdig})
 rreset reset_source reset 200
 
 * code inputs between clock edges
-* Mute until the edge at 15 ns, then code 14, the range low from the edge at 95 ns,
-* and codes 0 to 13 in the full range every 20 ns from the edge at 125 ns.
-vcode0 code0_source 0 pwl(0 {vdig} 10n {vdig} 10.1n 0 140n 0 140.1n {vdig} 160n {vdig} 160.1n 0 180n 0 180.1n {vdig} 200n {vdig} 200.1n 0 220n 0 220.1n {vdig} 240n {vdig} 240.1n 0 260n 0 260.1n {vdig} 280n {vdig} 280.1n 0 300n 0 300.1n {vdig} 320n {vdig} 320.1n 0 340n 0 340.1n {vdig} 360n {vdig} 360.1n 0 380n 0 380.1n {vdig})
-vcode1 code1_source 0 pwl(0 {vdig} 120n {vdig} 120.1n 0 160n 0 160.1n {vdig} 200n {vdig} 200.1n 0 240n 0 240.1n {vdig} 280n {vdig} 280.1n 0 320n 0 320.1n {vdig} 360n {vdig} 360.1n 0)
-vcode2 code2_source 0 pwl(0 {vdig} 120n {vdig} 120.1n 0 200n 0 200.1n {vdig} 280n {vdig} 280.1n 0 360n 0 360.1n {vdig})
-vcode3 code3_source 0 pwl(0 {vdig} 120n {vdig} 120.1n 0 280n 0 280.1n {vdig})
-vrange range_source 0 pwl(0 {vdig} 90n {vdig} 90.1n 0 120n 0 120.1n {vdig})
+* Mute until the edge at 15 ns, then code 14, the range low from the edge at 95 ns and
+* high again from the edge at 175 ns, and codes 0 to 13 in the full range every 20 ns
+* from the edge at 215 ns.
+vcode0 code0_source 0 pwl(0 {vdig} 10n {vdig} 10.1n 0 230n 0 230.1n {vdig} 250n {vdig} 250.1n 0 270n 0 270.1n {vdig} 290n {vdig} 290.1n 0 310n 0 310.1n {vdig} 330n {vdig} 330.1n 0 350n 0 350.1n {vdig} 370n {vdig} 370.1n 0 390n 0 390.1n {vdig} 410n {vdig} 410.1n 0 430n 0 430.1n {vdig} 450n {vdig} 450.1n 0 470n 0 470.1n {vdig})
+vcode1 code1_source 0 pwl(0 {vdig} 210n {vdig} 210.1n 0 250n 0 250.1n {vdig} 290n {vdig} 290.1n 0 330n 0 330.1n {vdig} 370n {vdig} 370.1n 0 410n 0 410.1n {vdig} 450n {vdig} 450.1n 0)
+vcode2 code2_source 0 pwl(0 {vdig} 210n {vdig} 210.1n 0 290n 0 290.1n {vdig} 370n {vdig} 370.1n 0 450n 0 450.1n {vdig})
+vcode3 code3_source 0 pwl(0 {vdig} 210n {vdig} 210.1n 0 370n 0 370.1n {vdig})
+vrange range_source 0 pwl(0 {vdig} 90n {vdig} 90.1n 0 170n 0 170.1n {vdig})
 rcode0 code0_source code0 200
 rcode1 code1_source code1 200
 rcode2 code2_source code2 200
@@ -91,10 +92,10 @@ rloadn loadn 0 25
 
 .save v(loadp) v(loadn) i(vsupply) v(mute) v(rng)
 .save v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(sel8) v(sel9) v(sel10) v(sel11) v(sel12) v(sel13) v(sel14)
-.tran 500p 405n
+.tran 500p 495n
 
 .control
-shell rm -f function_table.txt function_mute.txt
+shell rm -f function_table.txt function_mute.txt function_range.txt
 run
 let logic = @vlogic[dc]
 let load = v(loadp) - v(loadn)
@@ -122,10 +123,35 @@ foreach after 30 72
 end
 echo "14 $&gain $&fraction" > function_table.txt
 
+* take the top code 30 and 72 ns after the range falls and 30 ns after it rises
+* Rows give the range after its edge and the time since the range was last set. The full
+* range's settled window is the one 72 ns after leaving mute, 86 ns after the start.
+foreach start 86 124 166 204
+  set label = "1 86"
+  if $start = 124
+    set label = "0 30"
+  end
+  if $start = 166
+    set label = "0 72"
+  end
+  if $start = 204
+    set label = "1 30"
+  end
+  let from = $start * 1e-9
+  let to = from + 2e-9
+  meas tran part_i integ inphase from=$&from to=$&to
+  meas tran part_q integ quadrature from=$&from to=$&to
+  let amplitude = 2 * sqrt(part_i^2 + part_q^2) / 2e-9
+  let gain = 20 * log10(2 * amplitude / 0.0632)
+  meas tran range_level avg v(rng) from=$&from to=$&to
+  let fraction = range_level / logic
+  echo "$label $&gain $&fraction" >> function_range.txt
+end
+
 * take each code 17 to 19 ns after its edge
 let code = 0
 while code < 14
-  let from = (142 + code * 20) * 1e-9
+  let from = (232 + code * 20) * 1e-9
   let to = from + 2e-9
   meas tran part_i integ inphase from=$&from to=$&to
   meas tran part_q integ quadrature from=$&from to=$&to
@@ -141,8 +167,8 @@ end
 
 * compare supply current with the range pin at 1 and at 0
 meas tran supply_full avg i(vsupply) from=75n to=95n
-meas tran supply_half avg i(vsupply) from=110n to=125n
-meas tran range_low avg v(rng) from=110n to=125n
+meas tran supply_half avg i(vsupply) from=130n to=160n
+meas tran range_low avg v(rng) from=130n to=160n
 let ratio = supply_full / supply_half
 let full = -1000 * supply_full
 let half = -1000 * supply_half

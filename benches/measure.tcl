@@ -225,7 +225,7 @@ proc measure_settle {paths} {
 }
 
 # Edwards-Sinsky mu: freq z11 z12 z21 z22 as re im pairs, reference ohms
-proc measure_mu {reference paths} {
+proc measure_mu {reference paths {name mu_min}} {
     if {![string is double -strict $reference] || $reference <= 0} {
         fail "reference impedance '$reference' is not a positive number"
     }
@@ -254,11 +254,13 @@ proc measure_mu {reference paths} {
             if {$worst eq "" || $mu < $worst} {
                 set worst $mu
                 set worst_frequency $frequency
+                set worst_path $path
             }
         }
     }
-    figure mu_min $worst
-    figure mu_min_freq_ghz [expr {$worst_frequency / 1e9}]
+    puts "$name: least mu in [file tail $worst_path]"
+    figure $name $worst
+    figure ${name}_freq_ghz [expr {$worst_frequency / 1e9}]
 }
 
 # codes through the decoder: code gain_db select_fraction
@@ -391,6 +393,49 @@ proc measure_mute_exit {path} {
     figure mute_exit_error_db [expr {abs($at_30 - $reference)}]
 }
 
+# gain after a range change: range ns_since_range_set gain_db rng_fraction
+# For each range the row at 30 ns is held to the latest row of the same range, which must
+# lie at least 50 ns after the range was set. The range pin's level in every window and a
+# full range above the half show that the decoder moved the range the right way.
+proc measure_range_settle {path} {
+    lassign [read_table $path 4] rows
+    set windows {}
+    foreach row $rows {
+        lassign $row range time gain fraction
+        if {$range ni {0 1}} {
+            fail "$path: range '$range' is neither 0 nor 1"
+        }
+        if {($range == 1 && $fraction < 0.9) || ($range == 0 && $fraction > 0.1)} {
+            fail "$path: the range pin sat at [format %.3g $fraction] of vdig $time ns into range $range"
+        }
+        if {abs($time - 30.0) <= 0.5} {
+            if {[dict exists $windows $range early]} {
+                fail "$path: two rows at 30 ns in range $range"
+            }
+            dict set windows $range early $gain
+        } elseif {![dict exists $windows $range late] || $time > [dict get $windows $range late_time]} {
+            dict set windows $range late $gain
+            dict set windows $range late_time $time
+        }
+    }
+    set errors {}
+    foreach range {1 0} name {up down} {
+        if {![dict exists $windows $range early]} {
+            fail "$path: no row 30 ns into range $range"
+        }
+        if {![dict exists $windows $range late] || [dict get $windows $range late_time] < 50.0} {
+            fail "$path: no settled row at least 50 ns into range $range"
+        }
+        set offset [expr {[dict get $windows $range early] - [dict get $windows $range late]}]
+        figure range_settle_${name}_db $offset
+        lappend errors [expr {abs($offset)}]
+    }
+    if {[dict get $windows 1 late] <= [dict get $windows 0 late]} {
+        fail "$path: the full range settled no higher than the half range"
+    }
+    figure range_settle_error_db [tcl::mathfunc::max {*}$errors]
+}
+
 # operating-point listings of 'show n : l vgs vds' with altshow set, one per state
 # A MOS counts once if any terminal pair (g-s, g-d, d-s) carries more than the rated 3.3 V
 # while its L is below the length rated for that voltage (0.6 um NMOS, 0.5 um PMOS).
@@ -476,7 +521,7 @@ proc measure_stress {paths} {
     figure overstress_devices [llength $flagged]
 }
 
-set usage "usage: measure.tcl gain|drift|compression FILE, function CODES MUTE, settle|stress|array_step FILE..., mu OHMS FILE..."
+set usage "usage: measure.tcl gain|drift|compression FILE, function CODES MUTE RANGE, settle|stress|array_step FILE..., mu|mu_all OHMS FILE..."
 if {$argc < 2} {
     fail $usage
 }
@@ -486,11 +531,12 @@ switch -- [lindex $argv 0] {
     drift       { measure_drift [lindex $paths 0] }
     compression { measure_compression [lindex $paths 0] }
     function {
-        if {$argc != 3} {
+        if {$argc != 4} {
             fail $usage
         }
         measure_function [lindex $paths 0]
         measure_mute_exit [lindex $paths 1]
+        measure_range_settle [lindex $paths 2]
     }
     stress      { measure_stress $paths }
     array_step  { measure_array_step $paths }
@@ -500,6 +546,12 @@ switch -- [lindex $argv 0] {
             fail $usage
         }
         measure_mu [lindex $paths 0] [lrange $paths 1 end]
+    }
+    mu_all {
+        if {$argc < 3} {
+            fail $usage
+        }
+        measure_mu [lindex $paths 0] [lrange $paths 1 end] mu_all_min
     }
     default { fail $usage }
 }

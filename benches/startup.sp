@@ -2,14 +2,39 @@ Traga bias start-up from every node at 0 V
 
 .include ../ip/traga.sp
 .include load_network.sp
-.include selects.sp
 
-.param vdd=3.3 vdig=1.2 code=14 fullrange=1 ramp=1u
+.param vdd=3.3 vdig=1.2 ramp=1u late=0
 .option method=gear reltol=1e-4 klu
 
-* supplies ramped from 0 V
+* supplies ramped from 0 V, the logic supply after a wait of late
 vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-vlogic vdig 0 dc {vdig} pwl(0 0 {ramp} {vdig})
+vlogic vdig 0 dc {vdig} pwl(0 0 {late + 1p} 0 {late + ramp} {vdig})
+
+* decoder outputs
+* With both supplies ramped together the top code is held at the decoder's levels. With
+* the logic supply late every output is low until vdig arrives, and the decoder then sits
+* in reset, muted in the full range, so mute and rng follow vdig.
+vsel14 sel14_level 0 {(late == 0) ? vdig : 0}
+rsel14 sel14_level sel14 1k
+vrng rng_level 0 {(late == 0) ? vdig : 0}
+rrng rng_level rng {(late == 0) ? 1k : 1t}
+rrnglate vdig rng {(late == 0) ? 1t : 1k}
+rmute mute 0 {(late == 0) ? 1k : 1t}
+rmutelate vdig mute {(late == 0) ? 1t : 1k}
+rsel0 sel0 0 1k
+rsel1 sel1 0 1k
+rsel2 sel2 0 1k
+rsel3 sel3 0 1k
+rsel4 sel4 0 1k
+rsel5 sel5 0 1k
+rsel6 sel6 0 1k
+rsel7 sel7 0 1k
+rsel8 sel8 0 1k
+rsel9 sel9 0 1k
+rsel10 sel10 0 1k
+rsel11 sel11 0 1k
+rsel12 sel12 0 1k
+rsel13 sel13 0 1k
 
 * quiet 50 ohm differential source
 rsourcep rfin_p 0 25
@@ -24,35 +49,50 @@ rloadp loadp 0 25
 rloadn loadn 0 25
 
 .control
-shell rm -f startup_fast.txt startup_slow.txt
+shell rm -f startup_fast.txt startup_slow.txt startup_late.txt
 set appendwrite
 
-* take the started core's branch current
-* The core is read at xn1, its replica of one input finger. An operating point that finds
-* the core off gives no reference, and the tables are then left unwritten.
+* take the started core's branch
+* The core current is read as the drop on its resistor, core_src, which the drawn bias
+* labels. An operating point that finds the core off gives no reference, and the tables
+* are then left unwritten.
 op
-let reference = @n.xdut.xbias.xn1.nsg13_hv_nmos[ids]
-let reference_ua = reference * 1e6
-echo "core_reference_ua = $&reference_ua"
-if reference_ua < 1
+let reference = v(xdut.xbias.core_src)
+let reference_mv = reference * 1e3
+echo "core_reference_mv = $&reference_mv"
+if reference_mv < 20
   echo "startup: the operating point found the core off"
   quit 1
 end
 set reference = "$&reference"
 
 * ramp in 1 us from 0 V
-save @n.xdut.xbias.xn1.nsg13_hv_nmos[ids]
+save v(xdut.xbias.core_src)
 tran 5n 21u 0 20n uic
 echo "# reference $reference ramp_end 1e-6" > startup_fast.txt
-wrdata startup_fast.txt @n.xdut.xbias.xn1.nsg13_hv_nmos[ids]
+wrdata startup_fast.txt v(xdut.xbias.core_src)
 
 * ramp in 1 ms from 0 V
 alterparam ramp=1m
 reset
-save @n.xdut.xbias.xn1.nsg13_hv_nmos[ids]
+save v(xdut.xbias.core_src)
 tran 50n 1.02m 0 200n uic
 echo "# reference $reference ramp_end 1e-3" > startup_slow.txt
-wrdata startup_slow.txt @n.xdut.xbias.xn1.nsg13_hv_nmos[ids]
+wrdata startup_slow.txt v(xdut.xbias.core_src)
+
+* ramp in 1 us with the logic supply 10 us late
+* Until vdig arrives no select is high, so only the mute dummy can take iref. Every
+* shifter resolves at once as vdig rises, where the default gear order collapsed the time
+* step, so this case runs at second order with a tighter truncation tolerance.
+alterparam ramp=1u
+alterparam late=10u
+reset
+option maxord=2 trtol=1
+save v(xdut.xbias.core_src) v(xdut.iref)
+tran 5n 31u 0 20n uic
+echo "# reference $reference ramp_end 11e-6" > startup_late.txt
+wrdata startup_late.txt v(xdut.xbias.core_src)
+meas tran iref_wait_max_v max v(xdut.iref) from=1u to=10u
 .endc
 
 .end

@@ -473,3 +473,88 @@ The decoder testbench first took the plain difference between the model's
 phases at adjacent codes. The model gives phase within -180 to 180 degrees,
 so a step across that boundary would have read as about 360 degrees and
 failed falsely. The step is now wrapped before it is checked.
+
+Extracted gain above the schematic's
+------------------------------------
+
+The merged extraction marked every device pre_layout = 0, which takes 10 nm
+(NMOS) and 24 nm (PMOS) off the model's overlap length and drops its fringe
+term. Those terms stand for the contact-to-gate capacitance, which the kit's
+Magic rules do not extract, because gate poly is a fet type there. The
+extracted whole circuit therefore gave more gain than the schematic, although
+drawn wiring can only add load. The merge also wrote each group of fingers as
+one instance with m, so a group of 190 input fingers took one mismatch draw
+where the schematic has 19 devices of 10 fingers.
+
+The extraction now writes every group of fingers as the schematic's devices
+(total w, l and ng, split by the schematic's instances) with the kit's default
+pre_layout, so the model's estimate applies once per device and Magic adds only
+the wiring. The top-code gain at tt, 27 C from the gain bench, with the input,
+bias and driver as schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Gain at 2 GHz
+     - Peak
+   * - schematic, without wire loads in any block
+     - 8.70 dB
+     - 8.73 dB at 2.05 GHz
+   * - old extraction (fingers with m, pre_layout = 0)
+     - 9.15 dB
+     - 9.15 dB at 2.00 GHz
+   * - new extraction
+     - 8.02 dB
+     - 8.29 dB at 1.95 GHz
+
+The old extraction lay 0.45 dB above the schematic because it removed about
+the same device capacitance that the wiring adds, and the tank, tuned on it,
+still peaked at 2.00 GHz. The new extraction lies below the schematic, and the
+added output capacitance moves the peak down by 50 MHz.
+
+Start-up of the select inputs with the logic supply
+---------------------------------------------------
+
+A first start-up bench fed the top select from the logic supply through the
+flip-flop's 1 kohm, so that it followed vdig. On the 1 ms ramp the input sat
+near the shifter's threshold for about 0.1 ms and the transient stopped at
+0.54 ms with the time step too small at sel14. The ramped cases keep the
+decoder's levels from the start, as before, and only the case with vdig late
+lets mute and rng follow vdig.
+
+Every shifter resolving at once
+-------------------------------
+
+With vdig arriving 10 us after VDD, all 17 shifters resolve together as vdig
+rises, and the default second-to-sixth order gear stopped at 10.6 us with the
+time step at 2.5e-20 s. That case now runs at second order with a truncation
+tolerance of 1, which completes at tt. A trapezoidal run also completed.
+
+Conditions compared as strings in ngspice
+-----------------------------------------
+
+The extended stability bench first chose the mode by ``if $mode =
+differential``. The control language evaluates both sides as vectors, so the
+run stopped on a missing vector named differential. The mode is now a number.
+
+Reference current unloaded before the logic supply
+--------------------------------------------------
+
+With VDD up and vdig still at 0 V, every shifter, the mute shifter included,
+powered up deselected, so no cell and no mute dummy took iref. In the start-up
+bench with vdig 10 us late, iref rose to 3.30 V, the supply, 2.2 us after the
+ramp began (tt, whole circuit with the extracted array). The mute shifter now
+powers up in mute.
+
+Range switches conducting together
+----------------------------------
+
+The range shifter holds rngh and rnghb low together during each edge, so both
+PMOS range switches of the bias conducted and tied vboc to VDD. The function
+bench, extended to change the range through the decoder at the top code, read
+the gain 30 ns after the range returned to full 0.207 dB below its settled
+value (tt, extracted array, schematic bias), against the 0.2 dB of the project
+row range_settle. Each range switch is now driven by its own inverter from the
+shifter output that is high only in its own range, so the two never conduct
+together.

@@ -50,25 +50,34 @@ expect_figures mu_attenuator {mu 50 twoport_passive.txt} {mu_min 4 mu_min_freq_g
 expect_failure mu_short_row {mu 50 twoport_short_row.txt}
 expect_failure mu_bad_reference {mu fifty twoport_passive.txt}
 
-expect_figures function_codes {function function_codes.txt mute_exit_high.txt} {codes_selected 15 codes_working 13 ladder_error_db 0.9}
-expect_figures function_reversed {function function_reversed.txt mute_exit_high.txt} {codes_selected 15 codes_working 13 ladder_error_db 0.9}
-expect_figures function_trend {function function_trend.txt mute_exit_high.txt} {codes_working 15 ladder_error_db 0.7}
-expect_figures function_unselected {function function_unselected.txt mute_exit_high.txt} {codes_selected 14 codes_working 12}
-expect_failure function_no_top {function function_no_top.txt mute_exit_high.txt}
-expect_failure function_duplicate {function function_duplicate.txt mute_exit_high.txt}
-expect_failure function_two_columns {function function_two_columns.txt mute_exit_high.txt}
-expect_failure function_no_mute_table {function function_codes.txt}
+expect_figures function_codes {function function_codes.txt mute_exit_high.txt range_settle_up.txt} {codes_selected 15 codes_working 13 ladder_error_db 0.9}
+expect_figures function_reversed {function function_reversed.txt mute_exit_high.txt range_settle_up.txt} {codes_selected 15 codes_working 13 ladder_error_db 0.9}
+expect_figures function_trend {function function_trend.txt mute_exit_high.txt range_settle_up.txt} {codes_working 15 ladder_error_db 0.7}
+expect_figures function_unselected {function function_unselected.txt mute_exit_high.txt range_settle_up.txt} {codes_selected 14 codes_working 12}
+expect_failure function_no_top {function function_no_top.txt mute_exit_high.txt range_settle_up.txt}
+expect_failure function_duplicate {function function_duplicate.txt mute_exit_high.txt range_settle_up.txt}
+expect_failure function_two_columns {function function_two_columns.txt mute_exit_high.txt range_settle_up.txt}
+expect_failure function_no_mute_table {function function_codes.txt range_settle_up.txt}
 
 set high {mute_exit_gain_30ns_db 8.45 mute_exit_settled_db 8.2 mute_exit_offset_db 0.25 mute_exit_error_db 0.25}
-expect_figures mute_exit_high {function function_codes.txt mute_exit_high.txt} $high
-expect_figures mute_exit_reversed {function function_codes.txt mute_exit_reversed.txt} $high
-expect_figures mute_exit_low {function function_codes.txt mute_exit_low.txt} {mute_exit_offset_db -0.3 mute_exit_error_db 0.3}
-expect_failure mute_exit_no_30 {function function_codes.txt mute_exit_no_30.txt}
-expect_failure mute_exit_not_muted {function function_codes.txt mute_exit_not_muted.txt}
-expect_failure mute_exit_not_selected {function function_codes.txt mute_exit_not_selected.txt}
-expect_failure mute_exit_no_level {function function_codes.txt mute_exit_no_level.txt}
-expect_failure mute_exit_two_columns {function function_codes.txt mute_exit_two_columns.txt}
-expect_failure mute_exit_close {function function_codes.txt mute_exit_close.txt}
+expect_figures mute_exit_high {function function_codes.txt mute_exit_high.txt range_settle_up.txt} $high
+expect_figures mute_exit_reversed {function function_codes.txt mute_exit_reversed.txt range_settle_up.txt} $high
+expect_figures mute_exit_low {function function_codes.txt mute_exit_low.txt range_settle_up.txt} {mute_exit_offset_db -0.3 mute_exit_error_db 0.3}
+expect_failure mute_exit_no_30 {function function_codes.txt mute_exit_no_30.txt range_settle_up.txt}
+expect_failure mute_exit_not_muted {function function_codes.txt mute_exit_not_muted.txt range_settle_up.txt}
+expect_failure mute_exit_not_selected {function function_codes.txt mute_exit_not_selected.txt range_settle_up.txt}
+expect_failure mute_exit_no_level {function function_codes.txt mute_exit_no_level.txt range_settle_up.txt}
+expect_failure mute_exit_two_columns {function function_codes.txt mute_exit_two_columns.txt range_settle_up.txt}
+expect_failure mute_exit_close {function function_codes.txt mute_exit_close.txt range_settle_up.txt}
+
+set range_up {range_settle_up_db -0.15 range_settle_down_db 0.1 range_settle_error_db 0.15}
+expect_figures range_settle_up {function function_codes.txt mute_exit_high.txt range_settle_up.txt} $range_up
+expect_figures range_settle_reversed {function function_codes.txt mute_exit_high.txt range_settle_reversed.txt} $range_up
+expect_figures range_settle_down {function function_codes.txt mute_exit_high.txt range_settle_down.txt} {range_settle_up_db 0.1 range_settle_down_db -0.3 range_settle_error_db 0.3}
+foreach case {no_30 close not_moved polarity three_columns} {
+    expect_failure range_settle_$case {function function_codes.txt mute_exit_high.txt range_settle_$case.txt}
+}
+expect_failure range_settle_no_file {function function_codes.txt mute_exit_high.txt range_settle_absent.txt}
 
 set stress {overstress_devices_stress_code 2 overstress_devices_stress_mute 2 short_channel_peak_v 3.55 overstress_devices 3}
 expect_figures stress_code_first {stress stress_code.txt stress_mute.txt} $stress

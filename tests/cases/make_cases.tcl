@@ -135,6 +135,17 @@ write_case mute_exit_no_level.txt {"30 8.45 1.0" "90 8.2 1.0"}
 write_case mute_exit_close.txt {"# mute_level 1.0" "30 8.45 1.0" "40 8.2 1.0"}
 write_case mute_exit_two_columns.txt {"# mute_level 1.0" "30 8.45" "90 8.2"}
 
+# gain after a range change: range ns_since_range_set gain rng_fraction
+set range_rows {"1 86 8.2 1.0" "0 30 6.0 0.0" "0 72 5.9 0.0" "1 30 8.05 0.98"}
+write_case range_settle_up.txt $range_rows
+write_case range_settle_reversed.txt [lreverse $range_rows]
+write_case range_settle_down.txt {"1 86 8.2 1.0" "0 30 5.6 0.02" "0 72 5.9 0.0" "1 30 8.3 1.0"}
+write_case range_settle_no_30.txt {"1 86 8.2 1.0" "0 25 6.0 0.0" "0 72 5.9 0.0" "1 30 8.05 1.0"}
+write_case range_settle_close.txt {"1 86 8.2 1.0" "0 30 6.0 0.0" "0 40 5.9 0.0" "1 30 8.05 1.0"}
+write_case range_settle_not_moved.txt {"1 86 8.2 1.0" "0 30 8.2 1.0" "0 72 8.2 1.0" "1 30 8.2 1.0"}
+write_case range_settle_polarity.txt {"1 86 5.9 1.0" "0 30 8.1 0.0" "0 72 8.2 0.0" "1 30 5.95 1.0"}
+write_case range_settle_three_columns.txt {"1 86 8.2" "0 30 6.0" "0 72 5.9" "1 30 8.05"}
+
 # operating-point listings in the layout of 'show n : l vgs vds' with altshow set
 proc show_device {name model l vgs vds} {
     list "$name:" [format "    %-19s= %s" model $model] \
