@@ -15,8 +15,6 @@ xp1c vbp vbpc mirror_ref vdd sg13_hv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps
 xrcasc vbp vbpc vss rppd w=1u l=69u $ 0.5 V at 28 uA sets the mirror source-drain voltage under every cascode
 xp2 mirror_core vbp vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ core mirror feeding xn1
 xp2c vcn vbpc mirror_core vdd sg13_hv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ core cascode feeding xn1
-xwvbp vbp vdd cparasitic c=50f $ gate bus
-xwvbpc vbpc vdd cparasitic c=50f $ gate bus
 
 * Start-up
 * The pull-up stack draws about 0.5 uA for good. Once the core runs, xnsense holds kick low and xnkick is reverse biased.
@@ -55,9 +53,15 @@ xphalf half_mid vbo vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=
 xphalfc iref half_gate half_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ gate switched by the range
 
 * Switch the range half
-* Only the cascode gate is switched, to keep the switch charge off vbo.
-xpsw_on half_gate rnghb vboc vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ passes vboc in the full range, rated length
-xpsw_off half_gate rngh vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the cascode gate to vdd in the half range, rated length
+* Only the cascode gate is switched, to keep the switch charge off vbo. The range shifter
+* holds rngh and rnghb low together during its edges, so each PMOS switch is driven through
+* its own inverter and conducts only while its select is high. The two never conduct together.
+xpsw_on half_gate switch_on_gate vboc vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ passes vboc in the full range, rated length
+xpsw_off half_gate switch_off_gate vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the cascode gate to vdd in the half range, rated length
+xpinv_on switch_on_gate rngh vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns xpsw_on off unless rngh is high, rated length
+xninv_on switch_on_gate rngh vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns xpsw_on on while rngh is high, rated length
+xpinv_off switch_off_gate rnghb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns xpsw_off off unless rnghb is high, rated length
+xninv_off switch_off_gate rnghb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns xpsw_off on while rnghb is high, rated length
 
 * Mute dummy
 * In mute no cell steers iref, so xmute passes it to a copy of the top cell's mirror diode.
