@@ -184,7 +184,7 @@ proc measure_compression {path} {
 }
 
 # start-up: '# reference AMPS ramp_end SECONDS', then time current
-proc measure_settle {paths} {
+proc measure_settle {paths {name settle_us}} {
     set worst 0.0
     foreach path $paths {
         lassign [read_table $path 2] rows comments
@@ -221,7 +221,7 @@ proc measure_settle {paths} {
         set settle [expr {$last_outside eq "" ? 0.0 : max(0.0, $last_outside - $ramp_end)}]
         set worst [expr {max($worst, $settle)}]
     }
-    figure settle_us [expr {$worst * 1e6}]
+    figure $name [expr {$worst * 1e6}]
 }
 
 # Edwards-Sinsky mu: freq z11 z12 z21 z22 as re im pairs, reference ohms
@@ -476,7 +476,7 @@ proc measure_stress {paths} {
     figure overstress_devices [llength $flagged]
 }
 
-set usage "usage: measure.tcl gain|drift|compression FILE, function CODES MUTE, settle|stress|array_step FILE..., mu OHMS FILE..."
+set usage "usage: measure.tcl gain|drift|compression FILE, function CODES MUTE, settle \[--name FIGURE\] FILE..., stress|array_step FILE..., mu OHMS FILE..."
 if {$argc < 2} {
     fail $usage
 }
@@ -494,7 +494,16 @@ switch -- [lindex $argv 0] {
     }
     stress      { measure_stress $paths }
     array_step  { measure_array_step $paths }
-    settle      { measure_settle $paths }
+    settle {
+        if {[lindex $paths 0] eq "--name"} {
+            if {[llength $paths] < 3 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $paths 1]]} {
+                fail $usage
+            }
+            measure_settle [lrange $paths 2 end] [lindex $paths 1]
+        } else {
+            measure_settle $paths
+        }
+    }
     mu {
         if {$argc < 3} {
             fail $usage

@@ -16,6 +16,10 @@ drc off
 # read the GDS and flatten it
 # The GDS is read rather than the .mag files, because extraction from the
 # generated .mag cells gave coupling capacitances about a hundred times too large.
+# Resistors are recognized only where their poly and the EXTBlock drawn
+# over them meet in one cell, so both are flattened as the GDS is read.
+gds flatglob rppd_*
+gds flatglob *_extblock
 gds read $cell.gds
 load $cell
 select top cell
@@ -70,11 +74,11 @@ if {![regsub -line "^\\.subckt ${cell}_flat\\s*\$" $text ".subckt $cell $ports" 
 source [file join $root layout merge_fingers.tcl]
 lassign [merge_fingers $text [schematic_mos $schematic $cell]] text channels
 
-# take the channel area back off each gate's capacitance to vss
-# The kit's Magic rules give poly its field capacitance to the substrate over
-# the channel too (allpoly takes in the fet types), although the model
-# already carries the gate capacitance there. Every MOS would count its
-# W L twice, about 200 fF on each gate line.
+# take the channel area back off each gate's capacitance to its bulk
+# The kit's Magic rules give poly its field capacitance to the substrate or
+# well over the channel too (allpoly takes in the fet types), although the
+# model already carries the gate capacitance there. Every MOS would count its
+# W L twice, about 200 fF on each gate line of the array.
 set rules [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
 set handle [open $rules r]
 set found [regexp -line {^\s*defaultareacap\s+allpoly\s+active\s+([0-9.]+)} [read $handle] -> poly_area_af]
@@ -83,17 +87,32 @@ if {!$found} {
     error "$cell: no poly area capacitance in $rules"
 }
 set scale {f 1e-3 p 1.0}
-dict for {gate area} $channels {
-    set pattern "^(C\\S*\\s+)($gate\\s+vss|vss\\s+$gate)\\s+(\[0-9.e+-\]+)(\[fp\])(.*)\$"
-    if {![regexp -line $pattern $text whole head pair value unit rest]} {
-        error "$cell: gate net $gate has no capacitance to vss"
+dict for {bulk gates} $channels {
+    dict for {gate area} $gates {
+        set pattern "^(C\\S*\\s+)($gate\\s+$bulk|$bulk\\s+$gate)\\s+(\[0-9.e+-\]+)(\[fp\])(.*)\$"
+        if {![regexp -line $pattern $text whole head pair value unit rest]} {
+            error "$cell: gate net $gate has no capacitance to $bulk"
+        }
+        set corrected [expr {$value * [dict get $scale $unit] - $poly_area_af * $area * 1e-6}]
+        if {$corrected <= 0.0} {
+            error "$cell: gate net $gate has less capacitance to $bulk than its channel area gives"
+        }
+        set text [string map [list $whole "$head$pair [format %.5g $corrected]p$rest"] $text]
     }
-    set corrected [expr {$value * [dict get $scale $unit] - $poly_area_af * $area * 1e-6}]
-    if {$corrected <= 0.0} {
-        error "$cell: gate net $gate has less capacitance to vss than its channel area gives"
-    }
-    set text [string map [list $whole "$head$pair [format %.5g $corrected]p$rest"] $text]
 }
+
+# number every device once
+# The merged MOS are numbered afresh, and the resistors and capacitors keep
+# Magic's numbers, which would repeat theirs.
+set index 0
+set numbered {}
+foreach line [split $text \n] {
+    if {[regsub {^X\S+} $line "X$index" line]} {
+        incr index
+    }
+    lappend numbered $line
+}
+set text [join $numbered \n]
 
 set handle [open $cell.spice w]
 puts -nonewline $handle $text

@@ -145,8 +145,8 @@ proc schematic_split {schematic drain gate source bulk model width length count}
 # kit's default pre_layout, so the model's estimate of the contact-to-gate
 # capacitance, which the extraction rules do not give, applies once per device
 # as in the schematic.
-# Returns the merged text and a dict of each gate net's channel area in um2
-# (vss left out).
+# Returns the merged text and a dict of each bulk net's gate nets with their
+# channel area in um2 (a gate on its own bulk left out).
 proc merge_fingers {text {schematic {}}} {
     set devices {}
     set before {}
@@ -199,11 +199,11 @@ proc merge_fingers {text {schematic {}}} {
                 [expr {$sum_as * $share}] [expr {$sum_ps * $share}] [expr {$width * $fingers}] $length $fingers]
             incr index
         }
-        if {$gate ne "vss"} {
-            if {![dict exists $channels $gate]} {
-                dict set channels $gate 0.0
+        if {$gate ne $bulk} {
+            if {![dict exists $channels $bulk $gate]} {
+                dict set channels $bulk $gate 0.0
             }
-            dict set channels $gate [expr {[dict get $channels $gate] + $width * $length * $count}]
+            dict set channels $bulk $gate [expr {[dict get $channels $bulk $gate] + $width * $length * $count}]
         }
     }
     return [list [join [concat $lines $after] \n] $channels]

@@ -43,6 +43,14 @@ expect_figures settle_slow_first {settle settle_slow_ramp.txt settle_fast_ramp.t
 expect_figures settle_slow_alone {settle settle_slow_ramp.txt} {settle_us 1.13}
 expect_failure settle_never {settle settle_never.txt}
 expect_failure settle_no_reference {settle settle_no_reference.txt}
+expect_figures settle_named_fast_first {settle --name startup_us settle_fast_ramp.txt settle_slow_ramp.txt} {startup_us 3.494}
+expect_figures settle_named_slow_first {settle --name startup_us settle_slow_ramp.txt settle_fast_ramp.txt} {startup_us 3.494}
+expect_figures settle_named_slow_alone {settle --name startup_us settle_slow_ramp.txt} {startup_us 1.13}
+expect_figures settle_named_iref {settle --name startup_us settle_iref_fast.txt settle_slow_ramp.txt} {startup_us 2.192}
+expect_figures settle_named_iref_last {settle --name startup_us settle_slow_ramp.txt settle_iref_fast.txt} {startup_us 2.192}
+expect_failure settle_named_never {settle --name startup_us settle_never.txt}
+expect_failure settle_named_no_file {settle --name startup_us}
+expect_failure settle_named_garbled_name {settle --name 3x settle_slow_ramp.txt}
 
 expect_figures mu_rising {mu 50 twoport_rising.txt} {mu_min 0.333333 mu_min_freq_ghz 3}
 expect_figures mu_falling {mu 50 twoport_falling.txt} {mu_min 0.333333 mu_min_freq_ghz 3}

@@ -48,8 +48,8 @@ if {$line ne ""} {
 }
 set dummy [lindex [lsearch -all -inline $lines "* vss vss vss vss *"] 0]
 check "three: nano prefix read" [expr {$dummy ne "" && [near [finger_number $dummy as 2] 8518.28]}]
-check "three: channel area of g" [expr {[dict exists $channels g] && [near [dict get $channels g] 5.4]}]
-check "three: no channel for vss" [expr {![dict exists $channels vss]}]
+check "three: channel area of g" [expr {[dict exists $channels vss g] && [near [dict get $channels vss g] 5.4]}]
+check "three: no channel for a gate on its bulk" [expr {![dict exists $channels vss vss]}]
 check "three: capacitor kept" [regexp -line {^C0 g vss 1.5f$} $text]
 
 # the schematic, flattened: two devices on a g b and the inner PMOS under its instance name
@@ -71,13 +71,18 @@ if {$two ne "" && $one ne ""} {
     check "split: drain area two thirds" [near [finger_number $two ad 2] [expr {3.35 * 2 / 3}]]
     check "split: drain area one third" [near [finger_number $one ad 2] [expr {3.35 / 3}]]
 }
-check "split: channel area unchanged" [near [dict get $channels g] 5.4]
+check "split: channel area unchanged" [near [dict get $channels vss g] 5.4]
 
 # split by size: six fingers of the ng 3 PMOS on the extraction's own nets
 lassign [merge_fingers [read_case fingers_inner.spice] $schematic] text channels
 set lines [regexp -all -inline -line {^X.*$} $text]
 check "size: two devices of ng 3" [expr {[llength $lines] == 2 && [llength [lsearch -all $lines "*w=6u l=0.5u ng=3"]] == 2}]
 check "size: four fingers do not fit ng 3" [catch {merge_fingers [read_case fingers_odd.spice] $schematic}]
+
+# channel area under each gate, kept apart by bulk: 2 x 2 x 0.5 um2 in the well, 4 x 0.45 um2 on vss
+lassign [merge_fingers [read_case fingers_well.spice]] text channels
+check "well: PMOS channel on vdd" [expr {[dict exists $channels vdd g] && [near [dict get $channels vdd g] 2.0]}]
+check "well: NMOS channel on vss" [expr {[dict exists $channels vss g] && [near [dict get $channels vss g] 1.8]}]
 
 # inputs that must fail
 foreach case {fingers_garbled.spice fingers_merged.spice fingers_none.spice} {

@@ -70,6 +70,7 @@ proc settle_case {name reference ramp_end last_outside stays} {
 settle_case settle_fast_ramp.txt 1e-5 1e-6 4.5e-6 0
 settle_case settle_slow_ramp.txt 1e-5 1e-3 1.0012e-3 0
 settle_case settle_never.txt 1e-5 1e-6 0 1
+settle_case settle_iref_fast.txt 5e-4 1e-6 3.2e-6 0
 write_case settle_no_reference.txt {"0 0" "1e-6 1e-5"}
 
 # two-ports as Z parameters
