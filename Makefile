@@ -23,7 +23,7 @@ $(DECODER): rtl/traga_decoder.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# cell array GDS, .mag files and merged extraction under build/layout
+# cell array and bias GDS, .mag files and merged extractions under build/layout
 # Magic ends with status 0 after an error in its script, so each output is
 # removed first and must be there afterwards.
 layout:
@@ -32,10 +32,16 @@ layout:
 	test -s build/layout/traga_array.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
 	test -s build/layout/traga_array.spice
+	rm -f build/layout/traga_bias.gds build/layout/traga_bias.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/traga_bias.tcl
+	test -s build/layout/traga_bias.gds
+	EXTRACT_CELL=traga_bias magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
+	test -s build/layout/traga_bias.spice
 
-# layout picture for the documents, from the GDS that make layout writes
+# layout pictures for the documents, from the GDS that make layout writes
 picture:
 	$(PYTHON_EXE) layout/render.py build/layout/traga_array.gds doc/traga_array_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/traga_bias.gds doc/traga_bias_layout.png
 
 gain: build layout
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0 -j $(CORES)

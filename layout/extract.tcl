@@ -114,6 +114,37 @@ foreach line [split $text \n] {
 }
 set text [join $numbered \n]
 
+# drop the capacitance of nets that no device touches
+# Magic gives each resistor body a net of its own, which only capacitors
+# reach, so the simulator finds those nodes floating. The kit's rppd model
+# carries the body's capacitance to the substrate itself.
+set touched [dict create]
+foreach port $ports {
+    dict set touched $port 1
+}
+foreach line [split $text \n] {
+    if {[regexp {^X\S+\s+(.*)$} $line -> rest]} {
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            dict set touched $word 1
+        }
+    }
+}
+set kept {}
+set dropped 0
+foreach line [split $text \n] {
+    if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s} $line -> first second]
+            && (![dict exists $touched $first] || ![dict exists $touched $second])} {
+        incr dropped
+        continue
+    }
+    lappend kept $line
+}
+set text [join $kept \n]
+puts "$cell: dropped $dropped capacitors of nets that no device touches"
+
 set handle [open $cell.spice w]
 puts -nonewline $handle $text
 close $handle

@@ -1,4 +1,4 @@
-# Traga array layout picture
+# Traga layout pictures
 
 import os
 import sys
@@ -8,21 +8,18 @@ import klayout.lay as lay
 
 source = sys.argv[1] if len(sys.argv) > 1 else "build/layout/traga_array.gds"
 target = sys.argv[2] if len(sys.argv) > 2 else "doc/traga_array_layout.png"
-page_path = os.path.join(os.path.dirname(source), "traga_array_page.gds")
+page_path = os.path.splitext(source)[0] + "_page.gds"
 
 notes = (200, 0)
+layers = [(1, 0), (30, 0), (50, 0), (67, 0)]
+size = (1600, 360)
 
-# turn the column on its side, cell 0 on the left
 layout = db.Layout()
 layout.read(source)
-column = layout.top_cell()
-page = layout.create_cell("page")
-page.insert(db.DCellInstArray(column.cell_index(), db.DTrans(db.DTrans.R90, 0, 0)))
-box = page.dbbox()
-
-# name the ends of the stack and the buses
+top = layout.top_cell()
 text = db.TextGenerator.default_generator()
 note_layer = layout.layer(*notes)
+page = layout.create_cell("page")
 
 
 def note(words, x, y, size):
@@ -31,23 +28,32 @@ def note(words, x, y, size):
     page.shapes(note_layer).insert(shapes)
 
 
-note("cell 0", box.left, box.top + 4, 12)
-note("cell 14", box.right - 75, box.top + 4, 12)
-for name, y in (("gn", 13.0), ("outn", 4.5), ("outp", -4.5), ("gp", -13.0)):
-    note(name, box.left - 40, y - 3, 6)
+if top.name == "traga_array":
+    # turn the column on its side, cell 0 on the left, and name the ends
+    # of the stack and the buses
+    page.insert(db.DCellInstArray(top.cell_index(), db.DTrans(db.DTrans.R90, 0, 0)))
+    box = page.dbbox()
+    note("cell 0", box.left, box.top + 4, 12)
+    note("cell 14", box.right - 75, box.top + 4, 12)
+    for name, y in (("gn", 13.0), ("outn", 4.5), ("outp", -4.5), ("gp", -13.0)):
+        note(name, box.left - 40, y - 3, 6)
+else:
+    # any other block upright, with poly, the MIM plates and TopMetal1 too
+    page.insert(db.DCellInstArray(top.cell_index(), db.DTrans()))
+    box = page.dbbox()
+    layers = [(1, 0), (5, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)]
+    size = (int(800 * box.width() / box.height()), 800)
 layout.write(page_path)
 
 # draw the chosen layers, the buses last
 view = lay.LayoutView()
 view.load_layout(page_path, False)
 view.active_cellview().cell_name = "page"
-for (layer, datatype), colour, pattern in (
-    ((1, 0), 0x2e8b57, 0),
-    ((30, 0), 0x4f81bd, 0),
-    ((50, 0), 0xc0504d, 0),
-    ((67, 0), 0xf0a030, 0),
-    (notes, 0x000000, 0),
-):
+colours = {(1, 0): 0x2e8b57, (5, 0): 0xb22222, (30, 0): 0x4f81bd, (50, 0): 0xc0504d,
+           (67, 0): 0xf0a030, (36, 0): 0x8064a2, (126, 0): 0x9bbb59, notes: 0x000000}
+for (layer, datatype) in layers + [notes]:
+    colour = colours[(layer, datatype)]
+    pattern = 0
     properties = lay.LayerProperties()
     properties.source = f"{layer}/{datatype}@1"
     properties.fill_color = colour
@@ -59,5 +65,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(target, 1600, 360)
+view.save_image(target, *size)
 print(f"wrote {target}")
