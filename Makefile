@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/traga.toml
 ARRAY_CONFIG := signoff/traga_array.toml
+BLOCK_CONFIGS := $(ARRAY_CONFIG) signoff/traga_bias.toml
 CROSSINGS := scripts/crossings.toml
 DECODER := build/traga_decoder.vvp
 CORES ?= $(shell nproc)
@@ -23,25 +24,23 @@ $(DECODER): rtl/traga_decoder.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# cell array and bias GDS, .mag files and merged extractions under build/layout
+# GDS, .mag files and merged extraction of each drawn block under build/layout
 # Magic ends with status 0 after an error in its script, so each output is
-# removed first and must be there afterwards.
-layout:
-	rm -f build/layout/traga_array.gds build/layout/traga_array.spice
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/traga_array.tcl
-	test -s build/layout/traga_array.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
-	test -s build/layout/traga_array.spice
-	rm -f build/layout/traga_bias.gds build/layout/traga_bias.spice
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/traga_bias.tcl
-	test -s build/layout/traga_bias.gds
-	EXTRACT_CELL=traga_bias magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
-	test -s build/layout/traga_bias.spice
+# removed first and must be there afterwards. The blocks are drawn one after
+# another, because each extraction clears the .ext files of the folder.
+DRAWN := traga_array traga_bias
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%:
+	rm -f build/layout/$*.gds build/layout/$*.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl
+	test -s build/layout/$*.gds
+	EXTRACT_CELL=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
+	test -s build/layout/$*.spice
 
 # layout pictures for the documents, from the GDS that make layout writes
 picture:
-	$(PYTHON_EXE) layout/render.py build/layout/traga_array.gds doc/traga_array_layout.png
-	$(PYTHON_EXE) layout/render.py build/layout/traga_bias.gds doc/traga_bias_layout.png
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 gain: build layout
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0 -j $(CORES)
@@ -73,16 +72,18 @@ model-params: build layout
 compression:
 	tclsh model/compression.tcl table model/traga_tt.txt build/model/compression_table.txt
 
-# sign off the drawn array beside the whole driver; both run, and either failing fails
-# The array's run is mostly its serial DRC, LVS and fault rebuild, so it takes two cores
-# beside the driver's benches. Both logs are printed when both are done, the array's
-# first, so that the last verdict printed is the whole driver's.
+# sign off the drawn blocks beside the whole driver; all run, and any failing fails
+# The blocks' runs are mostly serial DRC, LVS and extraction, so they take two cores
+# one after another beside the driver's benches. The logs are printed when all are
+# done, the blocks' first, so that the last verdict printed is the whole driver's.
 signoff: build layout
 	status=0; \
-	$(SIGNOFF) run $(ARRAY_CONFIG) -j 2 > build/array_signoff.log 2>&1 & array=$$!; \
+	( blocks=0; for config in $(BLOCK_CONFIGS); do \
+		$(SIGNOFF) run $$config -j 2 > build/$$(basename $$config .toml)_signoff.log 2>&1 || blocks=1; \
+	done; exit $$blocks ) & blocks=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(CORES) > build/traga_signoff.log 2>&1 || status=1; \
-	wait $$array || status=1; \
-	cat build/array_signoff.log build/traga_signoff.log; \
+	wait $$blocks || status=1; \
+	for config in $(BLOCK_CONFIGS) $(CONFIG); do cat build/$$(basename $$config .toml)_signoff.log; done; \
 	exit $$status
 
 # shortest benches at the crossings of the corner ranges, each at its own temperature, outside CI
