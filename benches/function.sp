@@ -5,10 +5,12 @@ Traga whole circuit with its decoder, codes stepped on clock edges
 
 .param vdd=3.3 vdig=1.2
 
-* Relaxed to the SPICE default tolerance, which halves the time points of this run. Every
-* figure here compares windows of the same run, so none of them moves with it. KLU keeps the
-* factorization cheap at the slow corner, where Sparse 1.3 pivots into six times the fill-in.
-.option method=gear reltol=1e-3 klu
+* The tolerance is relaxed from 1e-4 to 3e-4, which shortens the run by about a fifth.
+* At the SPICE default of 1e-3 the low codes read up to 0.9 dB further below AC than the
+* top code, and the ladder's error at tt grew to 1.04 dB, against 0.66 dB at 1e-4 and
+* 0.77 dB at 3e-4 (drawn array and bias). KLU keeps the factorization cheap at the slow corner, where Sparse
+* 1.3 pivots into six times the fill-in.
+.option method=gear reltol=3e-4 klu
 
 * supplies
 vsupply vdd 0 {vdd}

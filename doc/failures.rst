@@ -558,3 +558,16 @@ value (tt, extracted array, schematic bias), against the 0.2 dB of the project
 row range_settle. Each range switch is now driven by its own inverter from the
 shifter output that is high only in its own range, so the two never conduct
 together.
+
+Function ladder moved by the transient tolerance
+------------------------------------------------
+
+With the bias drawn and extracted, the function bench counted 14 codes at tt.
+The top code lay 1.04 dB above the ladder placed through the median code,
+although the AC steps were within 0.14 dB. The bench ran at the SPICE default
+tolerance of 1e-3, on the reasoning that its figures compare windows of one
+run. That does not hold across codes: against AC the low codes read 1.13 dB
+low and the top code 0.24 dB low. Pacing the bursts four times harder changed
+nothing, so the time step was not the cause. At a tolerance of 1e-4 the ladder's
+error was 0.66 dB, and at 3e-4 it was 0.77 dB. Each run took 6.0, 11.3 and
+9.2 minutes of wall time on the loaded machine. The bench now runs at 3e-4.
