@@ -2,12 +2,12 @@ Traga driver level shifters and cascode-gate switches
 
 .include ../ip/traga_driver.sp
 
-.param vdd=3.3 vdig=1.2 start=1 ramp=1u
+.param vdd=3.3 vdig=1.2 start=1 ramp=1u wait=0 release=1
 .option method=gear reltol=1e-4
 
 * supplies, flat unless start is 0
 vvdd vdd 0 dc {vdd} pwl(0 {start * vdd} {ramp} {vdd})
-vvdig vdig 0 dc {vdig} pwl(0 {start * vdig} {ramp} {vdig})
+vvdig vdig 0 dc {vdig} pwl(0 {start * vdig} {ramp + wait} {start * vdig} {2 * ramp + wait} {vdig})
 vvcas vcas 0 dc {0.75 * vdd} pwl(0 {0.75 * start * vdd} {ramp} {0.75 * vdd})
 
 * device under test
@@ -21,11 +21,12 @@ xdriver vdd vdig 0 vcas
 * flip-flop outputs with 100 ps edges through 1 kohm
 * Codes step 14, 13, mute, 14, 0 on clock edges at 10, 30, 50 and 70 ns, and the range is
 * half from 20 to 40 ns. In a ramp run (start = 0) the flip-flops sit in reset, muted in the
-* full range.
+* full range, until the release time. vdig may follow VDD after a wait.
 bcode14 ff14 0 v = start * v(vdig) * pwl(time, 0, 1, 10n, 1, 10.1n, 0, 50n, 0, 50.1n, 1, 70n, 1, 70.1n, 0)
 bcode13 ff13 0 v = start * v(vdig) * pwl(time, 0, 0, 10n, 0, 10.1n, 1, 30n, 1, 30.1n, 0)
 bcode0 ff0 0 v = start * v(vdig) * pwl(time, 0, 0, 70n, 0, 70.1n, 1)
 bmute ffm 0 v = v(vdig) * (1 - start + start * pwl(time, 0, 0, 30n, 0, 30.1n, 1, 50n, 1, 50.1n, 0))
++ * (time < release ? 1 : 0)
 brange ffr 0 v = v(vdig) * (1 - start + start * pwl(time, 0, 1, 20n, 1, 20.1n, 0, 40n, 0, 40.1n, 1))
 rff14 ff14 sel14 1k
 rff13 ff13 sel13 1k
@@ -148,6 +149,23 @@ foreach length 1u 1m
   echo "after_ramp_{$length}_muteh_v = $&muted"
   echo "after_ramp_{$length}_rngh_v = $&full"
 end
+
+* hold vdig at 0 V for 10 us after a 1 us VDD ramp, then leave reset
+alterparam start = 0
+alterparam ramp = 1u
+alterparam wait = 10u
+alterparam release = 13u
+reset
+save v(vdd) v(vdig) v(muteh) v(muteb) v(selh0) v(selh14) v(rngh)
+tran 2n 14u 0 20n uic
+meas tran waiting_muteh_v find v(muteh) at=10.9u
+meas tran waiting_muteb_v find v(muteb) at=10.9u
+meas tran waiting_muteh_min_v min v(muteh) from=1u to=10.9u
+meas tran waiting_muteb_max_v max v(muteb) from=1u to=10.9u
+meas tran waiting_selh14_v find v(selh14) at=10.9u
+meas tran reset_muteh_v find v(muteh) at=12.9u
+meas tran released_muteh_v find v(muteh) at=14u
+meas tran released_muteb_v find v(muteb) at=14u
 .endc
 
 .end

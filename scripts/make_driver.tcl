@@ -14,17 +14,11 @@ foreach {name value} $argv {
     set option($name) $value
 }
 
+source [file join [file dirname [file normalize [info script]]] driver_table.tcl]
+set driver_table::rule(decap_top_pf) $option(-decap)
+
 set z1 0.34
 set z2 0.38
-set farad_per_area 1.5e-3
-
-# rated lengths for a device with the full supply across it
-set nmos_length 0.6
-set pmos_length 0.5
-
-# cell 14 cascode-gate switches, scaled with the cells below it
-set pmos_width 128.0
-set nmos_width 32.0
 
 # one MOS line with its junctions
 proc mos {name drain gate source bulk kind width length fingers {reason ""}} {
@@ -51,32 +45,40 @@ proc mos {name drain gate source bulk kind width length fingers {reason ""}} {
     return $line
 }
 
-# inverter on VDD at the rated lengths
-proc inverter {name input output pmos nmos {reason ""}} {
-    global nmos_length pmos_length
-    set pmos_fingers [expr {max(1, int(ceil($pmos / 6.0)))}]
-    set nmos_fingers [expr {max(1, int(ceil($nmos / 6.0)))}]
-    list [mos xp$name $output $input vdd vdd p $pmos $pmos_length $pmos_fingers $reason] \
-        [mos xn$name $output $input vss vss n $nmos $nmos_length $nmos_fingers]
+# write one device of the sizing table
+proc device_line {device} {
+    set reason [dict get $device reason]
+    switch -- [dict get $device type] {
+        mos {
+            dict with device {
+                set line [mos $name $drain $gate $source $bulk $kind $w $l $ng]
+            }
+        }
+        mim {
+            dict with device {
+                set line [format "%s %s %s cap_cmim w=%gu l=%gu" $name $top $bottom $side $side]
+            }
+        }
+        rppd {
+            dict with device {
+                set line [format "%s %s %s %s rppd w=%gu l=%gu b=0" $name $plus $minus $bulk $w $l]
+            }
+        }
+    }
+    if {$reason ne ""} {
+        append line "  \$ $reason"
+    }
+    return $line
 }
 
-# two-input NOR on VDD at the rated lengths
-proc nor {name first second output pmos nmos second_nmos {reason ""}} {
-    global nmos_length pmos_length
-    set fingers [expr {max(1, int(ceil($second_nmos / 6.0)))}]
-    list [mos xp${name}a ${name}_mid $first vdd vdd p $pmos $pmos_length 1 $reason] \
-        [mos xp${name}b $output $second ${name}_mid vdd p $pmos $pmos_length 1] \
-        [mos xn${name}a $output $first vss vss n $nmos $nmos_length 1] \
-        [mos xn${name}b $output $second vss vss n $second_nmos $nmos_length $fingers]
-}
-
-# two-input NAND on VDD at the rated lengths, the second input nearer the output
-proc nand {name first second output pmos nmos second_nmos {reason ""}} {
-    global nmos_length pmos_length
-    list [mos xp${name}a $output $first vdd vdd p $pmos $pmos_length 1 $reason] \
-        [mos xp${name}b $output $second vdd vdd p $pmos $pmos_length 1] \
-        [mos xn${name}a ${name}_mid $first vss vss n $nmos $nmos_length 1] \
-        [mos xn${name}b $output $second ${name}_mid vss n $second_nmos $nmos_length 1]
+proc shifter_lines {devices names} {
+    set result {}
+    foreach device $devices {
+        if {[dict get $device name] in $names} {
+            lappend result [device_line $device]
+        }
+    }
+    return $result
 }
 
 set lines [list "* Traga select level shifters and cascode-gate switches" "" \
@@ -104,52 +106,65 @@ foreach port $ports {
 }
 lappend lines $line ""
 
-# write the level shifter
-lappend lines ".subckt traga_driver_shifter vdd vdig vss in outh outhb" ""
-lappend lines "* Sizing rule: every device with VDD across it is at L = $nmos_length um (NMOS) or $pmos_length um"
-lappend lines "* (PMOS) or longer, the lengths rated for 3.3 V. Only the input inverter runs on vdig." ""
-lappend lines "* invert the input on vdig"
-lappend lines [mos xmpi inb in vdig vdig p 4 0.4 1 "twice the NMOS width, the thick-oxide PMOS is weak at 1.08 V of drive"]
-lappend lines [mos xmni inb in vss vss n 2 0.45 1 "only drives xmn2"]
+# write both level shifters
+set nmos_length $driver_table::rule(nmos_length)
+set pmos_length $driver_table::rule(pmos_length)
+foreach {state cell} {deselected traga_driver_shifter muted traga_driver_shifter_muted} {
+    set devices [driver_table::shifter $state]
+    lappend lines ".subckt $cell vdd vdig vss in outh outhb" ""
+    lappend lines "* Sizing rule: every device with VDD across it is at L = $nmos_length um (NMOS) or $pmos_length um"
+    lappend lines "* (PMOS) or longer, the lengths rated for 3.3 V. Only the input inverter runs on vdig." ""
+    lappend lines "* invert the input on vdig"
+    lappend lines {*}[shifter_lines $devices {xmpi xmni}]
 
-lappend lines "" "* resolve the level on VDD"
-lappend lines [mos xmn1 a in vss vss n 16 $nmos_length 2 "strong pull-down against xmp1 with 1.08 V of drive at ss, -40 C, 3.6 V"]
-lappend lines [mos xmn2 b inb vss vss n 16 $nmos_length 2 "matches xmn1"]
-lappend lines "* Skew the latch towards a high, so that it powers up deselected while vdig is still low."
-lappend lines "* The gate of xmp1 alone couples b to vdd more than a, so a small MIM ties a to vdd."
-lappend lines [mos xmp1 a b vdd vdd p 1.5 1.0 1 "three times xmp2 for the power-up state"]
-lappend lines "xcpower a vdd cap_cmim w=7u l=7u  \$ about 75 fF, far above the gate loads on a, so a follows a rising vdd"
-lappend lines [mos xmp2 b a vdd vdd p 0.5 1.0 1 "long and narrow, about a fifth of the xmn2 current at ss, -40 C"]
+    lappend lines "" "* resolve the level on VDD"
+    lappend lines {*}[shifter_lines $devices {xmn1 xmn2}]
+    if {$state eq "deselected"} {
+        lappend lines "* Skew the latch towards a high, so that it powers up deselected while vdig is still low."
+        lappend lines "* The gate of xmp1 alone couples b to vdd more than a, so a small MIM ties a to vdd."
+        lappend lines "* The keepers pull the other node down, so it never floats while vdig is low."
+    } else {
+        lappend lines "* Skew the latch towards b high, so that mute powers up asserted while vdig is still low"
+        lappend lines "* and the bias has a load for its reference current. It is the shifter above with the"
+        lappend lines "* pull-up sizes swapped and the MIM on b. The keepers pull a down, where the gate coupling"
+        lappend lines "* of the select and NAND PMOS would hold it near half of vdd. Entering mute is still the"
+        lappend lines "* fast edge."
+    }
+    lappend lines {*}[shifter_lines $devices {xmp1 xcpower xmp2 xmk1 xmk2}]
 
-lappend lines "" "* sense the select edge"
-lappend lines "* Node a falls hard on select and rises slowly behind xcpower on deselect, which starts the"
-lappend lines "* delay below. It also follows vdd at power-up, so every later node starts deselected."
-lappend lines {*}[inverter select a select 4 1 "high threshold, a small load on a beside xcpower"]
+    lappend lines "" "* sense the select edge"
+    if {$state eq "deselected"} {
+        lappend lines "* Node a falls hard on select and rises slowly behind xcpower on deselect, which starts the"
+        lappend lines "* delay below. It also follows vdd at power-up, so every later node starts deselected."
+    } else {
+        lappend lines "* Node a falls hard on select and rises slowly through the narrow xmp1 on deselect, which"
+        lappend lines "* starts the delay below. It stays low at power-up, so every later node starts muted."
+    }
+    lappend lines {*}[shifter_lines $devices {xpselect xnselect}]
 
-lappend lines "" "* delay the deselect edge"
-lappend lines "* The pull-up runs through rppd into a MIM, so the old cell's steering stays on for a few ns"
-lappend lines "* after the new cell's has made. The pull-down is direct and keeps the select edge fast."
-lappend lines [mos xplate late_top select vdd vdd p 2 $pmos_length 1]
-lappend lines "xrlate late_top late vss rppd w=0.5u l=26u b=0  \$ about 13.5 kohm"
-lappend lines "xclate late vss cap_cmim w=5.8u l=5.8u  \$ about 50 fF"
-lappend lines [mos xnlate late select vss vss n 4 $nmos_length 1 "clears xclate in about 0.2 ns"]
-lappend lines "" "* order the outputs"
-lappend lines "* Node outhb falls two stages after a, and outh rises only once outhb is low. On deselect"
-lappend lines "* outh falls as late crosses the NOR's threshold, and outhb rises only after late has also"
-lappend lines "* passed the NAND's higher one. The order runs one way only, because a loop of two gates"
-lappend lines "* left the whole circuit without a DC operating point."
-lappend lines {*}[nand done a late done 8 4 2 "fast rise on select into the outhb inverter; the weak late NMOS sets a high threshold"]
-lappend lines {*}[inverter drive done outhb 12 24 "its fall is on the select path and drives about 0.5 pF of switch gates at cell 14"]
-lappend lines {*}[nor hold late outhb outh 4 2 16 "drives the steering gate directly; the strong outhb NMOS holds outh low until outhb is nearly down"]
-lappend lines "" ".ends traga_driver_shifter" ""
+    lappend lines "" "* delay the deselect edge"
+    lappend lines "* The pull-up runs through rppd into a MIM, so the old cell's steering stays on for a few ns"
+    lappend lines "* after the new cell's has made. The pull-down is direct and keeps the select edge fast."
+    lappend lines {*}[shifter_lines $devices {xplate xrlate xclate xnlate}]
+
+    lappend lines "" "* order the outputs"
+    lappend lines "* Node outhb falls two stages after a, and outh rises only once outhb is low. On deselect"
+    lappend lines "* outh falls as late crosses the NOR's threshold, and outhb rises only after late has also"
+    lappend lines "* passed the NAND's higher one. The order runs one way only, because a loop of two gates"
+    lappend lines "* left the whole circuit without a DC operating point."
+    lappend lines {*}[shifter_lines $devices {xpdonea xpdoneb xndonea xndoneb xpdrive xndrive}]
+    lappend lines {*}[shifter_lines $devices {xpholda xpholdb xnholda xnholdb}]
+    lappend lines "" ".ends $cell" ""
+}
 
 # shift the selects, the range and mute
 lappend lines "* shift the selects, the range and mute"
-for {set k 0} {$k < 15} {incr k} {
-    lappend lines "xshift$k vdd vdig vss sel$k selh$k selhb$k traga_driver_shifter"
+foreach {in outh outhb state} $driver_table::signals {
+    set name [expr {$in eq "rng" ? "r" : ($in eq "mute" ? "m" : [string range $in 3 end])}]
+    set cell [expr {$state eq "muted" ? "traga_driver_shifter_muted" : "traga_driver_shifter"}]
+    lappend lines "xshift$name vdd vdig vss $in $outh $outhb $cell"
 }
-lappend lines "xshiftr vdd vdig vss rng rngh rnghb traga_driver_shifter"
-lappend lines "xshiftm vdd vdig vss mute muteh muteb traga_driver_shifter" ""
+lappend lines ""
 
 # switch and decouple every cascode gate
 lappend lines "* Sizing rule: the switches and decap of cell k are those of cell 14 scaled by 1.4125^(k - 14),"
@@ -160,30 +175,20 @@ lappend lines "* Keep the decaps small. The differential signal cancels on cg, w
 lappend lines "* share, so they only ground the common mode, and every turn-on takes their charge from vcas."
 lappend lines "* With 2 pF at cell 14 the sag of vcas left code 13 1.4 dB low 18 ns after its edge at ss,"
 lappend lines "* rppd bcs, 105 C and 3.0 V, where the input pair has the least headroom."
-lappend lines "* Every select output carries an estimated wire load of 20 fF." ""
+lappend lines "* The wiring of every output comes from the drawn block's extraction." ""
 for {set k 14} {$k >= 0} {incr k -1} {
-    set scale [expr {pow(1.4125, $k - 14)}]
+    set switch [driver_table::switch $k]
     lappend lines "* switch the cascode gate of cell $k"
-    foreach kind {p n} width [list $pmos_width $nmos_width] length [list $pmos_length $nmos_length] \
-        source {vcas vss} bulk {vcas vss} {
-        set scaled [expr {max(double([format %.2f [expr {$width * $scale}]]), 0.5)}]
-        set fingers [expr {max(1, int(ceil($scaled / 8.0)))}]
-        lappend lines [mos xmc$kind$k cg$k selhb$k $source $bulk $kind $scaled $length $fingers]
+    foreach kind {p n} source {vcas vss} {
+        set size [dict get $switch $kind]
+        lappend lines [mos xmc$kind$k cg$k selhb$k $source $source $kind [dict get $size w] [dict get $size l] [dict get $size ng]]
     }
-    set decap [expr {$option(-decap) * $scale}]
-    set plates [expr {max(1, int(ceil($decap / 6.3)))}]
-    set side [format %g [format %.1f [expr {sqrt($decap / $plates / $farad_per_area)}]]]
-    for {set i 0} {$i < $plates} {incr i} {
-        lappend lines "xcd${k}_$i cg$k vss cap_cmim w=${side}u l=${side}u"
+    set side [dict get $switch side]
+    for {set i 0} {$i < [dict get $switch plates]} {incr i} {
+        lappend lines [format "xcd%d_%d cg%d vss cap_cmim w=%gu l=%gu" $k $i $k $side $side]
     }
-    lappend lines "xcwh$k selh$k vss cparasitic c=20f"
-    lappend lines "xcwb$k selhb$k vss cparasitic c=20f" ""
+    lappend lines ""
 }
-lappend lines "* load the range and mute outputs"
-foreach node {rngh rnghb muteh muteb} {
-    lappend lines "xcw$node $node vss cparasitic c=20f"
-}
-lappend lines ""
 lappend lines ".ends traga_driver"
 
 set handle [open $option(-out) w]
