@@ -23,7 +23,7 @@ $(DECODER): rtl/traga_decoder.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# cell array GDS, .mag files and merged extraction under build/layout
+# cell array and driver GDS, .mag files and merged extractions under build/layout
 # Magic ends with status 0 after an error in its script, so each output is
 # removed first and must be there afterwards.
 layout:
@@ -32,6 +32,12 @@ layout:
 	test -s build/layout/traga_array.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
 	test -s build/layout/traga_array.spice
+	rm -f build/layout/traga_driver.gds build/layout/traga_driver.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/traga_driver.tcl
+	test -s build/layout/traga_driver.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/traga_driver.gds
+	EXTRACT_CELL=traga_driver magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
+	test -s build/layout/traga_driver.spice
 
 # layout picture for the documents, from the GDS that make layout writes
 picture:

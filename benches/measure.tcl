@@ -521,7 +521,81 @@ proc measure_stress {paths} {
     figure overstress_devices [llength $flagged]
 }
 
-set usage "usage: measure.tcl gain|drift|compression FILE, function CODES MUTE RANGE, settle|stress|array_step FILE..., mu|mu_all OHMS FILE..."
+# driver alone: code rng vdd vcas cg0..14 selh0..14 selhb0..14 rngh rnghb muteh muteb, one row
+# per window, code 15 for mute
+# A code works when every off cascode gate lies below 0.1 V, the selected one within 0.1 V of
+# vcas, and every shifted output within 0.1 V of the rail that the code and range ask for.
+proc measure_driver {path} {
+    lassign [read_table $path 53] rows
+    set worst_off 0.0
+    set worst_on 0.0
+    set worst_output 0.0
+    set working 0
+    foreach row $rows {
+        set code [lindex $row 0]
+        set range [lindex $row 1]
+        if {$code != int($code) || $code < 0 || $code > 15} {
+            fail "$path: '$code' is no code 0..15"
+        }
+        if {$range ni {0 1}} {
+            fail "$path: '$range' is no range 0 or 1"
+        }
+        set code [expr {int($code)}]
+        if {[info exists seen($code)]} {
+            fail "$path: code $code appears twice"
+        }
+        set seen($code) 1
+        lassign [lrange $row 2 3] vdd vcas
+        if {$vdd < 1.0} {
+            fail "$path: code $code has vdd at $vdd V"
+        }
+        set good 1
+        for {set k 0} {$k < 15} {incr k} {
+            set cg [lindex $row [expr {4 + $k}]]
+            set selh [lindex $row [expr {19 + $k}]]
+            set selhb [lindex $row [expr {34 + $k}]]
+            if {$k == $code} {
+                set error [expr {abs($cg - $vcas)}]
+                set worst_on [expr {max($worst_on, $error)}]
+                set expected {1 0}
+            } else {
+                set error [expr {$cg}]
+                set worst_off [expr {max($worst_off, $error)}]
+                set expected {0 1}
+            }
+            if {$error > 0.1} {
+                set good 0
+            }
+            foreach level [list $selh $selhb] high $expected {
+                set error [expr {abs($level - $high * $vdd)}]
+                set worst_output [expr {max($worst_output, $error)}]
+                if {$error > 0.1} {
+                    set good 0
+                }
+            }
+        }
+        set muted [expr {$code == 15}]
+        foreach level [lrange $row 49 52] high [list $range [expr {1 - $range}] $muted [expr {1 - $muted}]] {
+            set error [expr {abs($level - $high * $vdd)}]
+            set worst_output [expr {max($worst_output, $error)}]
+            if {$error > 0.1} {
+                set good 0
+            }
+        }
+        incr working $good
+    }
+    for {set code 0} {$code <= 15} {incr code} {
+        if {![info exists seen($code)]} {
+            fail "$path: code $code is missing"
+        }
+    }
+    figure cg_off_worst_v $worst_off
+    figure cg_on_error_v $worst_on
+    figure output_error_v $worst_output
+    figure codes_working $working
+}
+
+set usage "usage: measure.tcl gain|drift|compression FILE, function CODES MUTE RANGE, settle|stress|array_step FILE..., mu|mu_all OHMS FILE..., driver FILE"
 if {$argc < 2} {
     fail $usage
 }
@@ -540,6 +614,12 @@ switch -- [lindex $argv 0] {
     }
     stress      { measure_stress $paths }
     array_step  { measure_array_step $paths }
+    driver {
+        if {$argc != 2} {
+            fail $usage
+        }
+        measure_driver [lindex $paths 0]
+    }
     settle      { measure_settle $paths }
     mu {
         if {$argc < 3} {

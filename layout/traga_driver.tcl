@@ -550,6 +550,17 @@ proc draw_shifter {state cell} {
         stack [dict get $risers $net] $ntap_y
     }
 
+    # Label the inner nets, so that the flat extraction names them as the
+    # flattened schematic does (xshift0/late) and probes reach them.
+    foreach extent $extents {
+        lassign $extent net y low high
+        if {$net ni {in outh outhb vdd vss vdig} && ![info exists labelled($net)]} {
+            set labelled($net) 1
+            box [snap [expr {($low + $high) / 2.0}]] [snap $y] [snap [expr {($low + $high) / 2.0}]] [snap $y]
+            label $net c m3
+        }
+    }
+
     # MIMs
     mim $late_side $late_x $mid
     plate_vias [dict get $risers vss] $mid
@@ -648,6 +659,7 @@ foreach {in outh outhb state} $driver_table::signals {
     set cell [expr {$state eq "muted" ? "traga_driver_shifter_muted" : "traga_driver_shifter"}]
     box 0 [snap $base] 0 [snap $base]
     getcell $cell child 0 0 parent 0 [snap $base]
+    identify xshift[expr {$in eq "rng" ? "r" : ($in eq "mute" ? "m" : [string range $in 3 end])}]
 
     # switches of a select, or the outputs run out to the right edge
     if {[regexp {^sel([0-9]+)$} $in -> k]} {

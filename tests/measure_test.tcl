@@ -98,4 +98,19 @@ expect_failure array_garbled {array_step array_garbled.txt array_even.txt}
 expect_failure array_no_file {array_step array_even.txt no_such_file.txt}
 expect_failure array_one_table {array_step array_even.txt}
 
+set driver {cg_off_worst_v 0.07 cg_on_error_v 0.07 output_error_v 0.07 codes_working 16}
+expect_figures driver_working {driver driver_working.txt} $driver
+expect_figures driver_reversed {driver driver_reversed.txt} $driver
+expect_figures driver_off_high {driver driver_off_high.txt} {cg_off_worst_v 0.15 codes_working 15}
+expect_figures driver_on_high {driver driver_on_high.txt} {cg_on_error_v 0.15 codes_working 15}
+expect_figures driver_swapped {driver driver_swapped.txt} {output_error_v 3.3 codes_working 15}
+expect_figures driver_range_swapped {driver driver_range_swapped.txt} {output_error_v 3.3 codes_working 15}
+expect_figures driver_mute_late {driver driver_mute_late.txt} {output_error_v 0.15 codes_working 15}
+expect_failure driver_missing_code {driver driver_missing_code.txt}
+expect_failure driver_repeated_code {driver driver_repeated_code.txt}
+expect_failure driver_garbled {driver driver_garbled.txt}
+expect_failure driver_short_row {driver driver_short_row.txt}
+expect_failure driver_no_file {driver no_such_file.txt}
+expect_failure driver_two_files {driver driver_working.txt driver_working.txt}
+
 finish

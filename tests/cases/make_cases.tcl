@@ -170,3 +170,47 @@ write_case stress_mute.txt $mute_state
 write_case stress_garbled.txt [lreplace $code_state 4 4]
 write_case stress_unknown.txt [lreplace $code_state 8 8 [format "%11s %21s" vgs ?????????]]
 write_case stress_no_mos.txt $resistor
+
+# driver codes: code rng vdd vcas cg0..14 selh0..14 selhb0..14 rngh rnghb muteh muteb
+# Every case sits 0.07 V from a rail where it passes and 0.15 V where it fails, so a
+# threshold off by a factor of two moves the count.
+proc driver_row {code {changes {}}} {
+    set vdd 3.3
+    set vcas 2.6
+    set range [expr {$code == 15 || $code % 2 == 0}]
+    set row [dict create code $code rng $range vdd $vdd vcas $vcas]
+    for {set k 0} {$k < 15} {incr k} {
+        dict set row cg$k [expr {$k == $code ? $vcas : 0.0}]
+    }
+    for {set k 0} {$k < 15} {incr k} {
+        dict set row selh$k [expr {$k == $code ? $vdd : 0.0}]
+    }
+    for {set k 0} {$k < 15} {incr k} {
+        dict set row selhb$k [expr {$k == $code ? 0.0 : $vdd}]
+    }
+    dict set row rngh [expr {$range * $vdd}]
+    dict set row rnghb [expr {(1 - $range) * $vdd}]
+    dict set row muteh [expr {$code == 15 ? $vdd : 0.0}]
+    dict set row muteb [expr {$code == 15 ? 0.0 : $vdd}]
+    set row [dict merge $row $changes]
+    return [join [lmap value [dict values $row] {format %.4g $value}] " "]
+}
+proc driver_rows {changes} {
+    set rows {}
+    for {set code 0} {$code <= 15} {incr code} {
+        lappend rows [driver_row $code [expr {[dict exists $changes $code] ? [dict get $changes $code] : {}}]]
+    }
+    return $rows
+}
+set near {3 {cg7 0.07} 9 {cg9 2.53} 15 {muteh 3.23} 4 {selhb4 0.07}}
+write_case driver_working.txt [driver_rows $near]
+write_case driver_reversed.txt [lreverse [driver_rows $near]]
+write_case driver_off_high.txt [driver_rows [dict merge $near {6 {cg2 0.15}}]]
+write_case driver_on_high.txt [driver_rows [dict merge $near {12 {cg12 2.75}}]]
+write_case driver_swapped.txt [driver_rows [dict merge $near {5 {selh5 0.0 selhb5 3.3}}]]
+write_case driver_range_swapped.txt [driver_rows [dict merge $near {8 {rngh 0.0 rnghb 3.3}}]]
+write_case driver_mute_late.txt [driver_rows [dict merge $near {15 {muteh 3.15}}]]
+write_case driver_missing_code.txt [lreplace [driver_rows $near] 10 10]
+write_case driver_repeated_code.txt [lreplace [driver_rows $near] 10 10 [driver_row 9]]
+write_case driver_garbled.txt [lreplace [driver_rows $near] 3 3 [string map {2.6 nan} [driver_row 3]]]
+write_case driver_short_row.txt [lreplace [driver_rows $near] 3 3 [lrange [driver_row 3] 0 end-1]]
