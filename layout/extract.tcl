@@ -95,6 +95,38 @@ dict for {gate area} $channels {
     set text [string map [list $whole "$head$pair [format %.5g $corrected]p$rest"] $text]
 }
 
+# drop the capacitors of nets that reach no device and no port
+# Magic gives an rppd's body a node of its own, joined to the rest only by
+# coupling capacitors, and a node with no DC path leaves ngspice no operating
+# point. Those capacitors are a few fF in all.
+set joined {}
+foreach line [split $text \n] {
+    if {[regexp {^X} $line]} {
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[string first = $word] < 0} {
+                dict set joined $word 1
+            }
+        }
+    }
+}
+foreach port $ports {
+    dict set joined $port 1
+}
+set kept {}
+set dropped 0
+foreach line [split $text \n] {
+    if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s} $line -> first second]
+            && (![dict exists $joined $first] || ![dict exists $joined $second])} {
+        incr dropped
+        continue
+    }
+    lappend kept $line
+}
+set text [join $kept \n]
+if {$dropped > 0} {
+    puts "$cell: dropped $dropped capacitors of nets that reach no device"
+}
+
 set handle [open $cell.spice w]
 puts -nonewline $handle $text
 close $handle

@@ -104,9 +104,9 @@ proc same_width {first second} {
 }
 
 # split a group of fingers into the schematic's devices
-# Nets that match give the devices directly. An inner net labelled in a drawn
-# subcell comes out of the flat extraction as INSTANCE.NET, which matches the
-# schematic's INSTANCE/NET. Otherwise every schematic device
+# Nets that match give the devices directly. A drawn block may label an inner
+# net INSTANCE_NET, the flat name that signoff's probes look for, which
+# matches the schematic's INSTANCE/NET. Otherwise every schematic device
 # of the same model, length and finger width must have one finger count that
 # divides the group. Fingers that match nothing, such as drawn dummies, stay
 # one device.
@@ -114,7 +114,7 @@ proc schematic_split {schematic drain gate source bulk model width length count}
     set by_nets {}
     set by_size {}
     foreach device $schematic {
-        lassign [string map {/ .} $device] d g s b m w l n
+        lassign [string map {/ _} $device] d g s b m w l n
         if {$m ne $model || abs($l - $length) > 1e-3 || ![same_width $w $width]} {
             continue
         }

@@ -550,14 +550,13 @@ proc draw_shifter {state cell} {
         stack [dict get $risers $net] $ntap_y
     }
 
-    # Label the inner nets, so that the flat extraction names them as the
-    # flattened schematic does (xshift0/late) and probes reach them.
+    # a point on every inner net, for its label in the top cell
+    set points {}
     foreach extent $extents {
         lassign $extent net y low high
         if {$net ni {in outh outhb vdd vss vdig} && ![info exists labelled($net)]} {
             set labelled($net) 1
-            box [snap [expr {($low + $high) / 2.0}]] [snap $y] [snap [expr {($low + $high) / 2.0}]] [snap $y]
-            label $net c m3
+            lappend points [list $net [expr {($low + $high) / 2.0}] $y]
         }
     }
 
@@ -566,7 +565,7 @@ proc draw_shifter {state cell} {
     plate_vias [dict get $risers vss] $mid
     mim $power_side $power_x $mid
     plate_vias [dict get $risers vdd] $mid
-    return [list $width $tracks $risers]
+    return [list $width $tracks $risers $points]
 }
 
 # Switches
@@ -624,8 +623,8 @@ drc off
 catch {undo disable}
 
 # both shifter cells
-lassign [draw_shifter deselected traga_driver_shifter] shifter_width shifter_tracks shifter_risers
-lassign [draw_shifter muted traga_driver_shifter_muted] muted_width muted_tracks muted_risers
+lassign [draw_shifter deselected traga_driver_shifter] shifter_width shifter_tracks shifter_risers points(deselected)
+lassign [draw_shifter muted traga_driver_shifter_muted] muted_width muted_tracks muted_risers points(muted)
 if {$muted_width != $shifter_width} {
     error "traga_driver: the two shifter cells differ in width"
 }
@@ -659,7 +658,19 @@ foreach {in outh outhb state} $driver_table::signals {
     set cell [expr {$state eq "muted" ? "traga_driver_shifter_muted" : "traga_driver_shifter"}]
     box 0 [snap $base] 0 [snap $base]
     getcell $cell child 0 0 parent 0 [snap $base]
-    identify xshift[expr {$in eq "rng" ? "r" : ($in eq "mute" ? "m" : [string range $in 3 end])}]
+    set instance xshift[expr {$in eq "rng" ? "r" : ($in eq "mute" ? "m" : [string range $in 3 end])}]
+    identify $instance
+
+    # Name the inner nets in the top cell, as INSTANCE_NET, the flat names
+    # under which the benches' probes of the schematic's INSTANCE.NET reach
+    # an extraction.
+    foreach point $points($state) {
+        lassign $point net x y
+        set y [expr {$base + $y}]
+        rect m3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+        box [snap $x] [snap $y] [snap $x] [snap $y]
+        label ${instance}_$net c m3
+    }
 
     # switches of a select, or the outputs run out to the right edge
     if {[regexp {^sel([0-9]+)$} $in -> k]} {

@@ -134,6 +134,20 @@ for {set k 0} {$k < 15} {incr k} {
     }
 }
 lappend lines ""
+# Start every latch in the state of window 0, because an operating point left to
+# itself failed at tt and fast, -40 C, as the latches gave ngspice two solutions.
+# A node set is only a first guess, so 3 V stands for VDD at every corner.
+lappend lines "* operating point of window 0: every select off, the range full and mute on"
+for {set k 0} {$k < 15} {incr k} {
+    lappend lines ".nodeset v(xdriver.xshift$k.a)=3 v(xdriver.xshift$k.b)=0 v(xdriver.xshift$k.select)=0"
+    lappend lines "+ v(xdriver.xshift$k.late)=3 v(xdriver.xshift$k.done)=0 v(selhb$k)=3 v(selh$k)=0"
+}
+foreach name {r m} high {rngh muteh} low {rnghb muteb} {
+    lappend lines ".nodeset v(xdriver.xshift$name.a)=0 v(xdriver.xshift$name.b)=3 v(xdriver.xshift$name.select)=3"
+    lappend lines "+ v(xdriver.xshift$name.late)=0 v(xdriver.xshift$name.done)=3 v($low)=0 v($high)=3"
+}
+lappend lines ".nodeset v(vcas)=2.3" ""
+
 lappend lines "* the bias's mute and range switches"
 lappend lines [load xmute muteh 10 0.6 2] [load xmuteoff muteb 4 0.6 2]
 lappend lines [pmos_load xrangeon rnghb 2 0.5 1] [pmos_load xrangeoff rngh 2 0.5 1] ""
@@ -148,7 +162,7 @@ foreach group {cg selh selhb} {
 lappend nodes rngh rnghb muteh muteb
 lappend lines ".control"
 lappend lines "save [join [lmap node $nodes {string cat v( $node )}] { }]"
-lappend lines "tran 20p [expr {$windows * $hold}]n 0 50p"
+lappend lines "tran 20p [expr {$windows * $hold}]n 0 100p"
 lappend lines "echo \"# code rng [join $nodes { }]\" > driver_codes.txt"
 lappend lines "* read each node 0.1 ns before the window ends"
 lappend lines "* A measure that fails leaves 1e3 V in the row, which fails its code."
