@@ -39,9 +39,10 @@ layout:
 	EXTRACT_CELL=traga_driver magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
 	test -s build/layout/traga_driver.spice
 
-# layout picture for the documents, from the GDS that make layout writes
+# layout pictures for the documents, from the GDS that make layout writes
 picture:
 	$(PYTHON_EXE) layout/render.py build/layout/traga_array.gds doc/traga_array_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/traga_driver.gds doc/traga_driver_layout.png
 
 gain: build layout
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0 -j $(CORES)
