@@ -7,7 +7,7 @@ Traga driver level shifters and cascode-gate switches
 
 * supplies, flat unless start is 0
 vvdd vdd 0 dc {vdd} pwl(0 {start * vdd} {ramp} {vdd})
-vvdig vdig 0 dc {vdig} pwl(0 {start * vdig} {ramp + wait} {start * vdig} {2 * ramp + wait} {vdig})
+vvdig vdig 0 dc {vdig} pwl(0 {start * vdig} {wait + 1p} {start * vdig} {wait + ramp} {vdig})
 vvcas vcas 0 dc {0.75 * vdd} pwl(0 {0.75 * start * vdd} {ramp} {0.75 * vdd})
 
 * device under test
@@ -153,7 +153,7 @@ end
 * hold vdig at 0 V for 10 us after a 1 us VDD ramp, then leave reset
 alterparam start = 0
 alterparam ramp = 1u
-alterparam wait = 10u
+alterparam wait = 11u
 alterparam release = 13u
 reset
 save v(vdd) v(vdig) v(muteh) v(muteb) v(selh0) v(selh14) v(rngh)
