@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/traga.toml
 ARRAY_CONFIG := signoff/traga_array.toml
-BLOCK_CONFIGS := $(ARRAY_CONFIG) signoff/traga_bias.toml
+BLOCK_CONFIGS := $(ARRAY_CONFIG) signoff/traga_bias.toml signoff/traga_driver.toml
 CROSSINGS := scripts/crossings.toml
 DECODER := build/traga_decoder.vvp
 CORES ?= $(shell nproc)
@@ -28,13 +28,17 @@ $(DECODER): rtl/traga_decoder.sv
 # Magic ends with status 0 after an error in its script, so each output is
 # removed first and must be there afterwards. The blocks are drawn one after
 # another, because each extraction clears the .ext files of the folder.
-DRAWN := traga_array traga_bias
+# The driver's rppd cells come out of Magic without EXTBlock, which
+# layout/extblock.py adds; the bias draws its own.
+DRAWN := traga_array traga_bias traga_driver
+EXTBLOCK_traga_driver := yes
 layout: $(addprefix layout-,$(DRAWN))
 
 layout-%:
 	rm -f build/layout/$*.gds build/layout/$*.spice
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl
 	test -s build/layout/$*.gds
+	$(if $(EXTBLOCK_$*),$(PYTHON_EXE) layout/extblock.py build/layout/$*.gds)
 	EXTRACT_CELL=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl
 	test -s build/layout/$*.spice
 
