@@ -25,56 +25,58 @@ xdriver vdd vdig vss vcas
 + rngh rnghb muteh muteb traga_driver
 
 * wiring between the blocks, estimated until the core is placed as one macro
-* The driver sits beside the array's control edge in cell order, so each selh, selhb and
-* cg run is about 100 um of 0.5 um Metal3 (12 aF/um2 and 31 aF/um of edge to the
-* substrate, 7 fF) with its vias and neighbours, 10 fF. The input sits above the array's
-* gate buses, about 100 um of 2 um Metal5 from its pins, also 10 fF.
+* The drawn driver (450 um tall, sel0 at the bottom) is placed mirrored beside the array's
+* control edge, 20 um away and centred on the array's control pins (822 um tall), so each
+* cg, selh and selhb run fans out over its height difference plus the gap and the array's
+* own inset, 25 to 283 um. Each run is 0.5 um of Metal3 at 12 aF/um2 and 31 aF/um of
+* edge to the substrate, taken as 0.1 fF/um with its neighbours and vias. The input sits
+* above the array's gate buses, about 100 um of 2 um Metal5 from its pins, 10 fF.
 xwgp gp vss cparasitic c=10f
 xwgn gn vss cparasitic c=10f
-xwselh0 selh0 vss cparasitic c=10f
-xwselhb0 selhb0 vss cparasitic c=10f
-xwcg0 cg0 vss cparasitic c=10f
-xwselh1 selh1 vss cparasitic c=10f
-xwselhb1 selhb1 vss cparasitic c=10f
-xwcg1 cg1 vss cparasitic c=10f
-xwselh2 selh2 vss cparasitic c=10f
-xwselhb2 selhb2 vss cparasitic c=10f
-xwcg2 cg2 vss cparasitic c=10f
-xwselh3 selh3 vss cparasitic c=10f
-xwselhb3 selhb3 vss cparasitic c=10f
-xwcg3 cg3 vss cparasitic c=10f
-xwselh4 selh4 vss cparasitic c=10f
-xwselhb4 selhb4 vss cparasitic c=10f
-xwcg4 cg4 vss cparasitic c=10f
-xwselh5 selh5 vss cparasitic c=10f
-xwselhb5 selhb5 vss cparasitic c=10f
-xwcg5 cg5 vss cparasitic c=10f
-xwselh6 selh6 vss cparasitic c=10f
-xwselhb6 selhb6 vss cparasitic c=10f
-xwcg6 cg6 vss cparasitic c=10f
-xwselh7 selh7 vss cparasitic c=10f
-xwselhb7 selhb7 vss cparasitic c=10f
-xwcg7 cg7 vss cparasitic c=10f
-xwselh8 selh8 vss cparasitic c=10f
-xwselhb8 selhb8 vss cparasitic c=10f
-xwcg8 cg8 vss cparasitic c=10f
-xwselh9 selh9 vss cparasitic c=10f
-xwselhb9 selhb9 vss cparasitic c=10f
-xwcg9 cg9 vss cparasitic c=10f
-xwselh10 selh10 vss cparasitic c=10f
-xwselhb10 selhb10 vss cparasitic c=10f
-xwcg10 cg10 vss cparasitic c=10f
-xwselh11 selh11 vss cparasitic c=10f
-xwselhb11 selhb11 vss cparasitic c=10f
-xwcg11 cg11 vss cparasitic c=10f
-xwselh12 selh12 vss cparasitic c=10f
-xwselhb12 selhb12 vss cparasitic c=10f
-xwcg12 cg12 vss cparasitic c=10f
-xwselh13 selh13 vss cparasitic c=10f
-xwselhb13 selhb13 vss cparasitic c=10f
-xwcg13 cg13 vss cparasitic c=10f
-xwselh14 selh14 vss cparasitic c=10f
-xwselhb14 selhb14 vss cparasitic c=10f
-xwcg14 cg14 vss cparasitic c=10f
+xwcg0 cg0 vss cparasitic c=28f  $ 283 um
+xwselh0 selh0 vss cparasitic c=25f  $ 253 um
+xwselhb0 selhb0 vss cparasitic c=25f  $ 252 um
+xwcg1 cg1 vss cparasitic c=26f  $ 265 um
+xwselh1 selh1 vss cparasitic c=24f  $ 236 um
+xwselhb1 selhb1 vss cparasitic c=23f  $ 234 um
+xwcg2 cg2 vss cparasitic c=25f  $ 248 um
+xwselh2 selh2 vss cparasitic c=22f  $ 218 um
+xwselhb2 selhb2 vss cparasitic c=22f  $ 217 um
+xwcg3 cg3 vss cparasitic c=23f  $ 229 um
+xwselh3 selh3 vss cparasitic c=20f  $ 199 um
+xwselhb3 selhb3 vss cparasitic c=20f  $ 198 um
+xwcg4 cg4 vss cparasitic c=21f  $ 210 um
+xwselh4 selh4 vss cparasitic c=16f  $ 165 um
+xwselhb4 selhb4 vss cparasitic c=16f  $ 164 um
+xwcg5 cg5 vss cparasitic c=18f  $ 176 um
+xwselh5 selh5 vss cparasitic c=13f  $ 130 um
+xwselhb5 selhb5 vss cparasitic c=13f  $ 129 um
+xwcg6 cg6 vss cparasitic c=14f  $ 141 um
+xwselh6 selh6 vss cparasitic c=10f  $ 96 um
+xwselhb6 selhb6 vss cparasitic c=9f  $ 94 um
+xwcg7 cg7 vss cparasitic c=11f  $ 107 um
+xwselh7 selh7 vss cparasitic c=6f  $ 61 um
+xwselhb7 selhb7 vss cparasitic c=6f  $ 60 um
+xwcg8 cg8 vss cparasitic c=7f  $ 72 um
+xwselh8 selh8 vss cparasitic c=3f  $ 27 um
+xwselhb8 selhb8 vss cparasitic c=2f  $ 25 um
+xwcg9 cg9 vss cparasitic c=4f  $ 38 um
+xwselh9 selh9 vss cparasitic c=5f  $ 48 um
+xwselhb9 selhb9 vss cparasitic c=5f  $ 46 um
+xwcg10 cg10 vss cparasitic c=4f  $ 39 um
+xwselh10 selh10 vss cparasitic c=8f  $ 82 um
+xwselhb10 selhb10 vss cparasitic c=8f  $ 80 um
+xwcg11 cg11 vss cparasitic c=7f  $ 73 um
+xwselh11 selh11 vss cparasitic c=12f  $ 116 um
+xwselhb11 selhb11 vss cparasitic c=12f  $ 115 um
+xwcg12 cg12 vss cparasitic c=11f  $ 111 um
+xwselh12 selh12 vss cparasitic c=16f  $ 158 um
+xwselhb12 selhb12 vss cparasitic c=16f  $ 156 um
+xwcg13 cg13 vss cparasitic c=16f  $ 157 um
+xwselh13 selh13 vss cparasitic c=21f  $ 214 um
+xwselhb13 selhb13 vss cparasitic c=21f  $ 212 um
+xwcg14 cg14 vss cparasitic c=22f  $ 219 um
+xwselh14 selh14 vss cparasitic c=28f  $ 281 um
+xwselhb14 selhb14 vss cparasitic c=28f  $ 279 um
 
 .ends traga
