@@ -32,7 +32,7 @@ rloadn loadn 0 25
 
 .control
 set units=degrees
-shell rm -f gain_table.txt input_table.txt gain_sweep_code*.txt
+shell rm -f gain_table.txt mute_table.txt input_table.txt gain_sweep_code*.txt
 let level = @vlogic[dc]
 set level = "$&level"
 
@@ -46,11 +46,6 @@ foreach range 1 0
     alter vrng dc = $level
   end
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    if $code = 15
-      if $range = 0
-        break
-      end
-    end
     foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
       if $cell = $code
         alter vsel$cell dc = $level
@@ -85,6 +80,7 @@ foreach range 1 0
       echo "bandwidth_mhz_{$rangename}_code$code = $&bandwidth"
       echo "input_divider_db_{$rangename}_code$code = $&divider_at"
     else
+      echo "$range $&gain_at" >> mute_table.txt
       echo "mute_gain_db_{$rangename} = $&gain_at"
     end
 

@@ -52,7 +52,8 @@ proc figure {name value} {
 }
 
 # gain ladder: range code gain_db phase_deg bandwidth_mhz
-proc measure_gain {path} {
+# mute table: range gain_db, one row for each range
+proc measure_gain {path mute_path} {
     lassign [read_table $path 5] rows
     foreach row $rows {
         lassign $row range code gain phase bandwidth
@@ -106,6 +107,26 @@ proc measure_gain {path} {
         figure step_error_${name}_db $worst_step
         figure phase_step_${name}_deg $worst_phase
         figure bandwidth_spread_${name}_pct [expr {100.0 * ($high - $low) / $low}]
+    }
+
+    # isolation in mute: code 0 gain less mute gain in each range
+    lassign [read_table $mute_path 2] rows
+    foreach row $rows {
+        lassign $row range gain
+        if {$range ni {0 1}} {
+            fail "$mute_path: row '$row' names no range 0/1"
+        }
+        set range [expr {int($range)}]
+        if {[info exists mutes($range)]} {
+            fail "$mute_path: range $range appears twice"
+        }
+        set mutes($range) $gain
+    }
+    foreach range {1 0} name {full half} {
+        if {![info exists mutes($range)]} {
+            fail "$mute_path: the mute gain of the $name range is missing"
+        }
+        figure mute_isolation_${name}_db [expr {$gains($range,0) - $mutes($range)}]
     }
 }
 
@@ -476,13 +497,18 @@ proc measure_stress {paths} {
     figure overstress_devices [llength $flagged]
 }
 
-set usage "usage: measure.tcl gain|drift|compression FILE, function CODES MUTE, settle|stress|array_step FILE..., mu OHMS FILE..."
+set usage "usage: measure.tcl gain LADDER MUTE, drift|compression FILE, function CODES MUTE, settle|stress|array_step FILE..., mu OHMS FILE..."
 if {$argc < 2} {
     fail $usage
 }
 set paths [lrange $argv 1 end]
 switch -- [lindex $argv 0] {
-    gain        { measure_gain [lindex $paths 0] }
+    gain {
+        if {$argc != 3} {
+            fail $usage
+        }
+        measure_gain [lindex $paths 0] [lindex $paths 1]
+    }
     drift       { measure_drift [lindex $paths 0] }
     compression { measure_compression [lindex $paths 0] }
     function {

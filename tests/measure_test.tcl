@@ -22,11 +22,18 @@ puts "measurement tests in $cases"
 
 set ladder {max_gain_db 8 range_full_db 42 step_error_full_db 0.5 phase_step_full_deg 7 bandwidth_spread_full_pct 20
             range_half_db 42 step_error_half_db 0.5 phase_step_half_deg 10.5 bandwidth_spread_half_pct 0}
-expect_figures gain_ladder {gain gain_ladder.txt} $ladder
-expect_figures gain_reversed {gain gain_reversed.txt} $ladder
-expect_failure gain_missing_code {gain gain_missing_code.txt}
-expect_failure gain_garbled {gain gain_garbled.txt}
-expect_failure gain_no_file {gain no_such_file.txt}
+lappend ladder mute_isolation_full_db 29.5 mute_isolation_half_db 21
+expect_figures gain_ladder {gain gain_ladder.txt mute_both.txt} $ladder
+expect_figures gain_reversed {gain gain_reversed.txt mute_both.txt} $ladder
+expect_figures gain_mute_reversed {gain gain_ladder.txt mute_reversed.txt} $ladder
+expect_failure gain_missing_code {gain gain_missing_code.txt mute_both.txt}
+expect_failure gain_garbled {gain gain_garbled.txt mute_both.txt}
+expect_failure gain_no_file {gain no_such_file.txt mute_both.txt}
+expect_failure gain_no_mute_table {gain gain_ladder.txt}
+expect_failure gain_mute_no_file {gain gain_ladder.txt no_such_file.txt}
+expect_failure gain_mute_no_half {gain gain_ladder.txt mute_no_half.txt}
+expect_failure gain_mute_twice {gain gain_ladder.txt mute_twice.txt}
+expect_failure gain_mute_garbled {gain gain_ladder.txt mute_garbled.txt}
 
 expect_figures drift_cold_high {drift drift_cold_high.txt} {gain_drift_db 1.6}
 expect_figures drift_hot_high {drift drift_hot_high.txt} {gain_drift_db 1.6}

@@ -30,6 +30,13 @@ write_case gain_reversed.txt [lreverse $ladder]
 write_case gain_missing_code.txt [lreplace $ladder 20 20]
 write_case gain_garbled.txt [lreplace $ladder 5 5 "1 5 -19.0 nan 500.0"]
 
+# mute gain of each range: range gain_db
+write_case mute_both.txt {"1 -63.5" "0 -61.0"}
+write_case mute_reversed.txt {"0 -61.0" "1 -63.5"}
+write_case mute_no_half.txt {"1 -63.5"}
+write_case mute_twice.txt {"1 -63.5" "0 -61.0" "1 -62.0"}
+write_case mute_garbled.txt {"1 -63.5" "0 nan"}
+
 # drift over temperature
 write_case drift_cold_high.txt {"-40 7.0" "27 8.1" "105 6.5"}
 write_case drift_hot_high.txt {"-40 6.5" "27 8.1" "105 7.0"}
