@@ -44,7 +44,9 @@ set buses {
 }
 
 # Crossings that get a grounded metal4 plate: tracks of these nets under
-# these buses
+# these buses. The plates reach 4 um past each side of the bus, because the
+# bus's fringe still found the tracks beside narrower ones (0.56 fF of
+# gate-to-output coupling at 2 um against 0.35 fF at 4 um, extracted).
 set guards {
     {^(c|d)[0-9]+(p|n)$} {outp outn}
     {^c[0-9]+(p|n)$} {gp gn}
@@ -1056,6 +1058,7 @@ foreach bus [dict get $buses vss] {
     lassign $bus center width
     rect m4 [expr {$center - $width / 2.0 + 0.1}] [expr {$bottom - $tap_height}] [expr {$center + $width / 2.0 - 0.1}] 0.3
 }
+
 foreach pair {{outp outn} {gp gn} {iref vcm}} {
     set ends [concat {*}[lmap net $pair {dict get $spans $net}]]
     foreach net $pair {
