@@ -4,7 +4,10 @@ Traga bias start-up from every node at 0 V
 .include load_network.sp
 
 .param vdd=3.3 vdig=1.2 ramp=1u late=0
-.option method=gear reltol=1e-4 klu
+* Every shifter resolves at once as the supplies rise, where the default gear order
+* collapsed the time step (1 ms ramp with the drawn driver, and vdig late), so the runs
+* are held at second order with a tighter truncation tolerance.
+.option method=gear maxord=2 trtol=1 reltol=1e-4 klu
 
 * supplies ramped from 0 V, the logic supply after a wait of late
 vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -81,13 +84,10 @@ echo "# reference $reference ramp_end 1e-3" > startup_slow.txt
 wrdata startup_slow.txt v(xdut.xbias.core_src)
 
 * ramp in 1 us with the logic supply 10 us late
-* Until vdig arrives no select is high, so only the mute dummy can take iref. Every
-* shifter resolves at once as vdig rises, where the default gear order collapsed the time
-* step, so this case runs at second order with a tighter truncation tolerance.
+* Until vdig arrives no select is high, so only the mute dummy can take iref.
 alterparam ramp=1u
 alterparam late=10u
 reset
-option maxord=2 trtol=1
 save v(xdut.xbias.core_src) v(xdut.iref)
 tran 5n 31u 0 20n uic
 echo "# reference $reference ramp_end 11e-6" > startup_late.txt

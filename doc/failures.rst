@@ -528,8 +528,10 @@ Every shifter resolving at once
 
 With vdig arriving 10 us after VDD, all 17 shifters resolve together as vdig
 rises, and the default second-to-sixth order gear stopped at 10.6 us with the
-time step at 2.5e-20 s. That case now runs at second order with a truncation
-tolerance of 1, which completes at tt. A trapezoidal run also completed.
+time step at 2.5e-20 s. With the drawn driver, whose shifters carry weak
+keepers, the 1 ms ramp stopped the same way at 0.65 ms. Second order alone
+did not help there. The start-up bench now runs at second order with a
+truncation tolerance of 1, which completes every case at tt.
 
 Conditions compared as strings in ngspice
 -----------------------------------------
