@@ -8,9 +8,10 @@ Traga gain over codes at 2 GHz
 .option method=gear reltol=1e-4
 
 * Direct Newton never converges on the whole circuit, so every operating point goes
-* straight to gmin stepping instead of first spending the iteration limit. Stepping gmin
-* by 3 rather than 10 takes 8% fewer iterations for the same solution.
-.option noopiter klu gminfactor=3
+* straight to gmin stepping instead of first spending the iteration limit. Steps of 3
+* took 8% fewer iterations, but with the bias and driver drawn they failed at tt, -40 C,
+* so gmin steps by the default factor of 10.
+.option noopiter klu
 
 * supplies
 vsupply vdd 0 {vdd}

@@ -9,8 +9,9 @@ Traga model fit from the blocks at 2 GHz
 .param code=14 fullrange=1
 
 * Direct Newton never converges here, so every operating point goes straight
-* to gmin stepping. Steps of 3 instead of 10 took about a fifth fewer iterations.
-.option klu noopiter gminfactor=3 keepopinfo
+* to gmin stepping, by the default factor of 10, which converges with the drawn
+* bias and driver where steps of 3 failed.
+.option klu noopiter keepopinfo
 
 * supplies
 vsupply vdd 0 {vdd}

@@ -9,7 +9,7 @@ Traga whole-circuit gain at 2 GHz for the model comparison
 .include selects.sp
 
 .param code=14 fullrange=1
-.option klu noopiter gminfactor=3 keepopinfo
+.option klu noopiter keepopinfo
 
 * supplies
 vsupply vdd 0 {vdd}

@@ -8,7 +8,7 @@ Traga two-tone intermodulation at the top code
 .include selects.sp
 
 .param code=14 fullrange=1
-.option klu noopiter gminfactor=3
+.option klu noopiter
 
 * supplies
 vsupply vdd 0 {vdd}

@@ -573,3 +573,21 @@ low and the top code 0.24 dB low. Pacing the bursts four times harder changed
 nothing, so the time step was not the cause. At a tolerance of 1e-4 the ladder's
 error was 0.66 dB, and at 3e-4 it was 0.77 dB. Each run took 6.0, 11.3 and
 9.2 minutes of wall time on the loaded machine. The bench now runs at 3e-4.
+
+Tank detuned by the drawn wiring
+--------------------------------
+
+With the devices kept in the extraction, the array's output buses shielded
+and the bias and driver drawn, the top-code peak fell from 2.00 to 1.90 GHz,
+and the gain at 2 GHz was 7.42 dB against 8.04 dB at the peak (tt, 27 C). The
+tank capacitor of the load network went from 0.2 to 0.09 pF, which puts the
+peak at 2.00 GHz (8.37 dB at tt, 27 C, in an AC sweep of 10 MHz steps).
+
+Operating point at -40 C with the drawn bias
+--------------------------------------------
+
+The gain bench stepped gmin by a factor of 3. With the bias drawn, whose
+resistors are series segments with nodes of their own, gmin stepping failed at
+tt, -40 C with a singular matrix at a resistor's inner node, and the source
+stepping that followed failed too. At the default factor of 10 the same run
+converged. The gain and model benches now step by 10.
