@@ -109,7 +109,8 @@ proc same_width {first second} {
 # matches the schematic's INSTANCE/NET. Otherwise every schematic device
 # of the same model, length and finger width must have one finger count that
 # divides the group. Fingers that match nothing, such as drawn dummies, stay
-# one device.
+# one device, and so does a group that fits no schematic device, which is
+# printed: LVS then judges the drawing.
 proc schematic_split {schematic drain gate source bulk model width length count} {
     set by_nets {}
     set by_size {}
@@ -130,10 +131,10 @@ proc schematic_split {schematic drain gate source bulk model width length count}
     if {[llength $sizes] == 1 && $count % $sizes == 0} {
         return [lrepeat [expr {$count / $sizes}] $sizes]
     }
-    if {[llength $by_size] == 0 || ($drain eq $source && $gate eq $drain)} {
-        return [list $count]
+    if {[llength $by_size] > 0 && !($drain eq $source && $gate eq $drain)} {
+        puts "extraction: $count fingers of $model w=${width}u l=${length}u on $drain $gate $source fit no schematic device, written as one"
     }
-    error "extraction: $count fingers of $model w=${width}u l=${length}u on $drain $gate $source fit no schematic device"
+    return [list $count]
 }
 
 # merge parallel fingers into the schematic's devices

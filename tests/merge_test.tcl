@@ -77,7 +77,9 @@ check "split: channel area unchanged" [near [dict get $channels vss g] 5.4]
 lassign [merge_fingers [read_case fingers_inner.spice] $schematic] text channels
 set lines [regexp -all -inline -line {^X.*$} $text]
 check "size: two devices of ng 3" [expr {[llength $lines] == 2 && [llength [lsearch -all $lines "*w=6u l=0.5u ng=3"]] == 2}]
-check "size: four fingers do not fit ng 3" [catch {merge_fingers [read_case fingers_odd.spice] $schematic}]
+lassign [merge_fingers [read_case fingers_odd.spice] $schematic] text channels
+set lines [regexp -all -inline -line {^X.*$} $text]
+check "size: four fingers that fit no ng 3 stay one device" [expr {[llength $lines] == 1 && [string match "*w=8u l=0.5u ng=4" [lindex $lines 0]]}]
 
 # channel area under each gate, kept apart by bulk: 2 x 2 x 0.5 um2 in the well, 4 x 0.45 um2 on vss
 lassign [merge_fingers [read_case fingers_well.spice]] text channels
