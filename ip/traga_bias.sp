@@ -48,20 +48,23 @@ xcvboc vboc vdd cap_cmim w=58u l=58u $ holds the cascode gates while iref moves
 xpfull full_mid vbo vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ five output diodes, about 0.25 mA at tt
 xpfullc iref vboc full_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ holds the ratio with iref near 1 V
 
-* Reference output, switched half
-xphalf half_mid vbo vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ five output diodes, about 0.25 mA at tt in the full range only
-xphalfc iref half_gate half_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ gate switched by the range
+* Reference output, steered half
+xphalf half_mid vbo vdd vdd sg13_hv_pmos w=240u l=2u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ five output diodes, about 0.25 mA at tt, into iref in the full range only
+xphalfc half_out vboc half_mid vdd sg13_hv_pmos w=240u l=0.5u ng=40 as=47.4p ad=45.6p ps=267.8u pd=255.2u $ as xpfullc
 
-* Switch the range half
-* Only the cascode gate is switched, to keep the switch charge off vbo. The range shifter
-* holds rngh and rnghb low together during its edges, so each PMOS switch is driven through
-* its own inverter and conducts only while its select is high. The two never conduct together.
-xpsw_on half_gate switch_on_gate vboc vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ passes vboc in the full range, rated length
-xpsw_off half_gate switch_off_gate vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the cascode gate to vdd in the half range, rated length
-xpinv_on switch_on_gate rngh vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns xpsw_on off unless rngh is high, rated length
-xninv_on switch_on_gate rngh vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns xpsw_on on while rngh is high, rated length
-xpinv_off switch_off_gate rnghb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns xpsw_off off unless rnghb is high, rated length
-xninv_off switch_off_gate rnghb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns xpsw_off on while rnghb is high, rated length
+* Steer the range half
+* The half runs in both ranges, and the range steers only its drain, to iref or to a diode
+* near iref's voltage. Switching the cascode gate instead put about 0.5 pC on vboc and swung
+* the half's source under vbo, and iref was still 1% low 250 ns later. Steering costs
+* 0.25 mA in the half range. The range shifter holds rngh and rnghb low together during its
+* edges, so both switches conduct then and the cascode's drain never floats.
+xnsteer_iref half_out steer_iref_gate iref vss sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ passes the half to iref unless rnghb is high, rated length
+xnsteer_dump half_out steer_dump_gate dump vss sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ passes the half to xndump unless rngh is high, rated length
+xndump dump dump vss vss sg13_hv_nmos w=25u l=0.45u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u $ takes the half at about the top cell diode's density, so dump sits near iref
+xpinv_iref steer_iref_gate rnghb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns xnsteer_iref on unless rnghb is high, rated length
+xninv_iref steer_iref_gate rnghb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns xnsteer_iref off while rnghb is high, rated length
+xpinv_dump steer_dump_gate rngh vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ turns xnsteer_dump on unless rngh is high, rated length
+xninv_dump steer_dump_gate rngh vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns xnsteer_dump off while rngh is high, rated length
 
 * Mute dummy
 * In mute no cell steers iref, so xmute passes it to a copy of the top cell's mirror diode.

@@ -26,9 +26,9 @@ set plan {
     p {dummy {family {xp1 xp2} {0 1 1 0}} xpflatd xpbuf xpflat xpkick1 xpkick2 xpkick3 xpvcmflat dummy}
     p {dummy xpout {family {xpfull xphalf} {0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1}} dummy}
     p {dummy xpvcm xpvcas dummy}
-    p {dummy xp1c xp2c xpbufc xpoutc xpfullc xphalfc xpvcasc xpvcmc xpsw_on xpsw_off xpinv_on xpinv_off dummy}
+    p {dummy xp1c xp2c xpbufc xpoutc xpfullc xphalfc xpvcasc xpvcmc xpinv_iref xpinv_dump dummy}
     n {dummy xn2c {xn2 2} xn1 {xn2 2} xn1s xnflat xncastrack xnrprot xnrcas xnvlev xnvcm xnvfol xdummy dummy}
-    n {dummy {family {xnbuf xnbufo} {0 1}} xnvfsink xnsense xnkick xmute xmuteoff xninv_on xninv_off dummy}
+    n {dummy {family {xnbuf xnbufo} {0 1}} xnvfsink xnsense xnkick xmute xmuteoff xninv_iref xninv_dump xnsteer_iref xnsteer_dump xndump dummy}
     n {dummy xnsink dummy}
     r {xrcore xrflat xrcasc xroutc xrvcm xrdivtop xrdivlow xrcastop xrcaslow xrcastrack}
     c {xcvbo xcvboc xcvcm}
@@ -38,7 +38,7 @@ set plan {
 }
 
 # Named nets that a bench may probe, labelled even where no port needs them
-set probes {core_src core_drain vbn vbp vbpc vcn vbo vboc kick buffer_gate cas_tap cas_ref half_gate flat_ref vcm_gate}
+set probes {core_src core_drain vbn vbp vbpc vcn vbo vboc kick buffer_gate cas_tap cas_ref half_out steer_iref_gate steer_dump_gate flat_ref vcm_gate}
 
 # round to the 5 nm grid
 proc snap {value} {
