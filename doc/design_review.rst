@@ -373,3 +373,104 @@ ss, bcs, 105 C, 3.0 V (41.81 dB; the top input pairs had too little Vds, and
 VPROT is now 0.95 VDD), and ``make crossings`` stopping at its first miss.
 The supply current at the two hot crossings is above 24 mA, which the
 specification limits at tt only.
+
+Review of the landed design and of the plan beyond the specification
+--------------------------------------------------------------------
+
+The landed design (every row met, the array drawn) was reviewed once more,
+together with the plan for the rest of the core, the margins, the modes and
+the views. Rows R24 and R31 to R33 belong to the step-yield and power-down
+work that follows and are open. Figures marked CI come from the clean-clone
+CI run named in the README. Other figures come from single benches at tt,
+outside CI, on the design of that moment, as doc/failures.rst records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Half-range steps over 60 mismatch samples at tt: mean plus three
+       deviations 0.575 dB, worst 0.612 dB, against CI's 12 samples.
+     - serious
+     - Open. Longer top mirrors with a driven mirror gate, or a half range
+       that keeps the diode's density, judged by a 60-sample yield run.
+     - Open. step_half_mismatch in CI (12 samples) is the only figure so far.
+   * - R25
+     - The merged extraction marked every device pre_layout = 0 and dropped
+       the model's contact-to-gate estimate, so the extracted circuit gave
+       more gain than the schematic (9.15 against 8.70 dB at tt, 27 C).
+     - serious
+     - Every drawn block's fingers are written back as the schematic's
+       devices (total w, l, ng) with the kit's default pre_layout; Magic
+       adds only the wiring.
+     - Gain bench at tt, 27 C on the schematic without wire loads (8.70 dB),
+       the old extraction (9.15 dB) and the new one (8.02 dB), all with the
+       other blocks as schematics (doc/failures.rst); every row rerun in CI.
+   * - R26
+     - The input's coupling plates put their Metal5 bottom plate on gp/gn,
+       and the input had no wire load.
+     - moderate
+     - Plates turned, bottom plate on the source side, with 100 fF of plate
+       capacitance (by the Magic rules' Metal5 area and fringe figures) and
+       15 fF of wiring per line. The input is drawn later with the macro.
+     - Range rows in CI with the array, bias and driver extracted. The input
+       stays a schematic.
+   * - R27
+     - Both range switches conducted during each range edge and tied vboc
+       to VDD. Switching the half's cascode gate also dumped its charge on
+       vboc, and its source swing kicked vbo.
+     - moderate
+     - Each range switch driven by its own inverter, and then the half's
+       cascode gate held on vboc with its drain steered between iref and a
+       dump diode (0.25 mA more in the half range only).
+     - Project row range_settle (0.2 dB, every corner). At tt the figure
+       went 0.207, 0.199, 0.187 dB over the three steps (function bench).
+   * - R28
+     - Mute feedthrough 17.2 dB (full) and 12.8 dB (half) below code 0,
+       through wiring coupling in the drawn array.
+     - serious
+     - Compact cascode straps, drain and source tracks apart, grounded
+       Metal4 plates under the gate and output buses, and a trim of the
+       small cells' tails for the feedthrough that the ladder had relied on.
+     - Project rows mute_feedthrough and mute_feedthrough_half (25 dB,
+       every corner). Three attempts are recorded in doc/failures.rst.
+   * - R29
+     - With VDD up and vdig absent, no select and no mute was high, so iref
+       rose to VDD (3.30 V at tt).
+     - moderate
+     - The mute shifter powers up in mute, with weak keepers in every
+       shifter so that the latch holds its power-up state.
+     - Start-up case with vdig 10 us late: iref at most 0.84 V during the
+       wait at tt. Project row startup_iref_wait (1.5 V, every corner).
+   * - R30
+     - Stability shown at the top code in differential mode only.
+     - moderate
+     - Stability bench at codes 0, 7 and 14, both ranges, differential and
+       common mode.
+     - Project row stability_modes (mu at least 1, every corner). At tt the
+       least mu was 1.0002 differential and 1.0008 common mode, both at
+       0.1 GHz, set by the match capacitors.
+   * - R31, R32, R33
+     - Power-down current, floating nodes in power-down, and the vdig-absent
+       state with an active-high power-down.
+     - serious
+     - Open, with the power-down mode.
+     - Open.
+   * - R34
+     - The mute-feedthrough row would fail on the landed design.
+     - moderate
+     - The row came with the layout change.
+     - mute_feedthrough rows in CI.
+   * - R35
+     - CPU minutes move with load, and the bias and driver extracted finger
+       by finger would double the whole circuit's devices.
+     - serious
+     - The CI budget is a ratio timed in one session. Every drawn block's
+       extraction merges fingers (bias 501 fingers into 63 MOS, driver 835
+       into 404, the schematic's count).
+     - Two clean-clone CI timings in the README.

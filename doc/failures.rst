@@ -591,3 +591,86 @@ resistors are series segments with nodes of their own, gmin stepping failed at
 tt, -40 C with a singular matrix at a resistor's inner node, and the source
 stepping that followed failed too. At the default factor of 10 the same run
 converged. The gain and model benches now step by 10.
+
+Mute feedthrough through the drawn array
+----------------------------------------
+
+In mute the whole circuit gave -50.45 dB at tt, 27 C, against -95.8 dB with
+the array's schematic. One-point AC runs with groups of the extracted
+capacitors removed put the main path in a chain of strip-to-strip coupling
+inside the top cells (drain to cascode 103 fF and cascode to output 24 fF per
+side in cell 14), with output tracks under the gate buses and drain tracks
+under the output buses beside it. Three recorded attempts on the extracted
+array at tt, 27 C, full and half range isolation below code 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Isolation
+     - Steps
+   * - 1
+     - Grounded Metal4 plates, compact cascode straps, a vss track on every line
+     - 30.5 and 25.3 dB
+     - 0.67 and 1.04 dB, missed
+   * - 2
+     - vss tracks and plates only where a line spans a bus
+     - 28.6 and 23.8 dB, missed
+     - 0.30 and 0.48 dB
+   * - 3
+     - Plates over the whole line, 4 um overhang
+     - 32.7 and 27.7 dB
+     - 0.42 and 0.69 dB, missed
+
+The steps missed because the feedthrough had been adding in phase to the low
+codes, which lost 1.7 dB (full) and 2.9 dB (half) once it was cut, and the vss
+tracks loaded the small cells' nodes. The array table now gives cell 0 about
+22% more tail current, falling by 0.62 from cell to cell (low_trim_db 1.7),
+which met both rows (33.75 and 29.02 dB, steps 0.17 and 0.34 dB) on that
+extraction.
+
+Bias drawing and extraction
+---------------------------
+
+Tcl's integer division first drew three bias devices short (xdummy at 36 um
+for 45 um, xnvfol at 45 um for 58 um, xrcasc at 68 for 69 um), which LVS
+caught. Magic writes rppd without EXTBlock, so no resistor was extracted
+until the layout script placed an EXTBlock cell over the resistor bank (the
+driver's layout adds the layer with layout/extblock.py). The kit's MIM
+generator limits a plate to 30 um unless its maximum is raised. The channel
+correction first took PMOS channel area off the gate's capacitance to vss,
+where the extraction puts it to the well. Magic gives each resistor body a
+node joined only by capacitors, which left the simulator without an operating
+point, so those capacitors are dropped.
+
+Mute shifter half way up
+------------------------
+
+The mute shifter with the pull-ups of the select shifter swapped and its MIM
+on the other node left node a at 1.76 V at tt with vdig at 0 V, because a
+latch of PMOS alone cannot pull a node down. Two weak cross-coupled NMOS
+keepers (0.5/2 um) in every shifter hold the power-up state. Without them the
+driver testbench's 1 ms ramp ran past 26 minutes.
+
+Driver drawing
+--------------
+
+The generator's vias on narrow fingers came within 0.15 um of the gate strap
+(M2.b), a Metal4 pad to a decap crossed the vcas riser and shorted it to vss,
+and the switches reached vss only through the substrate until a Metal1 bridge
+joined their tie stripes. Probes of the shifters' inner nets did not reach
+them until the nets were labelled INSTANCE_NET in the top cell, as signoff
+names them.
+
+Range change kicking the bias mirrors
+-------------------------------------
+
+With the range switches no longer conducting together, switching the range
+half's cascode gate still put about 0.5 pC on vboc (+61 mV), and the half's
+source swing of 0.4 V coupled into vbo. iref was 1.1% low 30 ns after the
+return to full range and 2.0% low after 198 ns (bias alone, extracted, tt).
+Shrinking the cascode cut the vboc step to 23 mV but left the vbo kick. The
+half's cascode gate now stays on vboc, and two NMOS switches steer its drain
+to iref or to a dump diode, which costs 0.25 mA in the half range. iref is
+then within 0.2% 30 ns after either edge at tt, slow and fast.
