@@ -26,7 +26,10 @@ current per um, and a temperature-flat share of 0.49 of the sum at 27 C. An
 off cell also ties its tail to VCM, so its input pair stays depleted and adds
 no channel capacitance to the input. In mute no cell takes the reference
 current, so the bias steers it into a dummy diode, and every steering switch
-makes before it breaks.
+makes before it breaks. The mute shifter powers up in mute, so iref stays
+loaded while VDD is up and vdig is not. In the half range the bias keeps the
+switched half of iref running and steers it into a dump diode, so a range
+change leaves the mirror gates still. This costs 0.25 mA in the half range.
 
 The input is terminated by 2 x 100 ohm on rppd and stays capacitive and
 unmatched. The gain bench prints its impedance at codes 0 and 14.
@@ -114,7 +117,7 @@ machine, so each run takes about twice as long as alone.
 | stress, headroom | 1, 2 | 0.3, 0.2 |
 | logic | 1, and 1 for the decoder fault | under 0.1 |
 
-`make layout` (drawing and extraction) takes about 75 s.
+`make layout` (drawing and extraction of the three drawn blocks) takes about 70 s.
 
 ## Using the design
 
@@ -128,8 +131,8 @@ on the pending list, `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | Builds the decoder and runs the gain bench at the typical corner at -40, 27 and 105 C, printing gain, phase and bandwidth per code |
-| `make layout` | Draws the array and writes its merged extraction under build/layout |
-| `make test` | Runs the measurement, finger-merge, flow-report, datasheet-table and model tests, draws the array, then `signoff run` on signoff/traga_array.toml (two cores) beside `signoff run` on signoff/traga.toml, prints both logs when both are done (the driver's verdict last), then prints `signoff/pending`; this is the CI's test command |
+| `make layout` | Draws the array, the bias and the driver and writes their merged extractions under build/layout |
+| `make test` | Runs the measurement, finger-merge, flow-report, datasheet-table and model tests, draws the three blocks, then `signoff run` on signoff/traga_array.toml, traga_bias.toml and traga_driver.toml one after another on two cores beside `signoff run` on signoff/traga.toml, prints every log when all are done (the whole driver's verdict last), then prints `signoff/pending`; this is the CI's test command |
 | `make crossings` | Runs the gain, headroom, supply, startup, function, stability and stress benches at the four crossings of the corner ranges, and p1db at the least-current one, outside CI |
 | `make flow` | Takes the decoder through the stock OpenROAD flow for ihp-sg13g2 into /tmp/traga_flow (`FLOW_OUT=...`) and prints its slacks and routing violations |
 | `make model-params` | Runs the model bench at tt and keeps its parameters as model/traga_tt.txt |
@@ -151,22 +154,31 @@ work. A sign-off run leaves its logs and `spec/table.md` under
 | traga | ip/traga.sp | rfin_p rfin_n outp outn sel0..sel14 rng mute vdd vdig vss |
 | traga_decoder | rtl/traga_decoder.sv | clk rst_n code[3:0] range sel[14:0] rng mute |
 
-Status of each block in the CI run of commit 3b87e79:
+Status of each block in the CI run named under Results:
 
 | Block | Schematic | Drawn | DRC | LVS | Simulated as |
 |---|---|---|---|---|---|
-| traga_input | yes | no | not run | not run | schematic |
+| traga_input | yes | no | not run | not run | schematic, with estimated plate and wire loads |
 | traga_array | yes | yes (layout/traga_array.tcl) | clean | matched | extracted, capacitance only |
-| traga_bias | yes | no | not run | not run | schematic |
-| traga_driver | yes | no | not run | not run | schematic |
-| traga | yes (top netlist) | no | not run | not run | extracted array with the other schematics |
+| traga_bias | yes | yes (layout/traga_bias.tcl) | clean | matched | extracted, capacitance only |
+| traga_driver | yes (generated) | yes (layout/traga_driver.tcl) | clean | matched | extracted, capacitance only |
+| traga | yes (top netlist) | no | not run | not run | the three drawn blocks extracted, the input as a schematic, estimated wiring between the blocks |
 | traga_decoder | RTL | routed by the stock OpenROAD flow in CI (not kept) | not run (0 routing violations) | not run | Icarus, in the function and logic benches |
+
+The blocks are not yet placed as one macro, so the wiring between them is an
+estimate in `ip/traga.sp`. The driver is taken as placed mirrored beside the
+array's control edge, 20 um away and centred on its control pins, so each cg,
+selh and selhb run is 25 to 283 um of Metal3, loaded at 0.1 fF/um (2 to 28 fF).
+The gp and gn runs from the input take 10 fF each. The input's own plates and
+wiring are estimated in its schematic: 100 fF of Metal5 bottom plate to the
+substrate on each source line and 15 fF of wiring on each line.
 
 The array's vcm port feeds the switches that tie the tails of the off cells
 to VCM. `ip/traga_array.sp` and
 `ip/traga_driver.sp` are written by `scripts/make_array.tcl` and
-`scripts/make_driver.tcl` from their sizing rules; edit the scripts and run
-them from the project root.
+`scripts/make_driver.tcl` from their sizing rules (`scripts/array_table.tcl`
+and `scripts/driver_table.tcl`, which the layout scripts read too); edit the
+scripts and run them from the project root.
 
 ### Decoder
 
@@ -189,17 +201,14 @@ the process specification rates 3.3 V. At the 3.6 V corner these devices see
 ### Load network
 
 The tank and L-match are not part of the IP. `benches/load_network.sp` models
-them for the benches: 3.02 nH per side centre-tapped to VDD, 0.2 pF across the
+them for the benches: 3.02 nH per side centre-tapped to VDD, 0.09 pF across the
 tank and 0.85 pF in series with each side of the 50 ohm differential load, each
 with Q = 10 at 2 GHz as an ideal element and its series loss resistor. Gain is
-transducer gain from a 50 ohm differential source into that load. The tank
-was checked once against the extracted array's output capacitance: the
-extracted whole circuit peaks at 2.00 GHz, on the bench's 50 MHz grid, at tt,
-27 C and at slow, 105 C (`signoff sim signoff/traga.toml gain` at each, on the
-drawn array), so the inductance and the 0.2 pF capacitor were kept. With the
-fingers merged as drawn (doc/failures.rst), every code of the gain runs at tt
-(all temperatures and mismatch samples) and at slow, 105 C in the CI run of
-commit caab347 still peaks at 2.00 GHz.
+transducer gain from a 50 ohm differential source into that load. The tank was
+retuned once to the drawn core: with the array, bias and driver extracted, the
+devices kept in the extraction and the array's buses shielded, the top-code
+peak had fallen to 1.90 GHz with the earlier 0.2 pF, and 0.09 pF puts it at
+2.00 GHz in a 10 MHz AC sweep at tt, 27 C (doc/failures.rst).
 
 ## Benches
 
@@ -209,17 +218,20 @@ commit caab347 still peaks at 2.00 GHz.
 | drift | top-code gain at 2 GHz from -40 to 105 C, with the supply current at each temperature |
 | p1db | 2 GHz source stepped by 1 dB every 3 ns at the top code: output P1dB and the peak terminal-pair voltages of the on and an off cell |
 | supply | supply current at the top code under a -20 dBm tone |
-| function | the whole circuit with the decoder RTL in Icarus (d_cosim): mute to code 14, then codes 0 to 14 clocked in every 20 ns, then the range pin dropped. The ideal 3 dB ladder is placed through the median code |
-| startup | VDD ramps of 1 us and 1 ms from every node at 0 V, timed on the bias core's own branch |
-| stability | open-circuit Z parameters from 0.1 to 10 GHz at the top code, both ranges, turned into the Edwards-Sinsky mu factor |
+| function | the whole circuit with the decoder RTL in Icarus (d_cosim): mute to code 14, the range pin dropped and raised again at the top code, then codes 0 to 13 clocked in every 20 ns. The ideal 3 dB ladder is placed through the median code, and the top-code gain is read 30 and 72 ns after leaving mute and after each range edge |
+| startup | VDD ramps of 1 us and 1 ms from every node at 0 V, and a 1 us ramp with vdig 10 us late, timed on the bias core's resistor (core_src); the late case also prints the highest iref voltage during the wait |
+| stability | open-circuit Z parameters from 0.1 to 10 GHz at codes 0, 7 and 14, both ranges, differential and common mode, turned into the Edwards-Sinsky mu factor (the top code's differential mu for the specification's row, all twelve for the project's) |
 | stress | operating points at code 14 and in mute: devices with more than 3.3 V across two terminals on a channel shorter than rated |
 | headroom | operating point at code 14: Vds less Vdsat of the top cell's switched cascode, read from a probe finger on its nodes |
 | model | fits the real-number model to block simulations at the run's corner, runs it in Icarus and compares it with its own whole-circuit AC at every code and range; at tt a two-tone transient gives the third-order term and the model's OIP3 |
 | logic | the decoder RTL driving the model in Icarus through every code and range with resets and code changes between edges, and a reset test counting unknown outputs |
 | flow | the decoder through the stock OpenROAD flow at the slow and fast Liberty corners with a 5% derate: worst setup and hold slack and routing violations |
 | array | the drawn array alone (signoff/traga_array.toml): transconductance per volt of source EMF through the input's termination, each cell in turn, at both reference currents |
+| bias | the drawn bias alone (signoff/traga_bias.toml), its outputs loaded by the array's devices: time until iref settles within 2% after 1 us and 1 ms supply ramps |
+| driver | the drawn driver alone (signoff/traga_driver.toml), loaded by the array's switch and cascode gates with vcas through the bias's output impedance: codes 0 to 14 and mute held 20 ns each, counted as working from the cascode gates and every shifted output |
 
-The block testbenches `benches/array_tb.sp`, `benches/bias_tb.sp` and
+The block testbenches `benches/array_tb.sp`, `benches/bias_tb.sp`,
+`benches/bias_range_tb.sp` (iref 30 ns after each range edge) and
 `benches/driver_tb.sp` drive one block with ideal stand-ins for its
 neighbours. They print operating points and per-code values while you design,
 and sign-off does not run them.
@@ -277,17 +289,42 @@ violations. `flow/report.tcl` reads them, and `tests/flow_test.tcl` checks it.
 
 ## Layout
 
-`layout/traga_array.tcl` draws traga_array in Magic with the kit's device
-generators, from the same sizing table (`scripts/array_table.tcl`) as the
-netlist. The cells are stacked by size along straight metal5 buses of equal
-length on both sides, each input pair is interdigitated in common centroid,
-and each mirror diode sits between the halves of its tail with dummies.
-`make layout` writes build/layout/traga_array.gds and a capacitance-only
-extraction with parallel fingers merged (each net's diffusion area and
-perimeter summed over the fingers), which every whole-circuit bench
-simulates in place of the schematic. Wire resistance is not extracted.
-The extraction marks its devices as drawn (the kit's pre_layout = 0) and takes
-the channel area back off each gate's extracted capacitance, because the
-model already carries it. `make picture` redraws the picture below.
+Three blocks are drawn in Magic with the kit's device generators, each by a
+short script that places devices and metal by coordinates and takes its sizes
+from the same source as its netlist. `make layout` draws them one after
+another (`make layout-traga_bias` draws one) and writes each GDS and its
+capacitance-only extraction under build/layout. Every whole-circuit bench
+simulates those extractions in place of the schematics. Wire resistance is not
+extracted.
+
+- `layout/traga_array.tcl`: the cells stacked by size along straight Metal5
+  buses of equal length on both sides, each input pair interdigitated in
+  common centroid, each mirror diode between the halves of its tail with
+  dummies. The cascodes have compact straps, and grounded Metal4 plates lie
+  under the gate and output buses wherever a line of the other kind crosses,
+  which keeps mute 29 dB or more below code 0.
+- `layout/traga_bias.tcl`: devices in rows with a track channel under each,
+  the constant-gm core's 1:4 pair in common centroid, the core and output
+  mirrors interdigitated on shared drains, the other mirror families side by
+  side in their rows with dummies at both ends, every rppd 1 um wide and
+  upright with dummy strips, the core and flat resistors side by side, and
+  MIMs of at most 75 x 75 um.
+- `layout/traga_driver.tcl`: one level shifter drawn once and stepped 17
+  times at a 26.45 um pitch, with each select's switch pair and decap beside
+  its shifter in cell order. An 18th slot is left free.
+
+`layout/extract.tcl` merges the fingers that Magic writes one by one back
+into the schematic's devices (total w, l and ng, with each net's diffusion
+area and perimeter summed over the fingers) and leaves the kit's default
+pre_layout, so the model's estimate of the contact-to-gate capacitance, which
+the extraction rules do not give, applies once per device as in the
+schematic. It takes the channel area back off each gate's capacitance to its
+bulk, because the model already carries it, and drops the capacitors of
+resistor bodies that reach no device. `make picture` redraws the pictures
+below.
 
 ![traga_array layout](doc/traga_array_layout.png)
+
+![traga_bias layout](doc/traga_bias_layout.png)
+
+![traga_driver layout](doc/traga_driver_layout.png)
