@@ -76,7 +76,8 @@ check "split: channel area unchanged" [near [dict get $channels vss g] 5.4]
 # split by size: six fingers of the ng 3 PMOS on the extraction's own nets
 lassign [merge_fingers [read_case fingers_inner.spice] $schematic] text channels
 set lines [regexp -all -inline -line {^X.*$} $text]
-check "size: two devices of ng 3" [expr {[llength $lines] == 2 && [llength [lsearch -all $lines "*w=6u l=0.5u ng=3"]] == 2}]
+check "size: one line of ng 3 twice" [expr {[llength $lines] == 1 && [string match "*w=6u l=0.5u ng=3 m=2" [lindex $lines 0]]}]
+check "size: diffusion of one device" [expr {[llength $lines] == 1 && [near [finger_number [lindex $lines 0] ad 2] 3.0]}]
 lassign [merge_fingers [read_case fingers_odd.spice] $schematic] text channels
 set lines [regexp -all -inline -line {^X.*$} $text]
 check "size: four fingers that fit no ng 3 stay one device" [expr {[llength $lines] == 1 && [string match "*w=8u l=0.5u ng=4" [lindex $lines 0]]}]
