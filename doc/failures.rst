@@ -626,7 +626,8 @@ array at tt, 27 C, full and half range isolation below code 0:
 The steps missed because the feedthrough had been adding in phase to the low
 codes, which lost 1.7 dB (full) and 2.9 dB (half) once it was cut, and the vss
 tracks loaded the small cells' nodes. The array table now gives cell 0 about
-22% more tail current, falling by 0.62 from cell to cell (low_trim_db 1.7),
+22% more tail current, falling by a factor of 0.62 from cell to cell
+(low_trim_db 1.7),
 which met both rows (33.75 and 29.02 dB, steps 0.17 and 0.34 dB) on that
 extraction.
 
@@ -674,3 +675,16 @@ Shrinking the cascode cut the vboc step to 23 mV but left the vbo kick. The
 half's cascode gate now stays on vboc, and two NMOS switches steer its drain
 to iref or to a dump diode, which costs 0.25 mA in the half range. iref is
 then within 0.2% 30 ns after either edge at tt, slow and fast.
+
+Whole-circuit runs slowed by one line per unit
+----------------------------------------------
+
+Written as the schematic's devices one line each, the drawn array came out
+with 782 devices where the earlier merge had 176, and with the bias and
+driver drawn too a gain run took 4.5 to 6.5 minutes in a clean-clone CI run
+against 2.2 to 3.8 before. That run was stopped before its end. Identical
+devices in parallel, such as the 19 units of cell 12's input device, are now
+written once with the kit's m (176 lines for the array). The model's
+contact-to-gate estimate still applies per unit. The units then share one draw
+of the kit's width and length mismatch, which is pessimistic against the
+schematic, and the threshold term still scales with the area.
