@@ -14,10 +14,10 @@ ltankn outn tankn 3.02n
 rtankn tankn vdd 3.795
 
 * tank capacitor
-* 0.09 pF puts the top-code peak at 2.00 GHz with the drawn array, bias and driver
-* extracted (tt, 27 C); with 0.2 pF it had fallen to 1.90 GHz.
-ctank outp tankc 0.09p
-rtankc tankc outn 88.42
+* 0.13 pF puts the top-code peak at 2.00 GHz with the drawn array, bias and driver
+* extracted (tt, 27 C); with 0.2 pF it lay below 1.95 GHz, where 0.18 pF put it.
+ctank outp tankc 0.13p
+rtankc tankc outn 61.21
 
 * series match capacitors
 cmatchp outp matchp 0.85p

@@ -434,11 +434,13 @@ outside CI, on the design of that moment, as doc/failures.rst records.
      - Mute feedthrough 17.2 dB (full) and 12.8 dB (half) below code 0,
        through wiring coupling in the drawn array.
      - serious
-     - Compact cascode straps, drain and source tracks apart, grounded
-       Metal4 plates under the gate and output buses, and a trim of the
-       small cells' tails for the feedthrough that the ladder had relied on.
-     - Project rows mute_feedthrough and mute_feedthrough_half (25 dB,
-       every corner). Three attempts are recorded in doc/failures.rst.
+     - Open. Compact cascode straps, drain and source tracks apart,
+       grounded Metal4 plates under the gate and output buses, and a trim of
+       the small cells' tails met 25 dB at every corner, but raised the
+       nominal half-range step error to 0.39 dB at tt and made the 12-sample
+       mismatch row miss (0.746 dB), so the array as landed is kept.
+     - Open (signoff/pending, mute_feedthrough). Three attempts and the
+       shielded array's figures are in doc/failures.rst.
    * - R29
      - With VDD up and vdig absent, no select and no mute was high, so iref
        rose to VDD (3.30 V at tt).
@@ -464,8 +466,8 @@ outside CI, on the design of that moment, as doc/failures.rst records.
    * - R34
      - The mute-feedthrough row would fail on the landed design.
      - moderate
-     - The row came with the layout change.
-     - mute_feedthrough rows in CI.
+     - The row comes with the layout change, which is not in the design yet.
+     - Open.
    * - R35
      - CPU minutes move with load, and the bias and driver extracted finger
        by finger would double the whole circuit's devices.

@@ -631,6 +631,16 @@ tracks loaded the small cells' nodes. The array table now gives cell 0 about
 which met both rows (33.75 and 29.02 dB, steps 0.17 and 0.34 dB) on that
 extraction.
 
+With the devices kept in the extraction and the bias and driver drawn, the
+shielded array still met isolation at every corner of a clean-clone CI run
+that was stopped early (worst 31.4 and 26.2 dB at slow, 105 C). Its nominal
+half-range steps were steeper, with a 3.39 dB step from cell 3 to cell 4 where
+the shielding starts, so the half-range step error at tt was 0.39 dB against
+0.24 dB for the array as landed. Over the 12 mismatch samples of CI the
+half-range error reached 0.746 dB (sample 8, the step from cell 13 to cell 14),
+against the specification's 0.6 dB. The array as landed is kept, and the mute
+feedthrough stays open with the shielded array's figures as its best.
+
 Bias drawing and extraction
 ---------------------------
 

@@ -72,7 +72,10 @@ if {![regsub -line "^\\.subckt ${cell}_flat\\s*\$" $text ".subckt $cell $ports" 
 
 # merge the fingers into the schematic's devices, with each net's diffusion summed
 source [file join $root layout merge_fingers.tcl]
-lassign [merge_fingers $text [schematic_mos $schematic $cell]] text channels
+# The input pairs' units keep a line each, because a shared mismatch draw over
+# all units of one side would overstate the step mismatch.
+set separate [dict get {traga_array {gp gn} traga_bias {} traga_driver {}} $cell]
+lassign [merge_fingers $text [schematic_mos $schematic $cell] $separate] text channels
 
 # take the channel area back off each gate's capacitance to its bulk
 # The kit's Magic rules give poly its field capacitance to the substrate or

@@ -147,14 +147,14 @@ proc schematic_split {schematic drain gate source bulk model width length count}
 # Each device is written as the schematic writes it (total w, l, ng) with the
 # kit's default pre_layout, so the model's estimate of the contact-to-gate
 # capacitance, which the extraction rules do not give, applies once per device
-# as in the schematic. Identical devices in parallel, such as the units of one
-# input device, are written once with the kit's m, because one line per unit
-# made every whole-circuit run about 1.7 times slower. They then share one draw
-# of the kit's width and length mismatch, which is pessimistic against the
-# schematic's separate units; the threshold term still scales with m.
+# as in the schematic. Identical devices in parallel are written once with the
+# kit's m, because one line per unit made every whole-circuit run about 1.7
+# times slower. Such units share one draw of the kit's width and length
+# mismatch, so units on a gate net in separate (the input pairs, whose
+# mismatch sets the steps) keep a line each, as in the schematic.
 # Returns the merged text and a dict of each bulk net's gate nets with their
 # channel area in um2 (a gate on its own bulk left out).
-proc merge_fingers {text {schematic {}}} {
+proc merge_fingers {text {schematic {}} {separate {}}} {
     set devices {}
     set before {}
     set after {}
@@ -201,9 +201,14 @@ proc merge_fingers {text {schematic {}}} {
         }
         set copies {}
         foreach fingers $split {
-            dict incr copies $fingers
+            if {$gate in $separate} {
+                lappend copies [list $fingers] 1
+            } else {
+                dict incr copies $fingers
+            }
         }
-        dict for {fingers number} $copies {
+        foreach {fingers number} $copies {
+            set fingers [lindex $fingers 0]
             set share [expr {double($fingers) / $count}]
             set line [format "X%d %s %s %s %s %s ad=%.5gp pd=%.5gu as=%.5gp ps=%.5gu w=%.6gu l=%.6gu ng=%d" \
                 $index $drain $gate $source $bulk $model [expr {$sum_ad * $share}] [expr {$sum_pd * $share}] \

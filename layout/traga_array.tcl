@@ -21,9 +21,8 @@ set riser_width 0.6
 set tap_height 0.36
 set tap_margin 1.2
 set tie_span 20.0
-set contact_span 0.8
+set contact_span 1.5
 set compact_pitch 1.2
-set compact_pitch_max 2.0
 
 # Vertical buses on metal5: x of the centre, width. The gate buses sit next
 # to vprot, nearest the middle of the lines, so that the short lines of the
@@ -43,22 +42,10 @@ set buses {
     vcm {{33.0 0.6}}
 }
 
-# Crossings that get a grounded metal4 plate: tracks of these nets under
-# these buses. The plates reach 4 um past each side of the bus, because the
-# bus's fringe still found the tracks beside narrower ones (0.56 fF of
-# gate-to-output coupling at 2 um against 0.35 fF at 4 um, extracted).
-set guards {
-    {^(c|d)[0-9]+(p|n)$} {outp outn}
-    {^c[0-9]+(p|n)$} {gp gn}
-    {^out(p|n)$} {gp gn}
-}
-set guard_overhang 4.0
-set guard_margin 0.55
-
 # Riser groups on metal4, repeated outwards from the buses on both sides
 set riser_start 37.0
 set riser_period 12.0
-set riser_roles {c 0.0 tail 1.4 d 2.8 mg 4.2}
+set riser_roles {d 0.0 c 1.4 tail 2.8 mg 4.2}
 
 # round to the 5 nm grid
 proc snap {value} {
@@ -113,11 +100,9 @@ proc device_cell {width length fingers straps bare} {
         set coverage {diffcov 100 viasrc 45 viadrn +35}
     }
 
-    # Compact straps contact only the middle of each finger and leave the
-    # vias to draw_line, which runs each strip's metal1 out to its own track
-    # alone. A contact strip beside a gate finger couples to it by about
-    # 40 aF per um of strip, and a drain strip beside a source strip of a
-    # 4 um finger by 0.29 fF at full contact against 0.05 fF here.
+    # Compact straps contact only the middle of each finger, where both
+    # tracks cross it, and leave the vias to draw_line. A contact strip
+    # beside a gate finger couples to it by about 40 aF per um of strip.
     if {$straps eq "compact"} {
         global contact_span
         set cover [expr {min(100, int(ceil(100.0 * $contact_span / ($width - 0.14))))}]
@@ -382,7 +367,7 @@ proc pin_slot {net} {
 # below the line. Flipped items have their gate tracks below the line, and
 # then every strip of the line goes to a track over the fingers.
 proc draw_line {items top} {
-    global unit_gap row_gap sd_pitch gate_pitch over_pitch inner_pitch gate_lift output_clearance tracks compact_pitch compact_pitch_max buses guards
+    global unit_gap row_gap sd_pitch gate_pitch over_pitch inner_pitch gate_lift output_clearance tracks compact_pitch buses
 
     # gate nets above and below, drain nets and source nets with the strips of each
     set gates_above {}
@@ -474,14 +459,10 @@ proc draw_line {items top} {
         }
         set bottom [expr {$strap_below - $lift - ([llength $gates_below] - 1) * $gate_pitch - 0.2}]
     } elseif {$compact} {
-        # Put the drains on a track above the middle of the fingers and the
-        # sources below it, as far apart as the fingers allow, because in mute
-        # the drain-source coupling of the cascodes and protective devices is
-        # all that separates the gate buses from the outputs. Nets on one
-        # track must not overlap.
+        # Put the drains on a track just above the middle of the fingers and
+        # the sources just below it. Nets on one track must not overlap.
         set middle [expr {$gate_top - $widest / 2.0}]
-        set offset [expr {max($compact_pitch, min($compact_pitch_max, $widest - 2.0)) / 2.0}]
-        foreach nets [list $drains_above $sources] y [list [expr {$middle + $offset}] [expr {$middle - $offset}]] {
+        foreach nets [list $drains_above $sources] y [list [expr {$middle + $compact_pitch / 2.0}] [expr {$middle - $compact_pitch / 2.0}]] {
             set taken {}
             foreach net $nets {
                 lassign [track_extent $net [dict get $strips $net]] low high
@@ -570,7 +551,7 @@ proc draw_line {items top} {
             if {[dict exists $over $net]} {
                 foreach y [dict get $over $net] {
                     if {$compact} {
-                        rect m1 [expr {$strip_x - 0.105}] [expr {min($y - 0.145, $middle)}] [expr {$strip_x + 0.105}] [expr {max($y + 0.145, $middle)}]
+                        rect m1 [expr {$strip_x - 0.105}] [expr {$y - 0.145}] [expr {$strip_x + 0.105}] [expr {$y + 0.145}]
                         via via1 $strip_x $y
                         rect m2 [expr {$strip_x - 0.105}] [expr {$y - 0.35}] [expr {$strip_x + 0.105}] [expr {$y + 0.35}]
                     }
@@ -628,26 +609,6 @@ proc draw_line {items top} {
     foreach net $below {
         lappend tracks [list $net [expr {$first_sd - [lsearch $below $net] * $sd_pitch}] sd [track_extent $net [dict get $strips $net]]]
     }
-
-    # Run a vss track between the drain and source tracks of the cascode and
-    # protective lines, which in mute carry the feedthrough from stage to stage.
-    # The track is drawn only where the line spans a vss bus, because on the
-    # short lines of the small cells it would load the drains more than the
-    # feedthrough that it saves.
-    if {$compact && [lsearch -regexp [dict keys $strips] {^c[0-9]+(p|n)$}] >= 0} {
-        set xs {}
-        dict for {net values} $strips {
-            if {![string match *:* $net]} {
-                lappend xs {*}$values
-            }
-        }
-        lassign [lsort -real $xs] low
-        set high [lindex [lsort -real $xs] end]
-        if {[llength [buses_within vss $low $high]] > 0} {
-            lappend tracks [list vss $middle compact [list $low $high]]
-        }
-    }
-
     # Join the straps of a compact line in metal1 and reach its bus from the
     # one gate nearest to it, which leaves no gate track along the line.
     if {$compact} {
@@ -706,24 +667,6 @@ proc draw_line {items top} {
             continue
         }
         lappend tracks [list $net [expr {$strap + [lsearch $gates_above $net] * $gate_pitch}] gate [track_extent $net [dict get $strips gate:$net]]]
-    }
-
-    # Shield the line from the buses of the other kind. A line that does not
-    # reach under a bus still has its tracks there, and a plate as tall as the
-    # line keeps the fringe of the bus off them better than one per track.
-    set nets [concat {*}[lmap item $items {list [dict get $item source] [dict get $item drain] [dict get $item gate]}]]
-    foreach {pattern shielded} $guards {
-        if {[lsearch -regexp $nets $pattern] < 0} {
-            continue
-        }
-        foreach bus_net $shielded {
-            if {$bus_net in $nets} {
-                continue
-            }
-            foreach bus [dict get $buses $bus_net] {
-                guard_plate {*}$bus [expr {($top + $bottom) / 2.0}] [expr {($top - $bottom) / 2.0}]
-            }
-        }
     }
     return [expr {$bottom - $row_gap}]
 }
@@ -834,7 +777,6 @@ proc wire_band {reach} {
         lassign $xs low high
         set half [expr {[dict get [list gate $gate_width over $over_width compact $gate_width sd $sd_width] $kind] / 2.0}]
         rect m3 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
-        guard_crossings $net $y $half [expr {$low - 0.3}] [expr {$high + 0.3}]
 
         # stack down from every bus of the net that the track crosses
         if {[dict exists $buses $net]} {
@@ -887,61 +829,6 @@ proc wire_band {reach} {
     set tracks {}
 }
 
-# Where a track of a cell's signal nets passes under a gate or output bus
-# of the other kind, a metal4 plate tied to the nearest vss bus is placed
-# between them. In mute these crossings would otherwise couple the gate
-# buses to the outputs past every switched-off cascode.
-proc guard_crossings {net y half low high} {
-    global buses guards guard_margin
-    foreach {pattern shielded} $guards {
-        if {![regexp $pattern $net]} {
-            continue
-        }
-        foreach bus_net $shielded {
-            if {$bus_net eq $net} {
-                continue
-            }
-            foreach bus [buses_within $bus_net $low $high] {
-                guard_plate {*}$bus $y [expr {$half + $guard_margin}]
-            }
-        }
-    }
-}
-
-# buses of a net that lie over an x range
-proc buses_within {net low high} {
-    global buses
-    set result {}
-    foreach bus [dict get $buses $net] {
-        lassign $bus center width
-        if {$center + $width / 2.0 > $low && $center - $width / 2.0 < $high} {
-            lappend result $bus
-        }
-    }
-    return $result
-}
-
-# metal4 plate under a bus, joined to the metal4 under the nearest vss bus
-proc guard_plate {center width y half} {
-    global buses guard_overhang
-    set nearest ""
-    foreach bus [dict get $buses vss] {
-        if {$nearest eq "" || abs([lindex $bus 0] - $center) < abs([lindex $nearest 0] - $center)} {
-            set nearest $bus
-        }
-    }
-    lassign $nearest vss_center vss_width
-    rect m4 [expr {$center - $width / 2.0 - $guard_overhang}] [expr {$y - $half}] [expr {$center + $width / 2.0 + $guard_overhang}] [expr {$y + $half}]
-
-    # Links sit on a 1 um grid, so that two of them either merge or keep
-    # their metal4 space.
-    set link 0.2
-    set y [expr {round($y)}]
-    set left [expr {min($center, $vss_center - $vss_width / 2.0 + 0.1)}]
-    set right [expr {max($center, $vss_center + $vss_width / 2.0 - 0.1)}]
-    rect m4 $left [expr {$y - $link}] $right [expr {$y + $link}]
-}
-
 # metal3 track up to a metal5 bus
 proc bus_stack {center width y} {
     set left [expr {$center - $width / 2.0 + 0.1}]
@@ -987,7 +874,7 @@ foreach cell $cells {
     set devices [dict get $cell devices]
     set lines {}
     lappend lines {*}[pair_lines [dict get $devices protective] [dict get $devices protective units] c$k out vprot $k 1 compact]
-    lappend lines {*}[pair_lines [dict get $devices cascode] [dict get $devices cascode units] d$k c$k cg$k $k 0 compact]
+    lappend lines {*}[pair_lines [dict get $devices cascode] [dict get $devices cascode units] d$k c$k cg$k $k]
     lappend lines {*}[input_lines [dict get $devices input] [dict get $devices input units] $k]
     lappend lines {*}[mirror_lines [dict get $devices tail] [dict get $devices diode] $k]
     lappend lines {*}[switch_lines $devices $k]
@@ -1051,14 +938,6 @@ foreach x [list $left_edge $right_edge] {
 # Buses end at the last track that they serve, and both sides of a pair
 # get the same length. The vss buses run the whole column for the ties.
 dict set spans vss [list [expr {$bottom - $tap_height}] 0.3]
-
-# Run metal4 the whole column under each vss bus, which the guard plates'
-# links join without notches between them. The tie stacks join it to the bus.
-foreach bus [dict get $buses vss] {
-    lassign $bus center width
-    rect m4 [expr {$center - $width / 2.0 + 0.1}] [expr {$bottom - $tap_height}] [expr {$center + $width / 2.0 - 0.1}] 0.3
-}
-
 foreach pair {{outp outn} {gp gn} {iref vcm}} {
     set ends [concat {*}[lmap net $pair {dict get $spans $net}]]
     foreach net $pair {

@@ -17,8 +17,6 @@ namespace eval array_table {
         current_step 1.4272
         mirror_top 48.4
         pole_trim_db 2.78
-        low_trim_db 1.7
-        low_trim_decay 0.62
         mirror_clm_1 0.0756
         mirror_clm_2 0.0112
         finger_trim 0.185
@@ -100,16 +98,13 @@ proc array_table::mirror_error {length} {
 # corrected tail-to-diode ratio of cell k
 # The selected pair's channel loads the gate lines, so the input divider loses
 # more in the wider cells, about in proportion to the width: pole_trim_db is the
-# extra tail current that cell 14 gets for it over a cell of no width. The cells
-# of least current lose gain at 2 GHz at their drain and cascode nodes, whose
-# wiring does not shrink with the cell: low_trim_db is the extra tail current
-# of cell 0 for it, falling by low_trim_decay from cell to cell. The output
-# conductance error of each mirror is undone against cell 14, and the model
-# gives narrow input fingers more gm, which the tail takes back.
+# extra tail current that cell 14 gets for it over a cell of no width. The
+# output conductance error of each mirror is undone against cell 14, and the
+# model gives narrow input fingers more gm, which the tail takes back.
 proc array_table::ratio {k length finger} {
     variable rule
     set share [expr {pow($rule(width_step), $k - 14)}]
-    set pole [expr {pow(10.0, ($rule(pole_trim_db) * ($share - 1.0) + $rule(low_trim_db) * pow($rule(low_trim_decay), $k)) / 20.0)}]
+    set pole [expr {pow(10.0, $rule(pole_trim_db) * ($share - 1.0) / 20.0)}]
     set output [expr {(1.0 + [mirror_error $rule(mirror_length_top)]) / (1.0 + [mirror_error $length])}]
     set fingers [expr {pow($finger / $rule(input_finger), $rule(finger_trim))}]
     return [expr {[target_ratio $k] * $pole * $output * $fingers}]

@@ -78,6 +78,9 @@ lassign [merge_fingers [read_case fingers_inner.spice] $schematic] text channels
 set lines [regexp -all -inline -line {^X.*$} $text]
 check "size: one line of ng 3 twice" [expr {[llength $lines] == 1 && [string match "*w=6u l=0.5u ng=3 m=2" [lindex $lines 0]]}]
 check "size: diffusion of one device" [expr {[llength $lines] == 1 && [near [finger_number [lindex $lines 0] ad 2] 3.0]}]
+lassign [merge_fingers [read_case fingers_inner.spice] $schematic g] text channels
+set lines [regexp -all -inline -line {^X.*$} $text]
+check "separate: two lines of ng 3 on a separate gate" [expr {[llength $lines] == 2 && [llength [lsearch -all $lines "*w=6u l=0.5u ng=3"]] == 2}]
 lassign [merge_fingers [read_case fingers_odd.spice] $schematic] text channels
 set lines [regexp -all -inline -line {^X.*$} $text]
 check "size: four fingers that fit no ng 3 stay one device" [expr {[llength $lines] == 1 && [string match "*w=8u l=0.5u ng=4" [lindex $lines 0]]}]

@@ -300,9 +300,9 @@ extracted.
 - `layout/traga_array.tcl`: the cells stacked by size along straight Metal5
   buses of equal length on both sides, each input pair interdigitated in
   common centroid, each mirror diode between the halves of its tail with
-  dummies. The cascodes have compact straps, and grounded Metal4 plates lie
-  under the gate and output buses wherever a line of the other kind crosses,
-  which keeps mute 29 dB or more below code 0.
+  dummies. Mute lies only 16.7 dB (full range) and 12.6 dB (half range) below
+  code 0, through wiring coupling in the drawn array; a shielded version is
+  recorded in doc/failures.rst and is not used (signoff/pending).
 - `layout/traga_bias.tcl`: devices in rows with a track channel under each,
   the constant-gm core's 1:4 pair in common centroid, the core and output
   mirrors interdigitated on shared drains, the other mirror families side by
