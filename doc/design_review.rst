@@ -474,6 +474,6 @@ outside CI, on the design of that moment, as doc/failures.rst records.
      - serious
      - The CI budget is a ratio timed in one session. Every drawn block's
        extraction merges fingers (bias 501 fingers into 63 MOS, driver 835
-       into 404, the schematic's count; the array's 771 devices as 176
-       lines, identical units with the kit's m).
+       into 404, the schematic's count; the array's 771 devices as 466
+       lines, identical units other than the input pairs' with the kit's m).
      - Two clean-clone CI timings in the README.

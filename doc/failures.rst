@@ -693,8 +693,10 @@ Written as the schematic's devices one line each, the drawn array came out
 with 782 devices where the earlier merge had 176, and with the bias and
 driver drawn too a gain run took 4.5 to 6.5 minutes in a clean-clone CI run
 against 2.2 to 3.8 before. That run was stopped before its end. Identical
-devices in parallel, such as the 19 units of cell 12's input device, are now
-written once with the kit's m (176 lines for the array). The model's
-contact-to-gate estimate still applies per unit. The units then share one draw
-of the kit's width and length mismatch, which is pessimistic against the
-schematic, and the threshold term still scales with the area.
+devices in parallel, such as the units of one cascode, are now written once
+with the kit's m. The model's contact-to-gate estimate still applies per unit.
+Units written so share one draw of the kit's width and length mismatch. With
+every group merged so (176 lines), the 12 mismatch samples of CI reached
+0.746 dB of half-range step error on the shielded array, against 0.43 to
+0.44 dB for the first samples with one line per unit, so the input pairs'
+units keep a line each (466 lines).

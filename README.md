@@ -318,10 +318,11 @@ into the schematic's devices (total w, l and ng, with each net's diffusion
 area and perimeter summed over the fingers) and leaves the kit's default
 pre_layout, so the model's estimate of the contact-to-gate capacitance, which
 the extraction rules do not give, applies once per device as in the
-schematic. Identical devices in parallel, such as the units of one input
-device, are written once with the kit's m, so the array has 176 lines for its
-771 devices. Those units share one draw of the kit's width and length
-mismatch, which is pessimistic against the schematic. It takes the channel area back off each gate's capacitance to its
+schematic. Identical devices in parallel, such as the units of one cascode,
+are written once with the kit's m, so the array has 466 lines for its 771
+devices. Units written so share one draw of the kit's width and length
+mismatch, so the input pairs' units, whose mismatch sets the steps, keep a
+line each. It takes the channel area back off each gate's capacitance to its
 bulk, because the model already carries it, and drops the capacitors of
 resistor bodies that reach no device. `make picture` redraws the pictures
 below.
