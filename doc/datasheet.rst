@@ -132,12 +132,11 @@ Application load network
 
 You must supply the tank and the match. Every figure here was taken with the
 network that the testbenches model: 3.02 nH per side centre-tapped to VDD,
-0.2 pF across the tank, and 0.85 pF in series with each side of the 50 ohm
-differential load. Each element has a Q of 10 at 2 GHz. With the extracted
-array, the whole circuit peaks at 2.00 GHz with this network, on the gain
-bench's 50 MHz grid, at code 14 in every gain run of the CI sign-off run of
-commit 3b87e79 (extracted array, schematic input, bias and driver). Another network
-changes the gain, the bandwidth and the output compression.
+0.13 pF across the tank, and 0.85 pF in series with each side of the 50 ohm
+differential load. Each element has a Q of 10 at 2 GHz. With the array, bias
+and driver extracted, the whole circuit peaks at 2.00 GHz with this network at
+code 14, tt and 27 C, in an AC sweep of 10 MHz steps. Another network changes
+the gain, the bandwidth and the output compression.
 
 Programming model
 -----------------
@@ -353,13 +352,13 @@ Beyond the corners
 ------------------
 
 The shortest benches also run outside CI at the crossings of the corner
-ranges (``make crossings``). Every row holds there, and their figures are in
-the crossings table of doc/design_review.rst. The least margin is range_full
-at ss devices with best-case passives, 105 C and 3.0 V (42.07 dB against
-42 dB), and output P1dB at ff devices with worst-case passives, -40 C and
-3.0 V (3.16 dBm against 3 dBm). The supply current at the two hot crossings
-(32.4 and 34.7 mA) is above 24 mA, which the specification limits at the
-typical corner only.
+ranges (``make crossings``). They were last run before the bias and the
+driver were drawn, and their figures in the crossings table of
+doc/design_review.rst belong to that design. Every row held there. The least
+margin was range_full at ss devices with best-case passives, 105 C and 3.0 V
+(42.07 dB against 42 dB), and output P1dB at ff devices with worst-case
+passives, -40 C and 3.0 V (3.16 dBm against 3 dBm). They have not been rerun
+on the drawn core.
 
 Regenerating this datasheet
 ---------------------------
