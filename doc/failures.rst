@@ -531,7 +531,10 @@ rises, and the default second-to-sixth order gear stopped at 10.6 us with the
 time step at 2.5e-20 s. With the drawn driver, whose shifters carry weak
 keepers, the 1 ms ramp stopped the same way at 0.65 ms. Second order alone
 did not help there. The start-up bench now runs at second order with a
-truncation tolerance of 1, which completes every case at tt.
+truncation tolerance of 1, which completed every case at tt. In a clean-clone
+CI run the 1 ms ramp at slow still stopped, at 0.82 ms at sel14. With gmin
+raised from 1e-12 to 1e-10 S, or with trapezoidal integration, it completed
+(core resistor at 71.0 mV at the end in both). The bench now also raises gmin.
 
 Conditions compared as strings in ngspice
 -----------------------------------------
