@@ -184,9 +184,9 @@ Electrical characteristics
 
 The table gives every row of the sign-off configuration, those of the
 specification first and the project's own after them. Each figure comes from
-the CI sign-off run of commit 3b87e79 (2026-12-23). In that run the array is
-simulated from its drawn and extracted layout (capacitance only), and the
-input, bias and driver from their schematics. The row array_step is the drawn
+the CI sign-off run of commit 17059cc (2026-12-24). In that run the array,
+the bias and the driver are simulated from their drawn and extracted layouts
+(capacitance only), and the input from its schematic. The row array_step is the drawn
 array alone, extracted, in the same CI run. Min and Max span every corner and
 temperature at which the row runs, and Typ is tt at 27 C. The mismatch rows
 span 12 samples at tt and have no typical. The last column says where the
@@ -202,16 +202,16 @@ Gain and phase per code
 
 The gain, the step from the code below, the phase and the 3 dB bandwidth at
 the typical corner and 27 C are given per code below. They come from the gain
-bench in the CI sign-off run of commit 3b87e79, with the extracted array and
-the schematic input, bias and driver.
+bench in the CI sign-off run of commit 17059cc, with the extracted array, bias
+and driver and the schematic input.
 
 .. include:: datasheet_codes.inc
 
 .. figure:: datasheet_gain_phase.png
 
    Gain and phase at 2 GHz against code, full range, at the three corners and
-   27 C. CI sign-off run of commit 3b87e79, extracted array with the
-   schematic input, bias and driver.
+   27 C. CI sign-off run of commit 17059cc, extracted array, bias and
+   driver with the schematic input.
 
 Note that the phase moves most between the lowest codes. The largest change
 between adjacent codes over every corner is in the rows phase_full and
@@ -220,8 +220,8 @@ phase_half.
 .. figure:: datasheet_gain_sweep.png
 
    Gain against frequency at codes 0, 5, 10 and 14, full range, tt, 27 C.
-   CI sign-off run of commit 3b87e79, extracted array with the schematic
-   input, bias and driver.
+   CI sign-off run of commit 17059cc, extracted array, bias and driver
+   with the schematic input.
 
 The response keeps its shape over the codes because the tank sees the same
 drain capacitance at every code. The bandwidth of every code and corner is in
@@ -230,8 +230,8 @@ the rows bandwidth_full and bandwidth_half and in the table below.
 Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~
 
-The table below comes from the logs of the CI sign-off run of commit 3b87e79,
-with the extracted array and the schematic input, bias and driver. Mute gain, bandwidth and input impedance span the three corners at
+The table below comes from the logs of the CI sign-off run of commit 17059cc,
+with the extracted array, bias and driver and the schematic input. Mute gain, bandwidth and input impedance span the three corners at
 -40, 27 and 105 C. The drift bench gives the supply current at seven
 temperatures at each corner, and the function bench gives it at each corner's
 own temperature with a 2 GHz tone and the code set through the decoder.
@@ -243,9 +243,8 @@ the tail current rises by design to hold the gain, so the fast corner draws
 more than 24 mA.
 
 Supply current per code comes from the model bench's block simulations at
-each corner (I_bias + I_k, extracted array with the schematic input, bias and
-driver, in the CI sign-off run of commit 3b87e79). The model agrees with the
-whole circuit's supply current within 0.0001 mA at every code in that run.
+each corner (I_bias + I_k, extracted array, bias and driver with the schematic
+input, in the CI sign-off run of commit 17059cc).
 
 .. include:: datasheet_supply.inc
 
@@ -253,13 +252,13 @@ whole circuit's supply current within 0.0001 mA at every code in that run.
 
    Supply current against code in both ranges at the three corners (27 C at
    tt, -40 C at slow, 105 C at fast). Model bench of the CI sign-off run of
-   commit 3b87e79.
+   commit 17059cc.
 
 The input is not matched to 50 ohm. Its impedance is set by the gate
 capacitance of the 15 input pairs behind the 2 x 100 ohm termination. The
 table below gives it per code at 2 GHz as a differential series resistance
 and reactance, at tt and 27 C, from the gain bench of the CI sign-off run of
-commit 3b87e79. The codes 0 and 14 over every corner are in the table above.
+commit 17059cc. The codes 0 and 14 over every corner are in the table above.
 
 .. include:: datasheet_impedance.inc
 
@@ -273,7 +272,7 @@ Linearity
 
    Output power against available input power at code 14, full range, at the
    three corners and 27 C, with each output P1dB marked. CI sign-off run of
-   commit 3b87e79, extracted array with the schematic input, bias and driver.
+   commit 17059cc, extracted array, bias and driver with the schematic input.
 
 The stage is current-limited, so the output P1dB follows the tail current.
 It is lowest at the slow corner and -40 C (row op1db).
@@ -283,11 +282,11 @@ Output P1dB and OIP3 at every code and range come from the model
 Icarus with the typical parameters, model/traga_tt.txt). Each cell runs at
 about the same current per um, so the input-referred compression is nearly the
 same at every code and the output figures fall with the gain. At the top code
-of the full range the model gives 5.9 dBm of output P1dB, against 5.4 dBm
+of the full range the model gives 5.6 dBm of output P1dB, against 5.4 dBm
 from the transistors at tt and 27 C (p1db bench in the CI sign-off run of
-commit 3b87e79, extracted array), and 16.5 dBm of OIP3 (row
+commit 17059cc, extracted array, bias and driver), and 16.25 dBm of OIP3 (row
 model_oip3). The model's cubic is fitted to small two-tone levels, so it
-places the 1 dB point about 0.4 dB high. OIP3 lies 10.6 dB above the output
+places the 1 dB point about 0.2 dB high. OIP3 lies 10.6 dB above the output
 P1dB at every code, the relation of a pure cubic, so the cubic term and not
 the tail-current limit sets the model's compression.
 
@@ -302,8 +301,8 @@ Temperature
 .. figure:: datasheet_drift.png
 
    Gain at code 14 against temperature, full range, at each corner's supply.
-   CI sign-off run of commit 3b87e79, extracted array with the schematic
-   input, bias and driver.
+   CI sign-off run of commit 17059cc, extracted array, bias and driver
+   with the schematic input.
 
 Device voltages
 ~~~~~~~~~~~~~~~
@@ -320,7 +319,7 @@ The protective gates sit at VPROT, 0.95 VDD. An off cell's switched cascode
 (0.45 um long) therefore holds its drain up to 3.11 V above its grounded gate
 at fast, 105 C, below the 3.3 V rating, and the stress bench finds no device
 above 3.3 V on a short channel at 3.6 V (both from the CI sign-off run of
-commit 3b87e79, extracted array).
+commit 17059cc, extracted array).
 
 Every device whose gate or drain swings across the full supply is at least
 0.6 um long (NMOS) or 0.5 um (PMOS), the lengths that the SG13G2 process
@@ -335,18 +334,30 @@ Area
 
 .. include:: datasheet_area.inc
 
-Only the cell array with its tail mirrors is drawn. Its bounding box is
-283 x 902 um, and its area of 0.255 mm2 is the figure that the array's
-sign-off run of commit 3b87e79 reports. The input, the bias and the driver are schematics, and their MIM
-capacitors alone take 0.084 mm2 of plate area, summed from the netlists of the
-same run. The decoder has no layout yet. The area of the whole IP is
-therefore not known, and the sum of the two figures is only a lower bound.
+The cell array, the bias and the driver are drawn. Their areas, as their
+sign-off runs in the CI run of commit 17059cc report, are 0.255 mm2 (the
+array, 283 x 902 um), 0.181 mm2 (the bias, about 291 x 621 um) and 0.047 mm2
+(the driver, 105 x 450 um), 0.484 mm2 together. The input is a schematic, and
+its MIM capacitors alone take 0.029 mm2 of plate area. The decoder has no
+layout yet, and the blocks are not yet placed as one macro, so the area of the
+whole IP is not known, and the sum of these figures is only a lower bound.
 
 .. figure:: traga_array_layout.png
    :width: 100%
 
    The drawn traga_array, cell 0 on the left and cell 14 on the right, with
    the gate and output buses along its length (``make picture``).
+
+.. figure:: traga_bias_layout.png
+   :width: 40%
+
+   The drawn traga_bias: device rows above, the MIM capacitors below.
+
+.. figure:: traga_driver_layout.png
+   :width: 25%
+
+   The drawn traga_driver: 17 level shifters stepped from sel0 at the bottom,
+   each with its cell's cascode-gate switches and decap on its right.
 
 Beyond the corners
 ------------------
@@ -368,7 +379,7 @@ The tables included here and the plots are written by
 
 .. code-block:: text
 
-    make datasheet RUN=build/signoff/traga RUN_NAME="the CI sign-off run of commit 3b87e79"
+    make datasheet RUN=build/signoff/traga RUN_NAME="the CI sign-off run of commit 17059cc"
 
 ``make plot-tools`` creates the Python environment with matplotlib in
 build/plots first. The script reads the run's values.csv, the run logs and

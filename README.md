@@ -36,86 +36,73 @@ unmatched. The gain bench prints its impedance at codes 0 and 14.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of 2026-12-23 on commit 3b87e79 (`.ci/run`,
-which runs `signoff run` on signoff/traga_array.toml and signoff/traga.toml).
-The array is simulated from its drawn and extracted layout (capacitance only)
-and the input, bias and driver from their schematics. Each row holds at every
-corner (tt, slow, fast) and, where the specification asks, at -40, 27 and
-105 C. The worst figure is given with where it occurred.
+Every figure below is from the clean-clone CI run of 2026-12-24 on commit
+17059cc (`.ci/run`, which runs `signoff run` on signoff/traga_array.toml,
+traga_bias.toml and traga_driver.toml one after another beside
+signoff/traga.toml). The array, the bias and the driver are simulated from
+their drawn and extracted layouts (capacitance only), and the input from its
+schematic with estimated plate and wire loads, as is the wiring between the
+blocks. signoff labels the rows "on the schematic" because the input is a
+schematic. Each row holds at every corner (tt, slow, fast) and, where the
+specification asks, at -40, 27 and 105 C. The worst figure is given with where
+it occurred.
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
-| max_gain | at least 6 dB | 7.70 dB | slow, 105 C | met |
-| range_full | at least 42 dB | 42.25 dB | slow, -40 C | met |
-| range_half | at least 42 dB | 42.53 dB | slow, -40 C | met |
-| step_full | at most 0.6 dB | 0.17 dB | slow, 105 C | met |
-| step_half | at most 0.6 dB | 0.27 dB | slow, 105 C | met |
-| step_full_mismatch | at most 0.6 dB | 0.33 dB | tt, 12 samples (sample 9) | met |
-| step_half_mismatch | at most 0.6 dB | 0.54 dB | tt, 12 samples (sample 10) | met |
-| phase_full, phase_half | at most 10 deg | 4.59 deg, 5.92 deg | slow, -40 C | met |
-| phase_full_mismatch, phase_half_mismatch | at most 10 deg | 5.01 deg, 6.24 deg | tt, 12 samples | met |
-| op1db | at least 3 dBm | 3.99 dBm | slow, -40 C | met |
-| gain_drift | at most 2 dB | 1.29 dB | slow | met |
-| supply_current | at most 24 mA | 23.41 mA | tt | met |
+| max_gain | at least 6 dB | 6.75 dB | slow, 105 C | met |
+| range_full | at least 42 dB | 42.24 dB | slow, -40 C | met |
+| range_half | at least 42 dB | 42.58 dB | slow, -40 C | met |
+| step_full | at most 0.6 dB | 0.20 dB | slow, 105 C | met |
+| step_half | at most 0.6 dB | 0.30 dB | slow, 105 C | met |
+| step_full_mismatch | at most 0.6 dB | 0.21 dB | tt, 12 samples (sample 4) | met |
+| step_half_mismatch | at most 0.6 dB | 0.39 dB | tt, 12 samples (sample 7) | met |
+| phase_full, phase_half | at most 10 deg | 4.75 deg, 5.71 deg | slow, -40 C | met |
+| phase_full_mismatch, phase_half_mismatch | at most 10 deg | 4.99 deg, 5.90 deg | tt, 12 samples (sample 10) | met |
+| op1db | at least 3 dBm | 3.83 dBm | slow, -40 C | met |
+| gain_drift | at most 2 dB | 1.31 dB | slow | met |
+| supply_current | at most 24 mA | 22.93 mA | tt | met |
 | function_typical, function_corners | 15 codes | 15 codes | every corner | met |
-| startup | at most 10 us | 0.56 us | slow | met |
+| startup | at most 10 us | 0.47 us | slow | met |
 | stability | mu at least 1 | 1.0002 | every corner | met |
-| model_agreement (model against the whole circuit) | at most 0.5 dB | 0.011 dB | slow | met |
-| model_oip3 (stretch, model) | at least 15 dBm | 16.52 dBm | tt | met |
+| model_agreement (model against the whole circuit) | at most 0.5 dB | 0.020 dB | fast | met |
+| model_oip3 (stretch, model) | at least 15 dBm | 16.25 dBm | tt | met |
 | logic_bench, logic_reset (RTL and model in Icarus) | 0 failures, 0 unknown bits | 0, 0 | | met |
 | flow_setup, flow_hold (routed decoder, slow and fast Liberty, 5% derate) | at least 0 ns | 3.81 ns, 0.17 ns | slow; fast | met |
 | flow_route | 0 violations | 0 | | met |
-| array_step (drawn array alone) | at most 0.6 dB | 0.29 dB | slow, 105 C | met |
-| bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 0.67%, 0.81% | slow, 105 C | met |
-| range_polarity (own row) | at least 1.7 | 1.97 | fast | met |
-| mute_exit (own row) | at most 0.2 dB | 0.15 dB | fast | met |
-| cascode_headroom (own row) | at least 0.1 V | 0.123 V (0.151 V at slow) | fast, 105 C, 3.0 V | met |
+| array_step (drawn array alone) | at most 0.6 dB | 0.32 dB | slow, 105 C | met |
+| bias_startup (drawn bias alone) | at most 10 us | 1.56 us | slow, 27 C | met |
+| driver_function (drawn driver alone) | at least 16 codes | 16 codes | every corner and temperature | met |
+| bandwidth_full, bandwidth_half (own rows) | spread at most 10% | 0.71%, 0.63% | fast, -40 C; slow, 105 C | met |
+| range_polarity (own row) | at least 1.7 | 1.85 | fast | met |
+| mute_exit (own row) | at most 0.2 dB | 0.09 dB | fast | met |
+| range_settle (own row) | at most 0.2 dB | 0.19 dB | fast | met |
+| cascode_headroom (own row) | at least 0.1 V | 0.121 V (0.149 V at slow) | fast, 105 C, 3.0 V | met |
 | overstress_devices (own row) | 0 | 0 | fast | met |
+| stability_modes (own row) | mu at least 1 | 1.0002 | every corner | met |
+| startup_iref_wait (own row) | at most 1.5 V | 0.87 V | slow | met |
 
-Every analog figure in this table comes from the extracted array with the
-other blocks' schematics (signoff labels its rows "on the schematic" because
-the input, bias and driver are schematics). The model rows compare the model,
-fitted at each corner, with that corner's whole circuit. The crossings of the
-corner ranges run outside CI (`make crossings`); every row holds there, and
-their figures are in doc/design_review.rst. signoff/pending holds no row.
+The model rows compare the model, fitted at each corner, with that corner's
+whole circuit. The least mu of every code, range and mode sits just above 1
+at 0.1 GHz because the ports look into the series match capacitors, which are
+nearly lossless there. The range_settle figure is read 30 ns after the range
+returns to full, and part of it is the bias still settling from the bench's
+own start, whose mute shifter leaves iref unloaded for the first nanoseconds.
+The p1db bench also prints the peak terminal-pair voltages of the on cell and
+an off cell, and the protective drains' peak to the substrate, which is a
+junction rated by its breakdown and is reported, not limited.
 
-The drawn array is DRC clean and LVS matched in the same run, and the four
-planted faults are caught: the array's missing tail contact (lvs), a cascode
-gate switched by the wrong select (function_typical), two select wires
-swapped at the top level (model_agreement, 3.1 dB of error) and code 15
-decoded as code 14 (logic_bench). The mu factor sits just above 1 at 0.1 GHz
-because the output port looks into the series match capacitor, which is
-nearly lossless there. The p1db bench also prints the peak terminal-pair
-voltages of the on cell and an off cell, and the protective drains' peak to
-the substrate, which is a junction rated by its breakdown and is reported,
-not limited.
+The three drawn blocks are DRC clean and LVS matched in the same run, and the
+four planted faults are caught: the array's missing tail contact (lvs), the
+cascode-gate wires of cells 7 and 8 swapped at the top level
+(function_typical), two select wires swapped at the top level
+(model_agreement) and code 15 decoded as code 14 (logic_bench). The mute
+feedthrough (16.7 dB below code 0 in the full range and 12.6 dB in the half
+range at tt, 27 C) is open in signoff/pending, with the other open parts of
+the core.
 
 ### CI time
 
-The whole `.ci/run` on a clean clone of commit 3b87e79 (with `CI=true` and an
-empty HOME, on this machine's 8 cores) took 24 min 50 s of wall time and
-165 CPU minutes, and ended with exit 0 and SIGNOFF PASS for both
-configurations. The driver's benches took 1113 s and its three faults 303 s;
-the array's sign-off (DRC 75 s, LVS 50 s, extraction 46 s, the array bench
-150 s and its fault 135 s) ran on two cores beside them and was done after
-6 minutes. An earlier clean-clone run on commit 087f354, before the model
-bench ran its decks side by side, took 36 min. The minutes per run below are
-wall minutes from the 3b87e79 run's folders, with up to ten runs sharing the
-machine, so each run takes about twice as long as alone.
-
-| Bench | Runs per sign-off | Minutes per run |
-|---|---|---|
-| gain | 21 | 2.2 to 3.8 |
-| p1db | 9 | 3.3 to 3.9 |
-| function | 3, and 1 for the cascode-gate fault | 5.4 to 5.8 |
-| startup | 3 | 2.6 to 3.6 |
-| model | 3, and 3 for the select-swap fault | 2.3 to 2.7 (eight ngspice runs side by side) |
-| flow | 1 | 2.5 (two cores) |
-| drift | 3 | 1.0 to 1.2 |
-| stability | 3 | 0.6 to 0.8 |
-| supply | 1 | 0.7 |
-| stress, headroom | 1, 2 | 0.3, 0.2 |
-| logic | 1, and 1 for the decoder fault | under 0.1 |
+CI_TIME_TEXT
 
 `make layout` (drawing and extraction of the three drawn blocks) takes about 70 s.
 
@@ -268,7 +255,9 @@ loaded by the array's output admittance. The third-order term is
 a3/a1 = kappa (gm/I_k)^2, with kappa fitted at tt from a two-tone transient of
 the whole circuit at the top code, because every cell runs at about the same
 current per um. model/traga_tt.txt is the typical fit on the extracted array,
-generated by `make model-params`, and the logic bench reads it.
+bias and driver, written by the model bench at tt (here copied from the tt run
+of the CI run named under Results, which is what `make model-params` writes),
+and the logic bench reads it.
 
 ## Decoder flow
 
