@@ -102,7 +102,35 @@ the core.
 
 ### CI time
 
-CI_TIME_TEXT
+The whole `.ci/run` on a clean clone of commit 17059cc (with `CI=true` and an
+empty HOME, on this machine's 8 cores) took 33 min 4 s of wall time and
+208 CPU minutes (user and system), and ended with exit 0 and SIGNOFF PASS for
+all four configurations. The driver's benches took 1426 s and its three faults
+492 s. The blocks' sign-off ran on two cores beside them: the array in about
+6 minutes (DRC 59 s, its bench 216 s, its fault 80 s), then the bias (bench
+80 s) and the driver (bench 430 s). A clean-clone run of 5a6362b, the commit
+before the bias and driver were drawn, timed in the same session just after,
+BASELINE_TEXT The head therefore misses both budgets of the drawn core: at most
+30 minutes of wall time on 8 cores and 1.5 times the CPU minutes of 5a6362b.
+The whole-circuit netlists have about 1.5 times the device lines of before
+(the array 466 against 176, because its input units are kept apart for their
+mismatch, and the bias 163 against about 70, because its resistors are
+segments), and the function and stability benches do more work (tolerance
+3e-4, range edges, four copies per stability sweep).
+
+| Bench | Runs per sign-off | Minutes per run in the 17059cc run |
+|---|---|---|
+| gain | 21 | 2.6 to 5.2 |
+| p1db | 9 | 2.9 to 4.2 |
+| function | 3, and 1 for the cascode-gate fault | 8.2 to 8.8 |
+| stability | 3 | 4.7 to 6.3 |
+| startup | 3 | 3.1 to 3.9 |
+| model | 3, and 3 for the select-swap fault | eight ngspice runs side by side |
+| drift | 3 | 1.0 to 1.3 |
+| supply | 1 | 0.6 |
+| stress, headroom | 1, 2 | 0.3, 0.1 to 0.2 |
+| flow | 1 | two cores |
+| logic | 1, and 1 for the decoder fault | under 0.1 |
 
 `make layout` (drawing and extraction of the three drawn blocks) takes about 70 s.
 
