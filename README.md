@@ -110,7 +110,7 @@ all four configurations. The driver's benches took 1426 s and its three faults
 6 minutes (DRC 59 s, its bench 216 s, its fault 80 s), then the bias (bench
 80 s) and the driver (bench 430 s). A clean-clone run of 5a6362b, the commit
 before the bias and driver were drawn, timed in the same session just after,
-BASELINE_TEXT The head therefore misses both budgets of the drawn core: at most
+took 15 min 15 s and 98 CPU minutes and ended SIGNOFF PASS for both of its configurations. Its first five minutes overlapped the last fault run of the 17059cc run. The head took 2.1 times the CPU minutes of 5a6362b. The head therefore misses both budgets of the drawn core: at most
 30 minutes of wall time on 8 cores and 1.5 times the CPU minutes of 5a6362b.
 The whole-circuit netlists have about 1.5 times the device lines of before
 (the array 466 against 176, because its input units are kept apart for their
