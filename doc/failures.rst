@@ -580,11 +580,12 @@ error was 0.66 dB, and at 3e-4 it was 0.77 dB. Each run took 6.0, 11.3 and
 Tank detuned by the drawn wiring
 --------------------------------
 
-With the devices kept in the extraction, the array's output buses shielded
-and the bias and driver drawn, the top-code peak fell from 2.00 to 1.90 GHz,
-and the gain at 2 GHz was 7.42 dB against 8.04 dB at the peak (tt, 27 C). The
-tank capacitor of the load network went from 0.2 to 0.09 pF, which puts the
-peak at 2.00 GHz (8.37 dB at tt, 27 C, in an AC sweep of 10 MHz steps).
+With the devices kept in the extraction and the bias and driver drawn, the
+top-code peak fell below 2.00 GHz. With the shielded array it lay at 1.90 GHz
+(7.42 dB at 2 GHz against 8.04 dB at the peak, tt, 27 C), where 0.09 pF across
+the tank restored 2.00 GHz. With the array as landed, single-code AC sweeps of
+10 MHz steps at tt, 27 C put the peak at 2.01, 1.98 and 1.95 GHz for 0.12, 0.15
+and 0.18 pF. The tank capacitor of the load network is now 0.13 pF.
 
 Operating point at -40 C with the drawn bias
 --------------------------------------------
