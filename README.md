@@ -216,14 +216,13 @@ the process specification rates 3.3 V. At the 3.6 V corner these devices see
 ### Load network
 
 The tank and L-match are not part of the IP. `benches/load_network.sp` models
-them for the benches: 3.02 nH per side centre-tapped to VDD, 0.09 pF across the
+them for the benches: 3.02 nH per side centre-tapped to VDD, 0.13 pF across the
 tank and 0.85 pF in series with each side of the 50 ohm differential load, each
 with Q = 10 at 2 GHz as an ideal element and its series loss resistor. Gain is
 transducer gain from a 50 ohm differential source into that load. The tank was
-retuned once to the drawn core: with the array, bias and driver extracted, the
-devices kept in the extraction and the array's buses shielded, the top-code
-peak had fallen to 1.90 GHz with the earlier 0.2 pF, and 0.09 pF puts it at
-2.00 GHz in a 10 MHz AC sweep at tt, 27 C (doc/failures.rst).
+retuned to the drawn core. With the array, bias and driver extracted, 0.13 pF
+puts the top-code peak at 2.00 GHz in a 10 MHz AC sweep at tt, 27 C
+(doc/failures.rst).
 
 ## Benches
 
