@@ -585,7 +585,13 @@ top-code peak fell below 2.00 GHz. With the shielded array it lay at 1.90 GHz
 (7.42 dB at 2 GHz against 8.04 dB at the peak, tt, 27 C), where 0.09 pF across
 the tank restored 2.00 GHz. With the array as landed, single-code AC sweeps of
 10 MHz steps at tt, 27 C put the peak at 2.01, 1.98 and 1.95 GHz for 0.12, 0.15
-and 0.18 pF. The tank capacitor of the load network is now 0.13 pF.
+and 0.18 pF. The tank capacitor of the load network is now 0.13 pF. With it, the
+top-code gain of the full range at tt, 27 C is 8.253 dB at 2.00 GHz, against
+8.248 and 8.244 dB at 1.99 and 2.01 GHz. That figure comes from
+`signoff sim signoff/traga.toml gain --corner tt --samples 0` on 56ada74, with
+the array, bias and driver extracted and the input as a schematic, run on a
+scratch copy of the gain bench cut to code 14 of the full range with 10 MHz steps
+(not committed).
 
 Operating point at -40 C with the drawn bias
 --------------------------------------------
@@ -704,3 +710,19 @@ every group merged so (176 lines), the 12 mismatch samples of CI reached
 0.746 dB of half-range step error on the shielded array, against 0.43 to
 0.44 dB for the first samples with one line per unit, so the input pairs'
 units keep a line each (466 lines).
+
+Function bench cut at its own time-out
+--------------------------------------
+
+On a later machine the clean-clone CI of d338256 ended SIGNOFF FAIL for traga.
+There, the longest run of each bench took 1.5 to 1.8 times the longest of the
+17059cc run.
+The three function runs, and the cascode-gate fault's run of the same bench, took
+8.2 to 8.8 minutes in 17059cc and were now cut at 15 minutes. That limit was the
+bench's own time-out in signoff/traga.toml, set when the bench was shortened. So
+function_typical, function_corners, range_polarity, mute_exit and range_settle
+gave no value, and the fault could not be judged. The time-out is now signoff's
+default of 30 minutes. The deck and its tolerance are unchanged. In the
+clean-clone CI of 56ada74 the function runs took 13 minutes each and every row
+passed. The runs still exceed the 10-minute ceiling for one ngspice run, which
+stays open under ci_budget.

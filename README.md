@@ -110,7 +110,7 @@ all four configurations. The driver's benches took 1426 s and its three faults
 6 minutes (DRC 59 s, its bench 216 s, its fault 80 s), then the bias (bench
 80 s) and the driver (bench 430 s). A clean-clone run of 5a6362b, the commit
 before the bias and driver were drawn, timed in the same session just after,
-took 15 min 15 s and 98 CPU minutes and ended SIGNOFF PASS for both of its configurations. Its first five minutes overlapped the last fault run of the 17059cc run. The head took 2.1 times the CPU minutes of 5a6362b. The head therefore misses both budgets of the drawn core: at most
+took 15 min 15 s and 98 CPU minutes and ended SIGNOFF PASS for both of its configurations. Its first five minutes overlapped the last fault run of the 17059cc run. 17059cc took 2.1 times the CPU minutes of 5a6362b, and so misses both budgets of the drawn core: at most
 30 minutes of wall time on 8 cores and 1.5 times the CPU minutes of 5a6362b.
 The whole-circuit netlists have about 1.5 times the device lines of before
 (the array 466 against 176, because its input units are kept apart for their
@@ -131,6 +131,16 @@ segments), and the function and stability benches do more work (tolerance
 | stress, headroom | 1, 2 | 0.3, 0.1 to 0.2 |
 | flow | 1 | two cores |
 | logic | 1, and 1 for the decoder fault | under 0.1 |
+
+On a later machine (Intel Xeon at 2.00 GHz, 8 cores) the longest run of each
+bench took 1.4 to 1.8 times the longest of the 17059cc run. There, the clean-clone run of
+56ada74, whose design, benches and figures are those of 17059cc, took 54 min 42 s
+and 343 CPU minutes and ended SIGNOFF PASS for all four configurations. Its function
+runs took 13 minutes each, gain 4 to 8, p1db 5 to 7, stability 7 to 9 and startup
+4 to 6. The only other commit timed on that machine, d338256 (the same design), ended
+SIGNOFF FAIL after 54 min 25 s and 343 CPU minutes: four function runs were cut at
+that bench's former 15-minute time-out (doc/failures.rst). So no CPU ratio against
+a passing earlier commit is given for that machine.
 
 `make layout` (drawing and extraction of the three drawn blocks) takes about 70 s.
 
