@@ -6,9 +6,10 @@ Traga bias start-up from every node at 0 V
 .param vdd=3.3 vdig=1.2 ramp=1u late=0
 * Every shifter resolves at once as the supplies rise, where the default gear order
 * collapsed the time step (1 ms ramp with the drawn driver, and vdig late), so the runs
-* are held at second order with a tighter truncation tolerance. At slow the 1 ms ramp
-* still stopped at 0.82 ms until gmin was raised to 1e-10 S, 0.3 nA at 3 V on a junction.
-.option method=gear maxord=2 trtol=1 reltol=1e-4 klu gmin=1e-10
+* are held at second order with a tight truncation tolerance and gmin at 1e-10 S. With
+* trtol at 1 the 1 ms ramp still stopped at slow on one machine or another, as the mute
+* shifter left its power-up state; at 0.5 it completed under every gmin and reltol tried.
+.option method=gear maxord=2 trtol=0.5 reltol=1e-4 klu gmin=1e-10
 
 * supplies ramped from 0 V, the logic supply after a wait of late
 vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})

@@ -125,7 +125,11 @@ devices at 3.3 V, 1.2 V and 27 C. The slow corner is ss devices with the
 worst-case passives at 3.0 V, 1.08 V and -40 C, and the fast corner is ff
 devices with the best-case passives at 3.6 V, 1.32 V and 105 C. Rows that the
 specification asks over temperature also run at -40, 27 and 105 C at each
-corner.
+corner. The corners' supplies are not yet applied: every bench but the
+model's sets vdd = 3.3 V, and vdig = 1.2 V where it uses it, after the
+corner's own values, and ngspice keeps the last. So every slow, fast and
+crossing figure here outside the model rows was taken at 3.3 V and 1.2 V
+(corner_supply in signoff/pending).
 
 Application load network
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -726,3 +726,40 @@ default of 30 minutes. The deck and its tolerance are unchanged. In the
 clean-clone CI of 56ada74 the function runs took 13 minutes each and every row
 passed. The runs still exceed the 10-minute ceiling for one ngspice run, which
 stays open under ci_budget.
+
+Start-up ramp stopped on another machine
+----------------------------------------
+
+The clean-clone CI of cf910a0, on another machine, ended SIGNOFF FAIL for
+traga. The 1 ms ramp of the start-up bench at slow stopped at 0.82 ms with the
+time step too small at sel14, so startup and startup_iref_wait gave no value.
+The same deck completed here. Run alone, without the 1 us ramp before it, the
+1 ms ramp at slow stopped here too, at 0.74 ms, with gmin anywhere from 1e-12
+to 3e-10 S, with reltol at 2e-4, with itl4 at 100 and with trapezoidal
+integration. An rshunt of 1e12 ohm, or 50 fF on each decoder output, passed
+some of the cases tried and failed others (rshunt at 1e11 and 1e13 ohm, 50 fF
+at tt and with trtol at 1.5). Nodes saved up to a stop at tt show the mute
+shifter leaving its power-up state, muted, for the decoder's level as vdig
+passes 0.78 V. With mute tied to vdig, so that it stays muted, the ramp
+completed. A step ceiling of 100 or 50 ns instead of 200 ns also completed,
+but took 5.3 and 8.4 minutes for the ramp alone against about 3. The
+truncation tolerance is now 0.5 instead of 1. With it the ramp alone completed
+at every corner, and at slow also with gmin at 1e-12 S, reltol at 5e-5 and
+2e-4, and trtol at 0.4. The whole bench passed at every corner in signoff sim
+(settle 0.218 us at tt, 0.464 us at slow, 0 at fast). All of these runs were
+made on this machine, so the other machine's case is seen again only in its
+own CI.
+
+Corner supplies not applied in the benches
+------------------------------------------
+
+The run deck of the start-up bench at slow holds signoff's corner values,
+.param vdd=3.0 and vdig=1.08, near its top and the bench's own .param vdd=3.3
+vdig=1.2 after them. ngspice keeps the last definition, and an operating point
+of that deck printed v(vdd) = 3.3 V and v(vdig) = 1.2 V. Every bench that sets
+vdd or vdig in its own .param line does the same, which is every bench of the
+four configurations but the model's. So their slow and fast corners, and the
+crossings of make crossings, ran at 3.3 V and 1.2 V with the corner's devices,
+passives and temperature. No figure of those benches at 3.0 or 3.6 V has been
+simulated. The fix, each bench taking vdd and vdig from signoff alone, is not
+made yet and stands in signoff/pending as corner_supply.

@@ -45,7 +45,11 @@ schematic with estimated plate and wire loads, as is the wiring between the
 blocks. signoff labels the rows "on the schematic" because the input is a
 schematic. Each row holds at every corner (tt, slow, fast) and, where the
 specification asks, at -40, 27 and 105 C. The worst figure is given with where
-it occurred.
+it occurred. The corners' supplies are not yet applied: every bench but the
+model's sets vdd = 3.3 V, and vdig = 1.2 V where it uses it, after the
+corner's own values, and ngspice keeps the last. So the slow and fast figures
+below, outside the model rows, are at 3.3 V and 1.2 V with the corner's
+devices, passives and temperature (corner_supply in signoff/pending).
 
 | Row | Specification | Worst figure | Where | Status |
 |---|---|---|---|---|
