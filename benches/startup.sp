@@ -7,8 +7,9 @@ Traga bias start-up from every node at 0 V
 * Every shifter resolves at once as the supplies rise, where the default gear order
 * collapsed the time step (1 ms ramp with the drawn driver, and vdig late), so the runs
 * are held at second order with a tight truncation tolerance and gmin at 1e-10 S. With
-* trtol at 1 the 1 ms ramp still stopped at slow on one machine or another, as the mute
-* shifter left its power-up state; at 0.5 it completed under every gmin and reltol tried.
+* trtol at 1 the 1 ms ramp at slow still stopped in one machine's CI. Run alone here it
+* stopped as the mute shifter left its power-up state. At 0.5 it completed under every
+* gmin and reltol tried.
 .option method=gear maxord=2 trtol=0.5 reltol=1e-4 klu gmin=1e-10
 
 * supplies ramped from 0 V, the logic supply after a wait of late

@@ -734,21 +734,23 @@ The clean-clone CI of cf910a0, on another machine, ended SIGNOFF FAIL for
 traga. The 1 ms ramp of the start-up bench at slow stopped at 0.82 ms with the
 time step too small at sel14, so startup and startup_iref_wait gave no value.
 The same deck completed here. Run alone, without the 1 us ramp before it, the
-1 ms ramp at slow stopped here too, at 0.74 ms, with gmin anywhere from 1e-12
-to 3e-10 S, with reltol at 2e-4, with itl4 at 100 and with trapezoidal
-integration. An rshunt of 1e12 ohm, or 50 fF on each decoder output, passed
-some of the cases tried and failed others (rshunt at 1e11 and 1e13 ohm, 50 fF
-at tt and with trtol at 1.5). Nodes saved up to a stop at tt show the mute
-shifter leaving its power-up state, muted, for the decoder's level as vdig
-passes 0.78 V. With mute tied to vdig, so that it stays muted, the ramp
-completed. A step ceiling of 100 or 50 ns instead of 200 ns also completed,
-but took 5.3 and 8.4 minutes for the ramp alone against about 3. The
-truncation tolerance is now 0.5 instead of 1. With it the ramp alone completed
-at every corner, and at slow also with gmin at 1e-12 S, reltol at 5e-5 and
-2e-4, and trtol at 0.4. The whole bench passed at every corner in signoff sim
-(settle 0.218 us at tt, 0.464 us at slow, 0 at fast). All of these runs were
-made on this machine, so the other machine's case is seen again only in its
-own CI.
+1 ms ramp at slow stopped here too, at 0.74 ms, with gmin at 1e-12, 3e-11,
+1e-10 and 3e-10 S, with reltol at 2e-4, with itl4 at 100 and with
+trapezoidal integration. An rshunt of 1e12 ohm, or 50 fF on each decoder
+output, passed some of the cases tried and failed others (rshunt at 1e11 and
+1e13 ohm at slow, 50 fF at tt and with trtol at 1.5 at slow). Nodes saved up
+to the stop at slow show the mute shifter leaving its power-up state, muted,
+for the decoder's level as vdig passes 0.88 V, and a run at tt with the 50 fF
+stopped the same way at 0.78 V. That run completed with mute tied to vdig, so
+that the shifter stays muted, and with a step ceiling of 100 or 50 ns instead
+of 200 ns, which took 5.3 and 8.4 minutes for the ramp alone against about 3.
+The truncation tolerance is now 0.5 instead of 1. With it the ramp alone
+completed at slow and fast, at slow also with gmin at 1e-12 S, reltol at 5e-5
+and 2e-4, and trtol at 0.4, and at tt with reltol at 2e-4. The whole bench
+passed at every corner in signoff sim (schematic input, extracted array, bias
+and driver): settle 0.218 us at tt, 0.464 us at slow and 0 at fast. All of
+these runs were made on this machine, so the other machine's case is seen
+again only in its own CI.
 
 Corner supplies not applied in the benches
 ------------------------------------------

@@ -146,6 +146,14 @@ SIGNOFF FAIL after 54 min 25 s and 343 CPU minutes: four function runs were cut 
 that bench's former 15-minute time-out (doc/failures.rst). So no CPU ratio against
 a passing earlier commit is given for that machine.
 
+A later session on a machine of the same kind timed 5a6362b and e6a67ef (the
+start-up bench at a truncation tolerance of 0.5) from clean clones. 5a6362b
+took 22 min 30 s and 149.0 CPU minutes; it ran every bench and fault and failed
+only the lock, which has gained files since. e6a67ef took 52 min 58 s and 345.8
+CPU minutes and ended SIGNOFF PASS for all four configurations, 2.3 times the
+CPU minutes of 5a6362b against the 1.5 allowed. Its function runs took 13 to 14
+minutes and its startup runs 6 to 7.
+
 `make layout` (drawing and extraction of the three drawn blocks) takes about 70 s.
 
 ## Using the design
