@@ -765,3 +765,21 @@ crossings of make crossings, ran at 3.3 V and 1.2 V with the corner's devices,
 passives and temperature. No figure of those benches at 3.0 or 3.6 V has been
 simulated. The fix, each bench taking vdd and vdig from signoff alone, is not
 made yet and stands in signoff/pending as corner_supply.
+
+Array metal3 tracks 0.21 um apart beside wide lines
+---------------------------------------------------
+
+The drawn array broke rule M3.e at 41 places: in each line of plain straps the
+first drain track over the fingers (0.5 um wide) lay 0.21 um, the general
+metal3 space (M3.b), below the gate track on the strap (0.4 um wide) along the
+whole line. M3.e asks for 0.24 um when one of the two lines is wider than
+0.39 um and they run side by side for more than 1 um. Sign-off's DRC passed the
+layout: the kit's deck, as sign-off runs it here, does not report these pairs.
+A KLayout separation check of M3.e without shielding, run by hand on the GDS
+from `make layout`, finds all 41. The first drain track now sits 0.47 um below
+the gate top instead of 0.44 um, 0.24 um clear of the gate track. Every line
+keeps its tracks (the same 680 metal3 shapes and 13,635 via2 cuts), the
+extraction has the same devices, and the hand check finds no M1.e, M1.f, Mn.e
+or Mn.f spacing in the array, bias or driver. signoff run
+signoff/traga_array.toml passed (DRC, LVS, extraction, array_step 0.32 dB and
+the tail-contact fault).

@@ -95,7 +95,9 @@ The p1db bench also prints the peak terminal-pair voltages of the on cell and
 an off cell, and the protective drains' peak to the substrate, which is a
 junction rated by its breakdown and is reported, not limited.
 
-The three drawn blocks are DRC clean and LVS matched in the same run, and the
+The three drawn blocks pass sign-off's DRC and are LVS matched in the same run
+(the array's layout in that run broke rule M3.e, which that DRC does not
+report; see Layout), and the
 four planted faults are caught: the array's missing tail contact (lvs), the
 cascode-gate wires of cells 7 and 8 swapped at the top level
 (function_typical), two select wires swapped at the top level
@@ -196,7 +198,7 @@ Status of each block in the CI run named under Results:
 | Block | Schematic | Drawn | DRC | LVS | Simulated as |
 |---|---|---|---|---|---|
 | traga_input | yes | no | not run | not run | schematic, with estimated plate and wire loads |
-| traga_array | yes | yes (layout/traga_array.tcl) | clean | matched | extracted, capacitance only |
+| traga_array | yes | yes (layout/traga_array.tcl) | clean in sign-off's deck, but 41 M3.e spacings that the deck does not report (see Layout) | matched | extracted, capacitance only |
 | traga_bias | yes | yes (layout/traga_bias.tcl) | clean | matched | extracted, capacitance only |
 | traga_driver | yes (generated) | yes (layout/traga_driver.tcl) | clean | matched | extracted, capacitance only |
 | traga | yes (top netlist) | no | not run | not run | the three drawn blocks extracted, the input as a schematic, estimated wiring between the blocks |
@@ -340,7 +342,15 @@ extracted.
   common centroid, each mirror diode between the halves of its tail with
   dummies. Mute lies only 16.7 dB (full range) and 12.6 dB (half range) below
   code 0, through wiring coupling in the drawn array; a shielded version is
-  recorded in doc/failures.rst and is not used (signoff/pending).
+  recorded in doc/failures.rst and is not used (signoff/pending). The first
+  drain track over the fingers keeps 0.24 um from the 0.4 um gate track on
+  the strap, since both are wider than 0.39 um and run side by side (M3.e).
+  The kit's deck, as sign-off runs it here, does not report metal3 lines
+  0.21 um apart beside a line wider than 0.39 um. The kit's wide-line spacing
+  rules (M1.e, M1.f, Mn.e and Mn.f, metal1 to metal5), written as KLayout
+  separation checks without shielding and run by hand on each block's GDS
+  from `make layout`, find none in the three blocks as now drawn. That check
+  is not part of CI.
 - `layout/traga_bias.tcl`: devices in rows with a track channel under each,
   the constant-gm core's 1:4 pair in common centroid, the core and output
   mirrors interdigitated on shared drains, the other mirror families side by
