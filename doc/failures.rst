@@ -769,17 +769,18 @@ made yet and stands in signoff/pending as corner_supply.
 Array metal3 tracks 0.21 um apart beside wide lines
 ---------------------------------------------------
 
-The drawn array broke rule M3.e at 41 places: in each line of plain straps the
-first drain track over the fingers (0.5 um wide) lay 0.21 um, the general
-metal3 space (M3.b), below the gate track on the strap (0.4 um wide) along the
-whole line. M3.e asks for 0.24 um when one of the two lines is wider than
-0.39 um and they run side by side for more than 1 um. Sign-off's DRC passed the
-layout: the kit's deck, as sign-off runs it here, does not report these pairs.
-A KLayout separation check of M3.e without shielding, run by hand on the GDS
-from `make layout`, finds all 41. The first drain track now sits 0.47 um below
-the gate top instead of 0.44 um, 0.24 um clear of the gate track. Every line
-keeps its tracks (the same 680 metal3 shapes and 13,635 via2 cuts), the
-extraction has the same devices, and the hand check finds no M1.e, M1.f, Mn.e
-or Mn.f spacing in the array, bias or driver. signoff run
-signoff/traga_array.toml passed (DRC, LVS, extraction, array_step 0.32 dB and
-the tail-contact fault).
+The drawn array of 0be9967 broke rule M3.e at 41 places: in each line of plain
+straps the first drain track over the fingers (0.5 um wide) lay 0.21 um, the
+general metal3 space (M3.b), below the gate track on the strap (0.4 um wide)
+along the whole line. M3.e asks for 0.24 um when one of the two lines is wider
+than 0.39 um and they run side by side for more than 1 um. Sign-off's DRC
+passed that layout, and so did the kit's deck run by hand with run_drc.py: a
+KLayout separation check with its default shielding reports none of these
+pairs. The same check without shielding, run by hand on the GDS from
+`make layout`, finds all 41. The fix, 396e925, puts the first drain track at
+least 0.24 um clear of the gate track (0.47 um below the gate top instead of
+0.44 um). On the GDS of both trees every line keeps its tracks (680 metal3
+shapes and 13,635 via2 cuts), and the extraction has the same devices. On the
+fix's GDS the hand check finds no M1.e, M1.f, Mn.e or Mn.f spacing in the
+array, bias or driver. The clean-clone CI of 396e925 passed the array's DRC,
+LVS and tail-contact fault, with array_step 0.32 dB on the extracted array.

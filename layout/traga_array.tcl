@@ -482,10 +482,10 @@ proc draw_line {items top} {
         # a source strip outside the device. Each via2 keeps its 0.05 um endcap
         # (V2.c1) inside the metal2 of the shortest and the longest strip, whose
         # vias cover 80% of the finger. A drain net that finds no room goes below.
-        # The first drain track keeps 0.24 um from the gate track on the strap
-        # (M3.e: both are wider than 0.39 um and run side by side for more
-        # than 1 um), which puts its centre 0.47 um below the gate top.
-        set first_over [expr {$gate_top - max($gate_width / 2.0 + 0.24 + $over_width / 2.0 - 0.22, 0.1 * $widest + 0.16)}]
+        # The first drain track keeps at least 0.24 um from the gate track on
+        # the strap (M3.e: both are wider than 0.39 um and run side by side
+        # for more than 1 um).
+        set first_over [expr {min($strap - $gate_width / 2.0 - 0.24 - $over_width / 2.0, $gate_top - 0.1 * $widest - 0.16)}]
         set room [expr {$gate_top - 0.9 * $narrowest + 0.16}]
 
         # split straps leave room for one drain track, in the middle of the finger

@@ -198,7 +198,7 @@ Status of each block in the CI run named under Results:
 | Block | Schematic | Drawn | DRC | LVS | Simulated as |
 |---|---|---|---|---|---|
 | traga_input | yes | no | not run | not run | schematic, with estimated plate and wire loads |
-| traga_array | yes | yes (layout/traga_array.tcl) | clean in sign-off's deck, but 41 M3.e spacings that the deck does not report (see Layout) | matched | extracted, capacitance only |
+| traga_array | yes | yes (layout/traga_array.tcl) | passed sign-off's DRC, but its layout, the same as 0be9967's, broke M3.e at 41 places that this DRC does not report (see Layout) | matched | extracted, capacitance only |
 | traga_bias | yes | yes (layout/traga_bias.tcl) | clean | matched | extracted, capacitance only |
 | traga_driver | yes (generated) | yes (layout/traga_driver.tcl) | clean | matched | extracted, capacitance only |
 | traga | yes (top netlist) | no | not run | not run | the three drawn blocks extracted, the input as a schematic, estimated wiring between the blocks |
@@ -343,14 +343,15 @@ extracted.
   dummies. Mute lies only 16.7 dB (full range) and 12.6 dB (half range) below
   code 0, through wiring coupling in the drawn array; a shielded version is
   recorded in doc/failures.rst and is not used (signoff/pending). The first
-  drain track over the fingers keeps 0.24 um from the 0.4 um gate track on
-  the strap, since both are wider than 0.39 um and run side by side (M3.e).
-  The kit's deck, as sign-off runs it here, does not report metal3 lines
-  0.21 um apart beside a line wider than 0.39 um. The kit's wide-line spacing
-  rules (M1.e, M1.f, Mn.e and Mn.f, metal1 to metal5), written as KLayout
-  separation checks without shielding and run by hand on each block's GDS
-  from `make layout`, find none in the three blocks as now drawn. That check
-  is not part of CI.
+  drain track over the fingers keeps at least 0.24 um from the 0.4 um gate
+  track on the strap, since both are wider than 0.39 um and run side by side
+  (M3.e). Sign-off's DRC passed the array of 0be9967 with these pairs
+  0.21 um apart; KLayout's separation check reports them only without
+  shielding. The kit's wide-line spacing rules (M1.e, M1.f, Mn.e and Mn.f,
+  metal1 to metal5), written as KLayout separation checks without shielding
+  and run by hand on each block's GDS from `make layout` of 396e925, find
+  none in the array, bias or driver. That check is not part of CI, so CI
+  would not catch such a pair.
 - `layout/traga_bias.tcl`: devices in rows with a track channel under each,
   the constant-gm core's 1:4 pair in common centroid, the core and output
   mirrors interdigitated on shared drains, the other mirror families side by
